@@ -1,0 +1,1 @@
+"""alertbias sizing, measurement and model code."""
