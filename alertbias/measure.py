@@ -1,0 +1,146 @@
+"""Figures from simulator waveforms"""
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(*arrays):
+    arrays = [np.asarray(a, dtype=float) for a in arrays]
+    length = len(arrays[0])
+    for array in arrays:
+        if array.ndim != 1 or len(array) != length:
+            raise MeasurementError("waveforms differ in length")
+        if not np.all(np.isfinite(array)):
+            raise MeasurementError("waveform holds a value that is not finite")
+    if length < 2:
+        raise MeasurementError("waveform has fewer than two points")
+    return arrays
+
+
+def settle_time(time, signal, start, band=0.005, final=None, tail=0.2e-6):
+    """Time from `start` until `signal` last leaves `band` (relative) of its final value.
+
+    The final value is the mean over the last `tail` seconds unless given.
+    Returns 0 when the signal never leaves the band after `start`.
+    """
+    time, signal = _checked(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not increasing")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError("start lies outside the waveform")
+    if final is None:
+        last = time >= time[-1] - tail
+        final = float(np.mean(signal[last]))
+    if final == 0:
+        raise MeasurementError("final value is zero, so a relative band has no meaning")
+    after = time >= start
+    outside = np.abs(signal - final) > band * abs(final)
+    outside &= after
+    if not np.any(outside):
+        return 0.0
+    index = int(np.nonzero(outside)[-1][-1])
+    if index == len(time) - 1:
+        raise MeasurementError("signal is still outside the band at the end")
+    # interpolate the crossing back into the band
+    t0, t1 = time[index], time[index + 1]
+    e0 = abs(signal[index] - final) - band * abs(final)
+    e1 = abs(signal[index + 1] - final) - band * abs(final)
+    crossing = t0 + (t1 - t0) * e0 / (e0 - e1) if e0 != e1 else t1
+    return float(crossing - start)
+
+
+def worst_settle_time(time, signals, start, band=0.005):
+    """Largest settling time over several outputs."""
+    if not signals:
+        raise MeasurementError("no outputs given")
+    return max(settle_time(time, signal, start, band) for signal in signals)
+
+
+def loop_figures(frequency, loop_gain):
+    """DC gain in dB, unity-gain frequency and phase margin of a loop gain.
+
+    `loop_gain` is the complex return ratio, positive real at low frequency
+    for negative feedback.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != loop_gain.shape or len(frequency) < 2:
+        raise MeasurementError("frequency and loop gain differ in length")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(loop_gain))):
+        raise MeasurementError("loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("frequency is not increasing")
+    if loop_gain[0].real <= 0:
+        raise MeasurementError("loop gain is not positive at the lowest frequency, "
+                               "so the feedback is not negative")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasurementError("loop gain is below one at the lowest frequency")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasurementError("loop gain never falls below one")
+    index = int(below[0])
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    log_f = np.log10(frequency[index - 1: index + 1])
+    log_m = np.log10(magnitude[index - 1: index + 1])
+    crossing = float(10 ** np.interp(0.0, log_m[::-1], log_f[::-1]))
+    phase_at = float(np.interp(np.log10(crossing), log_f, phase[index - 1: index + 1]))
+    return 20 * np.log10(magnitude[0]), crossing, 180.0 + phase_at
+
+
+def within_share(current, share, tolerance=0.01):
+    """True when an awake output is within `tolerance` of its share."""
+    if share <= 0:
+        raise MeasurementError("share must be positive")
+    return abs(current / share - 1) <= tolerance
+
+
+def below_share(current, share, tolerance=0.01):
+    """True when an asleep output is below `tolerance` of its share."""
+    if share <= 0:
+        raise MeasurementError("share must be positive")
+    return abs(current) < tolerance * share
+
+
+def value_at(time, signal, instant):
+    time, signal = _checked(time, signal)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasurementError(f"{instant} s lies outside the waveform")
+    return float(np.interp(instant, time, signal))
+
+
+def mean_between(time, signal, begin, end):
+    time, signal = _checked(time, signal)
+    if not (time[0] <= begin < end <= time[-1]):
+        raise MeasurementError("averaging window lies outside the waveform")
+    window = (time >= begin) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("averaging window holds fewer than two points")
+    return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def edge_times(time, signal, level, rising):
+    """Times at which `signal` crosses `level` in one direction."""
+    time, signal = _checked(time, signal)
+    above = signal > level
+    if rising:
+        indices = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        indices = np.nonzero(above[:-1] & ~above[1:])[0]
+    edges = []
+    for index in indices:
+        v0, v1 = signal[index], signal[index + 1]
+        t0, t1 = time[index], time[index + 1]
+        edges.append(float(t0 + (t1 - t0) * (level - v0) / (v1 - v0)))
+    return edges
+
+
+def single_edge(time, signal, level, rising):
+    edges = edge_times(time, signal, level, rising)
+    if len(edges) != 1:
+        kind = "rising" if rising else "falling"
+        raise MeasurementError(f"expected one {kind} edge through {level}, found {len(edges)}")
+    return edges[0]

@@ -1,0 +1,117 @@
+"""Figures of the transient and loop benches"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from alertbias import measure
+
+OUTPUTS = ("up", "dn", "five", "two")
+SHARES = {"up": 1.0, "dn": 1.0, "five": 0.5, "two": 0.25}
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
+    path = Path(path)
+    if not path.is_file():
+        raise measure.MeasurementError(f"no simulator output at {path}")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise measure.MeasurementError(f"{path} is empty")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise measure.MeasurementError(f"{path} lacks the columns {missing}")
+    try:
+        data = np.array([[float(field) for field in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise measure.MeasurementError(f"{path} holds a line that is not numbers") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise measure.MeasurementError(f"{path} has no table of {len(header)} columns")
+    return {name: data[:, header.index(name)] for name in header}
+
+
+def settle_figure(table, supply_name=None):
+    """Worst settling time of the four outputs after pd falls or the supply ramp ends."""
+    time = table["time"]
+    if supply_name is None:
+        supply = table["vdd"]
+        start = measure.single_edge(time, table["pd"], 0.5 * supply[-1], rising=False)
+    else:
+        supply = table[supply_name]
+        start = measure.single_edge(time, supply, 0.999 * supply[-1], rising=True)
+    signals = [table[name] for name in OUTPUTS]
+    return start, measure.worst_settle_time(time, signals, start)
+
+
+def outputs_ok(table):
+    """Count of outputs right when awake, asleep, and awake again."""
+    time = table["time"]
+    half = 0.5 * table["vdd"][-1]
+    sleep_at = measure.single_edge(time, table["pd"], half, rising=True)
+    wake_at = measure.single_edge(time, table["pd"], half, rising=False)
+    if not sleep_at < wake_at:
+        raise measure.MeasurementError("the macro wakes before it sleeps")
+    checks = ((sleep_at - 0.2e-6, True), (wake_at - 0.2e-6, False), (time[-1], True))
+    count = 0
+    for name in OUTPUTS:
+        good = True
+        for instant, awake in checks:
+            reference = measure.value_at(time, table["iref"], instant)
+            current = measure.value_at(time, table[name], instant)
+            share = SHARES[name] * reference
+            if awake:
+                good &= measure.within_share(current, share)
+            else:
+                good &= measure.below_share(current, share)
+        print(f"macro: {name} {'right' if good else 'wrong'} in all three states", file=sys.stderr)
+        count += int(good)
+    return count
+
+
+def loop_table(table, loop):
+    amplifier = table[f"ga_{loop}_re"] + 1j * table[f"ga_{loop}_im"]
+    gate = table[f"gc_{loop}_re"] + 1j * table[f"gc_{loop}_im"]
+    return -amplifier / gate
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["wake", "ramp", "sleep", "macro", "stab"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    try:
+        if args.bench in ("wake", "ramp"):
+            table = read_table(folder / f"{args.bench}.txt", ["time", "vdd", "pd", *OUTPUTS])
+            start, settle = settle_figure(table, None if args.bench == "wake" else "vdd")
+            print(f"t_start_us = {start * 1e6:.4f}")
+            print(f"t_settle_us = {settle * 1e6:.4f}")
+        elif args.bench == "sleep":
+            table = read_table(folder / "sleep.txt", ["time", "idd"])
+            end = table["time"][-1]
+            current = measure.mean_between(table["time"], table["idd"], end - 5e-6, end)
+            print(f"idd_pd_ua = {current * 1e6:.5f}")
+        elif args.bench == "macro":
+            table = read_table(folder / "macro.txt", ["time", "vdd", "pd", "iref", *OUTPUTS])
+            print(f"outputs_ok = {outputs_ok(table)}")
+        else:
+            names = ["hz"] + [f"{node}_{loop}_{part}" for loop in ("up", "feed", "dn")
+                                     for node in ("ga", "gc") for part in ("re", "im")]
+            table = read_table(folder / "stab.txt", names)
+            for loop in ("up", "feed", "dn"):
+                gain_db, unity, margin = measure.loop_figures(table["hz"], loop_table(table, loop))
+                print(f"loop_gain_{loop}_db = {gain_db:.2f}")
+                print(f"f_unity_{loop}_mhz = {unity / 1e6:.4f}")
+                print(f"pm_{loop}_deg = {margin:.2f}")
+    except measure.MeasurementError as error:
+        print(f"post: {args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,47 @@
+* alertbias bench fixture
+
+* share of full current a bandgap gives at a supply
+* It gives nothing below 1.2 V and its full current from 1.5 V, so the
+* reference and the replicas rise with the supply during a ramp.
+.func ready(supply) {min(1, max(0, (supply - 1.2) / 0.3))}
+
+* bandgap reference as a Norton source returned to vdd
+.subckt reference_source vdd out
+bref vdd out i = 10u * ready(v(vdd))
+rnorton vdd out 20meg
+cnorton vdd out 1p
+.ends reference_source
+
+* next-stage loads at the compliance point
+* Each load is the next stage's diode, body on its own source, with 2 pF of gate
+* load. A replica of the load at nominal current sets its bench supply so the
+* output sits 0.45 V from its own rail, clamped between vss and vdd.
+.subckt output_loads vdd vss iout_up iout_dn iout_5u iout_2u5
+
+* sourced output into an NMOS diode
+xload_up iout_up iout_up src_up src_up sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cgate_up iout_up vss 2p
+brep_up vss rep_up i = 10u * ready(v(vdd))
+xrep_up rep_up rep_up vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bsup_up src_up vss v = min(v(vdd), max(0, v(vdd) - 0.45 - v(rep_up)))
+
+* sunk outputs into PMOS diodes to the supply side
+xload_dn iout_dn iout_dn src_dn src_dn sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+cgate_dn iout_dn vss 2p
+brep_dn rep_dn vss i = 10u * ready(v(vdd))
+xrep_dn rep_dn rep_dn vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+bsup_dn src_dn vss v = min(v(vdd), max(0, 0.45 + v(vdd) - v(rep_dn)))
+
+xload_5u iout_5u iout_5u src_5u src_5u sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+cgate_5u iout_5u vss 2p
+brep_5u rep_5u vss i = 5u * ready(v(vdd))
+xrep_5u rep_5u rep_5u vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+bsup_5u src_5u vss v = min(v(vdd), max(0, 0.45 + v(vdd) - v(rep_5u)))
+
+xload_2u5 iout_2u5 iout_2u5 src_2u5 src_2u5 sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+cgate_2u5 iout_2u5 vss 2p
+brep_2u5 rep_2u5 vss i = 2.5u * ready(v(vdd))
+xrep_2u5 rep_2u5 rep_2u5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+bsup_2u5 src_2u5 vss v = min(v(vdd), max(0, 0.45 + v(vdd) - v(rep_2u5)))
+
+.ends output_loads
