@@ -3,16 +3,19 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup tables sim-typ check test signoff
+.PHONY: setup tables sim-typ crossings check test signoff
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest gdstk matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
 
 tables: setup
 	$(PYTHON) -m alertbias.gmid
 
 sim-typ: setup
-	$(PYTHON) -m alertbias.simtyp
+	$(PYTHON) -m alertbias.benchrun typical
+
+crossings: setup
+	$(PYTHON) -m alertbias.benchrun crossings
 
 signoff: setup
 	signoff run signoff/alertbias.toml

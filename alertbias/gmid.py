@@ -26,7 +26,7 @@ def table_path(folder, device, length, corner):
 
 
 def sweep_deck(device, corner, output):
-    process, temp = spice.CORNERS[corner]
+    process, temp, _ = spice.CORNERS[corner]
     polarity = DEVICES[device]["polarity"]
     sign = 1 if polarity == "n" else -1
     lines = [f"gm/ID sweep {device} {corner}", spice.model_line(process),

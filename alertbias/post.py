@@ -72,6 +72,20 @@ def outputs_ok(table):
     return count
 
 
+def compliance_errors(tables):
+    """Worst error of each output over every sweep, in percent of its share."""
+    if not tables:
+        raise measure.MeasurementError("no compliance sweeps")
+    worst = {name: 0.0 for name in OUTPUTS}
+    for table in tables:
+        for name in OUTPUTS:
+            error = 100 * np.abs(table[name] / (SHARES[name] * table["iref"]) - 1)
+            if not np.all(np.isfinite(error)):
+                raise measure.MeasurementError("compliance sweep holds a value that is not finite")
+            worst[name] = max(worst[name], float(np.max(error)))
+    return worst
+
+
 def loop_table(table, loop):
     amplifier = table[f"ga_{loop}_re"] + 1j * table[f"ga_{loop}_im"]
     gate = table[f"gc_{loop}_re"] + 1j * table[f"gc_{loop}_im"]
@@ -80,7 +94,7 @@ def loop_table(table, loop):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "ramp", "sleep", "macro", "stab"])
+    parser.add_argument("bench", choices=["wake", "ramp", "sleep", "macro", "stab", "compliance"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
@@ -98,6 +112,12 @@ def main(argv=None):
         elif args.bench == "macro":
             table = read_table(folder / "macro.txt", ["time", "vdd", "pd", "iref", *OUTPUTS])
             print(f"outputs_ok = {outputs_ok(table)}")
+        elif args.bench == "compliance":
+            sweeps = [read_table(folder / f"compliance_{source}", ["iref", *OUTPUTS])
+                      for source in ("vup", "vdn", "v5u", "v2u5")]
+            worst = compliance_errors(sweeps)
+            for name, key in zip(OUTPUTS, ("up", "dn", "5u", "2u5")):
+                print(f"worst_{key}_pct = {worst[name]:.5f}")
         else:
             names = ["hz"] + [f"{node}_{loop}_{part}" for loop in ("up", "feed", "dn")
                                      for node in ("ga", "gc") for part in ("re", "im")]

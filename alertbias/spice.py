@@ -9,11 +9,18 @@ import numpy as np
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 MODEL_LIB = "sky130A/libs.tech/combined/sky130.lib.spice"
 
-# Corners of the specification: name -> (library section, temperature in C)
+# Corners of the specification: name -> (library section, temperature in C, supply in V)
 CORNERS = {
-    "tt": ("tt", 27.0),
-    "ss_cold": ("ss", -40.0),
-    "ff_hot": ("ff", 85.0),
+    "tt": ("tt", 27.0, 1.8),
+    "ss_cold": ("ss", -40.0, 1.62),
+    "ff_hot": ("ff", 85.0, 1.98),
+}
+
+# Crossings the specification's ranges allow, run outside CI
+CROSSINGS = {
+    "sf_cold": ("sf", -40.0, 1.62),
+    "fs_cold": ("fs", -40.0, 1.62),
+    "ff_hot_lowv": ("ff", 85.0, 1.62),
 }
 
 

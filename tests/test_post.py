@@ -90,3 +90,31 @@ def test_missing_and_garbled_inputs_fail(tmp_path):
         post.read_table(CASES / "stab_missing_column.txt", ["hz", "gc_up_im"])
     (tmp_path / "sleep.txt").write_text("")
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
+
+
+def compliance_sweep(five_error, two_error):
+    points = 12
+    iref = np.full(points, 10e-6)
+    return {"iref": iref, "up": iref.copy(), "dn": iref.copy(),
+            "five": 5e-6 * (1 + five_error), "two": 2.5e-6 * (1 + two_error)}
+
+
+def test_compliance_takes_worst_over_sweeps_in_both_orders():
+    ramp = np.linspace(0, 1e-3, 12)
+    first = compliance_sweep(ramp, -2 * ramp)
+    second = compliance_sweep(-0.5 * ramp, 0.5 * ramp)
+    for tables in ([first, second], [second, first]):
+        worst = post.compliance_errors(tables)
+        assert worst["five"] == pytest.approx(0.1, rel=1e-6)
+        assert worst["two"] == pytest.approx(0.2, rel=1e-6)
+        assert worst["up"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compliance_rejects_missing_sweeps_and_bad_values(tmp_path):
+    with pytest.raises(measure.MeasurementError):
+        post.compliance_errors([])
+    broken = compliance_sweep(np.zeros(12), np.zeros(12))
+    broken["iref"][3] = 0.0
+    with pytest.raises(measure.MeasurementError):
+        post.compliance_errors([broken])
+    assert post.main(["compliance", "--dir", str(tmp_path)]) == 1

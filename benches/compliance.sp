@@ -1,0 +1,55 @@
+alertbias output compliance
+
+.include ../cir/up_mirror.sp
+.include ../cir/alertbias.sp
+.include fixture.sp
+
+* supply and reference
+vdd vdd 0 {vdd}
+xsource vdd iref_source reference_source
+viref iref_source iref 0
+
+* awake
+vpd pd_drive 0 0
+rpd pd_drive pd 1k
+
+* outputs held by bench sources, each swept in turn
+xdut vdd 0 iref pd out_up out_dn out_5u out_2u5 alertbias
+vup vdd out_up 0.45
+vdn out_dn 0 0.45
+v5u out_5u 0 0.45
+v2u5 out_2u5 0 0.45
+
+* second macro with iout_dn left open and the divided pair at 1 V
+xsource_open vdd iref_open_source reference_source
+viref_open iref_open_source iref_open 0
+xopen vdd 0 iref_open pd open_up open_dn open_5u open_2u5 alertbias
+vup_open vdd open_up 0.45
+copen_dn open_dn 0 2p
+v5u_open open_5u 0 1
+v2u5_open open_2u5 0 1
+
+.control
+set num_threads=1
+
+* iout_dn open
+op
+let open_5u = 100 * (-i(v5u_open) / (i(viref_open) / 2) - 1)
+let open_2u5 = 100 * (-i(v2u5_open) / (i(viref_open) / 4) - 1)
+echo "open_dn_5u_pct = $&open_5u"
+echo "open_dn_2u5_pct = $&open_2u5"
+
+* sweep each output from its compliance point to 1 V from its rail
+set wr_singlescale
+set wr_vecnames
+foreach source vup vdn v5u v2u5
+  dc $source 0.45 1.0 0.05
+  let iref = i(viref)
+  let up = -i(vup)
+  let dn = -i(vdn)
+  let five = -i(v5u)
+  let two = -i(v2u5)
+  wrdata compliance_$source iref up dn five two
+end
+.endc
+.end

@@ -4,7 +4,7 @@ The start-up leg sinks about 0.1 uA out of `vgp` in sleep. It is a scaled copy o
 
 The first attempt was a single long, narrow `nfet_01v8` (W=0.5 L=50 and W=1 L=100). Neither loads in ngspice ("could not find a valid modelname"), because the kit's combined library bins `nfet_01v8` only up to L = 20.2 um. A W=0.42 L=20 device loads, but fails the BSIM4 parameter check at ss, -40 C (`Pclm` is negative).
 
-The leg is therefore a stack of four W=1 L=20 devices on `vgn`, with an `nfet_01v8` W=1 L=1 switch above it that is on only in sleep. A W=1 L=20 device carries less than a fifth of the W=5 unit because of its narrow width, so the stack sinks about 1/26 of a unit.
+The leg is therefore a stack of four W=1 L=20 devices on `vgn`, with an `nfet_01v8` W=1 L=1 switch above it that is on only in sleep. A W=1 L=20 device carries less than a fifth of the W=5 unit because of its narrow width, so the stack sinks about 1/26 of a unit. The table comes from a block testbench of `ref_cell` and `pd_startup` (schematic) that was run while sizing and is not kept.
 
 | Corner | Leg current in sleep | Switch channel leakage into `vgp`, awake |
 |---|---|---|
