@@ -140,7 +140,7 @@ def plot(folder, output):
 
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.6))
     styles = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
-    for device, length, colour in (("nfet_01v8", 16.0, "C0"), ("pfet_01v8_lvt", 16.0, "C3"),
+    for device, length, colour in (("nfet_01v8", 20.0, "C0"), ("pfet_01v8_lvt", 20.0, "C3"),
                                    ("nfet_01v8_lvt", 1.0, "C2")):
         for corner, style in styles.items():
             table = Table(folder, device, length, corner)
