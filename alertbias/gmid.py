@@ -14,10 +14,10 @@ VDS_POINTS = np.round(np.arange(0.05, 1.80001, 0.05), 3)
 
 # Device types and the lengths (um) the design uses
 DEVICES = {
-    "nfet_01v8": {"polarity": "n", "lengths": [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0]},
-    "nfet_01v8_lvt": {"polarity": "n", "lengths": [0.5, 1.0, 2.0, 4.0]},
-    "pfet_01v8_lvt": {"polarity": "p", "lengths": [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0]},
-    "pfet_01v8": {"polarity": "p", "lengths": [0.5, 1.0]},
+    "nfet_01v8": {"polarity": "n", "lengths": [0.5, 1.0, 7.0, 8.0, 10.0, 20.0]},
+    "nfet_01v8_lvt": {"polarity": "n", "lengths": [0.5, 1.0, 4.0]},
+    "pfet_01v8_lvt": {"polarity": "p", "lengths": [0.35, 0.5, 4.0, 8.0, 10.0, 20.0]},
+    "pfet_01v8": {"polarity": "p", "lengths": [1.0]},
 }
 
 

@@ -79,7 +79,8 @@ def compliance_errors(tables):
     worst = {name: 0.0 for name in OUTPUTS}
     for table in tables:
         for name in OUTPUTS:
-            error = 100 * np.abs(table[name] / (SHARES[name] * table["iref"]) - 1)
+            with np.errstate(divide="ignore", invalid="ignore"):
+                error = 100 * np.abs(table[name] / (SHARES[name] * table["iref"]) - 1)
             if not np.all(np.isfinite(error)):
                 raise measure.MeasurementError("compliance sweep holds a value that is not finite")
             worst[name] = max(worst[name], float(np.max(error)))

@@ -11,7 +11,8 @@ xref3 vdn_ref vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10
 xref4 vdn_ref vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * self-cascode units
-* W=10 L=1 lvt in weak inversion sets vdn_ref 0.26 V (ss_cold) to 0.33 V (ff_hot),
+* nfet_01v8_lvt L=1 table at 0.25 uA/um: gm/ID 19 (ff_hot) to 25 (ss_cold), VGS 0.41 V to
+* 0.54 V before body effect. In weak inversion it sets vdn_ref 0.26 V (ss_cold) to 0.33 V (ff_hot),
 * where the reference units have gds/ID of 0.25 /V to 0.33 /V
 xcas1 vgn vgn vdn_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xcas2 vgn vgn vdn_ref vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -27,7 +28,7 @@ xlegcas vleg_c vgn vleg_d vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9
 xsw vbp pd_b vleg_c vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail bias diode
-* pfet_01v8_lvt W=10 L=4 at 2.5 uA: VSG 0.84 V (ss_cold) to 0.51 V (ff_hot), vdsat 0.15 V
+* pfet_01v8_lvt L=4 table at 0.25 uA/um: VSG 0.84 V (ss_cold) to 0.51 V (ff_hot), vdsat 0.15 V
 * to 0.22 V, so a tail of two such units keeps its VSD above vdsat at 1.62 V
 xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -11,6 +11,7 @@ xref3 vdp_ref vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 
 xref4 vdp_ref vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * self-cascode units
+* pfet_01v8_lvt L=0.5 table at 0.25 uA/um: gm/ID 14 to 18, VSG 0.23 V (ff_hot) to 0.66 V (ss_cold).
 * W=10 L=0.5 in weak inversion sets vdp_ref VDD - 0.25 V (ss_cold) to VDD - 0.36 V (ff_hot),
 * where the reference units have gds/ID of 0.41 /V to 0.32 /V
 xself1 vgp vgp vdp_ref vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -31,6 +32,7 @@ xdum3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 pd=4
 xdum4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=21 l=20 ad=6.09 as=6.09 pd=42.58 ps=42.58
 
 * output cascode, n-well on vd_up
+* pfet_01v8_lvt L=0.35 table at 0.125 uA/um: VSG 0.07 V (ff_hot) to 0.54 V (ss_cold).
 * Minimum length is used for its threshold roll-off. VSG is 0.54 V at ss_cold and 0.58 V at
 * sf, -40 C, which leaves gc_up 0.18 V and 0.10 V above the floor of the amplifier output.
 * The same roll-off leaves it a VSG of 0.1 V at ff_hot, so it cannot block the mirror in sleep.
@@ -46,12 +48,15 @@ xcas4 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 a
 xclamp vss pd_b vd_up vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
+* nfet_01v8 L=7 table at 0.36 uA/um: gm/ID 11.7 (ff_hot) to 15.2 (ss_cold), 49 um2 each.
+* A small pair keeps its gate load off vd_up, which sets the second pole.
 * vd_up drives the output side, so vd_up rising pulls ga_up down
 xpair_ref udiode vdp_ref utail vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xpair_up ga_up vd_up utail vss sky130_fd_pr__nfet_01v8 w=7 l=7 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * mirror loads
-* VSG at 2.5 uA follows VDD - gc_up to within 25 mV at every corner
+* pfet_01v8_lvt L=8 table at 0.063 uA/um: VSG 0.44 V (ff_hot) to 0.80 V (ss_cold), gds/ID
+* 0.02 /V, which follows VDD - gc_up to within 25 mV at every corner
 xload_ref udiode udiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xload_out ga_up udiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 

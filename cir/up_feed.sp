@@ -2,15 +2,16 @@
 
 .subckt up_feed vdd vss vgn vdn_ref vbp vgp ga_feed gc_feed
 
-* feed units
+* feed units, the reference unit
 xunit1 vd_feed vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xunit2 vd_feed vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xunit3 vd_feed vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xunit4 vd_feed vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * feed cascode
-* Held in deep weak inversion (gm/ID 23 to 34) so that gc_feed sits only 0.33 V (ff_hot)
-* to 0.51 V (fs, -40 C) above vd_feed. The lvt pair needs that room to stay saturated.
+* nfet_01v8_lvt L=0.5 table at 0.016 uA/um: gm/ID 22 (ff_hot) to 33 (ss_cold), VGS 0.27 V
+* to 0.45 V without body effect. Deep weak inversion keeps gc_feed low enough above vd_feed
+* for the lvt pair to stay saturated.
 xcas1 vgp gc_feed vd_feed vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xcas2 vgp gc_feed vd_feed vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
 xcas3 vgp gc_feed vd_feed vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 ad=46.4 as=46.4 pd=320.6 ps=320.6
@@ -21,13 +22,16 @@ xtail1 ftail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=2
 xtail2 ftail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
+* pfet_01v8_lvt L=10 table at 0.125 uA/um: gm/ID 6.9 (ff_hot) to 10.1 (ss_cold), gds/ID
+* 0.035 /V to 0.063 /V at 0.4 V, 200 um2 each for an offset under 1 mV.
 * The n-well goes to vdd, not to ftail, because the body effect adds the VSG that keeps
 * the output side saturated. vd_feed drives the output side, so vd_feed rising pulls ga_feed down.
 xpair_ref fdiode vdn_ref ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xpair_feed ga_feed vd_feed ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * mirror loads
-* VGS at 2.5 uA follows gc_feed to within 25 mV from ss_cold to ff_hot
+* nfet_01v8 L=10 table at 0.36 uA/um: VGS 0.66 V (ff_hot) to 0.74 V (ss_cold), which follows
+* gc_feed to within 25 mV, so the amplifier's systematic offset stays small
 xload_ref fdiode fdiode vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xload_out ga_feed fdiode vss vss sky130_fd_pr__nfet_01v8 w=7 l=10 ad=2.03 as=2.03 pd=14.58 ps=14.58
 

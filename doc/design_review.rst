@@ -24,8 +24,8 @@ run that covers it. A covering item that does not exist yet is listed in
      - The turnaround units are ``pfet_01v8_lvt``. An NMOS follower driving
        ``vgp`` is kept as the fallback.
      - ``dc`` prints ``vgp_v`` and ``vds_feed_cascode_v``; rows error_up,
-       supply_up and mismatch_up; the crossing run with the ``sf`` and ``fs``
-       libraries at -40 C and 1.62 V (block runs, recorded in the closing notes).
+       supply_up and mismatch_up; ``make crossings`` runs ``dc`` and ``stab``
+       with the ``sf`` and ``fs`` libraries at -40 C and 1.62 V.
    * - 2
      - The up loop's NMOS-input amplifier cannot pull its output down to the
        PMOS cascode gate at ``ss_cold``, so the loop does not regulate.
@@ -34,7 +34,7 @@ run that covers it. A covering item that does not exist yet is listed in
        n-well on its own source, and an ``nfet_01v8`` input pair. At least
        100 mV of margin at ``ss_cold`` and 50 mV at the crossings.
      - ``stab`` prints ``loop_gain_up_db`` beside ``pm_up_deg``; rows
-       phase_margin_up and error_up at ``ss_cold``.
+       phase_margin_up and error_up at ``ss_cold``; ``make crossings``.
    * - 3
      - The units sit in the knee, where gds/ID reaches 1 /V. A 40 dB amplifier
        whose output sits far from its diode node leaves millivolts of offset,
@@ -44,7 +44,9 @@ run that covers it. A covering item that does not exist yet is listed in
        50 mV, every amplifier has 50 dB or more, and gds/ID stays at or below
        0.5 /V.
      - error rows at every corner and the 0.05% stretch rows; ``stab`` prints
-       each loop's DC gain.
+       each loop's DC gain. The 50 dB rule is not met (29 dB to 45 dB at the
+       sign-off corners) and stands in ``signoff/pending``, while every error
+       row is met because the load diodes track their gates.
    * - 4
      - Sizes taken from typical tables give a true 3-sigma near 1.31% at
        ``ss_cold``, so a 50-sample estimate can exceed 1.5%.
@@ -75,8 +77,9 @@ run that covers it. A covering item that does not exist yet is listed in
      - medium
      - The divided pair's cascodes are long enough to hold the error under
        0.1% from 0.45 V to 1 V.
-     - the ``compliance`` bench, both orders; not built yet and listed as
-       pending.
+     - the ``compliance`` bench, both orders, with the project's rows
+       compliance_5u and compliance_2u5. They read 0.107% at ``ff_hot``, which
+       stands in ``signoff/pending``.
    * - 8
      - A standard-threshold PMOS input pair at ``vdn_ref`` leaves its tail no
        VSD at 1.62 V.
@@ -84,3 +87,25 @@ run that covers it. A covering item that does not exist yet is listed in
      - PMOS-input pairs, tails and the bias diode are lvt.
      - rows phase_margin_feed and phase_margin_dn at ``ss_cold``; ``stab``
        prints each loop's DC gain.
+   * - 9
+     - The extracted ``up_core`` is simulated with capacitance only. About
+       12.5 ohm of unequal source wiring between the PMOS reference and
+       mirror units moves ``iout_up`` by 0.1%, which such an extraction cannot
+       see, so the extracted row would pass a drawn error.
+     - high
+     - The drawn core must be simulated with the resistance of its ``vdd`` and
+       source wiring, from Magic's resistance extraction or computed from the
+       drawn geometry, and both groups are fed symmetrically in metal.
+     - the drawn ``up_core`` and its ``core`` bench are not built yet; the rule
+       stands in their row of ``signoff/pending``.
+   * - 10
+     - With ``iout_dn`` left open, the down loop loses its drain and drives
+       ``gc_dn`` to the top of its range, so ``iout_5u`` at 1 V reads 2.0% to
+       2.1% high. Every locked row loads ``iout_dn`` and cannot see it.
+     - medium
+     - The pin table states that ``iout_dn`` must be loaded and held at 0.45 V
+       or more whenever the divided pair is used. A sense leg of its own would
+       cost the divided pair its match to ``iout_dn`` when the outputs sit at
+       different voltages, so the architecture is kept.
+     - the ``compliance`` bench prints ``open_dn_5u_pct`` and
+       ``open_dn_2u5_pct``, kept as stretch rows that are printed every run.
