@@ -41,11 +41,12 @@ xcas2 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 a
 xcas3 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcas4 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* sleep drain clamp
-* The output cascode still conducts at VSG = 0 at ff_hot, so in sleep the mirror's copy of
-* the start-up leg current is sunk here and vd_up falls, which turns the cascode hard off.
-* Standard-VT with its gate at vdd when awake, it leaks femtoamperes into vd_up.
-xclamp vss pd_b vd_up vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* sleep drain tie
+* The output cascode still conducts at VSG = 0 at ff_hot, so in sleep this switch ties
+* vd_up to vgp. The mirror units then share the start-up leg with the reference as
+* diodes, and vd_up sits below vdd by a diode drop, which turns the cascode off.
+* Standard-VT with its gate at vdd when awake, it leaks femtoamperes into vgp.
+xtie vgp pd_b vd_up vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * nfet_01v8 L=7 table at 0.36 uA/um: gm/ID 11.7 (ff_hot) to 15.2 (ss_cold), 49 um2 each.

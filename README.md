@@ -58,9 +58,9 @@ The figures below are the worst of the three sign-off corners (tt at 1.8 V and 2
 | Output change, 1.62 V to 1.98 V, -40 C and 85 C | 0.2% | 0.014% (iout_2u5) | ss_cold at -40 C | schematic, `signoff run` |
 | iout_up error, 3 sigma of 50 mismatch samples | 1.5% | 0.78% | ss_cold | schematic, `signoff run` |
 | Phase margin, up / feed / down loop | 50 deg | 64.8 / 68.5 / 67.8 deg | ff_hot, ff_hot, tt | schematic, `signoff run` |
-| Wake-up after pd falls, last output within 0.5% | 3 us | 1.75 us | ss_cold | schematic, `signoff run` |
+| Wake-up after pd falls, last output within 0.5% | 3 us | 1.74 us | ss_cold | schematic, `signoff run` |
 | Start-up after a 10 us supply ramp | 3 us | 0.82 us | ff_hot | schematic, `signoff run` |
-| Sleep supply current | 0.5 uA | 0.26 uA | ff_hot | schematic, `signoff run` |
+| Sleep supply current | 0.5 uA | 0.21 uA | ff_hot | schematic, `signoff run` |
 | Active supply current with the outputs | 120 uA | 37.8 uA | tt | schematic, `signoff run` |
 | iout_up noise at 100 kHz, from .noise (stretch) | 5 pA/rtHz | 2.58 pA/rtHz | ff_hot | schematic, `signoff run` |
 | Divided pair error, outputs from 0.45 V to 1 V | 0.1% (own) | 0.107% | ff_hot | schematic, `signoff run` |

@@ -10,4 +10,6 @@ The cascode is now 4 x `pfet_01v8_lvt` W=20 L=0.35 with its n-well on `vd_up`. T
 
 The short cascode still conducts at a VSG of 0 V at ff_hot. In sleep the mirror units copy the start-up leg's 0.1 uA out of `vgp`, and that copy reached `iout_up`, which carried 1.24% of the reference at ff_hot against the 1% that the function row allows (block testbench, schematic, not kept). A longer cascode would block it but would remove the margin at the `sf` crossing.
 
-A `pfet_01v8` clamp from `vd_up` to `vss`, gated by `pd_b`, now takes the mirror's copy in sleep. `vd_up` falls towards the clamp's threshold, which turns the cascode hard off. The copy adds about 0.1 uA to the sleep current, which the sleep_current row still holds (0.26 uA at ff_hot in the `signoff run` of the schematic), and the function row reads 4 outputs at every corner.
+A first fix clamped `vd_up` to `vss` in sleep. It held `iout_up` near zero, but it added a second path from `vdd` to `vss` in sleep, carrying the mirror's copy of the leg, and the macro must keep the start-up leg as its only such path.
+
+A `pfet_01v8` switch gated by `pd_b` now ties `vd_up` to `vgp` in sleep instead. The mirror units become diodes beside the reference and share the leg's current, so no current is added, and `vd_up` sits a diode drop below `vdd`, which leaves the cascode at a negative VSG. In the `macro` bench at ff_hot (schematic, `signoff sim signoff/alertbias.toml macro --corner ff_hot`) `iout_up` carries 77 nA in sleep, 0.77% of the reference, and the sleep current is 0.21 uA (`sleep` bench at ff_hot).
