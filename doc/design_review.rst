@@ -45,7 +45,7 @@ run that covers it. A covering item that does not exist yet is listed in
        0.5 /V.
      - error rows at every corner and the 0.05% stretch rows; ``stab`` prints
        each loop's DC gain. The 50 dB rule is not met (29 dB to 45 dB at the
-       sign-off corners) and stands in ``signoff/pending``, while every error
+       sign-off corners in ``signoff run``, schematic) and stands in ``signoff/pending``, while every error
        row is met because the load diodes track their gates.
    * - 4
      - Sizes taken from typical tables give a true 3-sigma near 1.31% at
@@ -78,8 +78,8 @@ run that covers it. A covering item that does not exist yet is listed in
      - The divided pair's cascodes are long enough to hold the error under
        0.1% from 0.45 V to 1 V.
      - the ``compliance`` bench, both orders, with the project's rows
-       compliance_5u and compliance_2u5. They read 0.107% at ``ff_hot``, which
-       stands in ``signoff/pending``.
+       compliance_5u and compliance_2u5. They read 0.107% at ``ff_hot`` in ``signoff run``
+       (schematic), which stands in ``signoff/pending``.
    * - 8
      - A standard-threshold PMOS input pair at ``vdn_ref`` leaves its tail no
        VSD at 1.62 V.
@@ -101,7 +101,7 @@ run that covers it. A covering item that does not exist yet is listed in
    * - 10
      - With ``iout_dn`` left open, the down loop loses its drain and drives
        ``gc_dn`` to the top of its range, so ``iout_5u`` at 1 V reads 2.0% to
-       2.1% high. Every locked row loads ``iout_dn`` and cannot see it.
+       2.1% high (``compliance`` bench, schematic). Every locked row loads ``iout_dn`` and cannot see it.
      - medium
      - The pin table states that ``iout_dn`` must be loaded and held at 0.45 V
        or more whenever the divided pair is used. A sense leg of its own would
