@@ -83,11 +83,7 @@ def crossings(folder):
         require(dc, ["err_up_pct", "err_dn_pct", "err_5u_pct", "err_2u5_pct", "vgp_v",
                      "vds_feed_cascode_v"], "dc")
         work, _ = run_bench("stab", corner, folder)
-        names = ["hz"] + [f"{node}_{loop}_{part}" for loop in ("up", "feed", "dn")
-                          for node in ("ga", "gc") for part in ("re", "im")]
-        table = post.read_table(work / "stab.txt", names)
-        loops = {loop: post.measure.loop_figures(table["hz"], post.loop_table(table, loop))
-                 for loop in ("up", "feed", "dn")}
+        loops = post.stab_figures(work)
         print(f"{corner:12} {dc['err_up_pct']:9.4f} {dc['err_dn_pct']:9.4f} {dc['err_5u_pct']:9.4f} "
               f"{dc['err_2u5_pct']:9.4f} {dc['vgp_v']:7.3f} {dc['vds_feed_cascode_v']:10.3f} "
               f"{loops['up'][2]:6.1f} {loops['feed'][2]:7.1f} {loops['dn'][2]:6.1f} "

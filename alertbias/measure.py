@@ -41,7 +41,7 @@ def settle_time(time, signal, start, band=0.005, final=None, tail=0.2e-6):
     outside &= after
     if not np.any(outside):
         return 0.0
-    index = int(np.nonzero(outside)[-1][-1])
+    index = int(np.nonzero(outside)[0][-1])
     if index == len(time) - 1:
         raise MeasurementError("signal is still outside the band at the end")
     # interpolate the crossing back into the band

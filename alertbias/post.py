@@ -87,10 +87,21 @@ def compliance_errors(tables):
     return worst
 
 
+LOOPS = ("up", "feed", "dn")
+
+
 def loop_table(table, loop):
     amplifier = table[f"ga_{loop}_re"] + 1j * table[f"ga_{loop}_im"]
     gate = table[f"gc_{loop}_re"] + 1j * table[f"gc_{loop}_im"]
     return -amplifier / gate
+
+
+def stab_figures(folder):
+    """DC gain in dB, unity-gain frequency and phase margin of each loop."""
+    names = ["hz"] + [f"{node}_{loop}_{part}" for loop in LOOPS
+                      for node in ("ga", "gc") for part in ("re", "im")]
+    table = read_table(Path(folder) / "stab.txt", names)
+    return {loop: measure.loop_figures(table["hz"], loop_table(table, loop)) for loop in LOOPS}
 
 
 def main(argv=None):
@@ -120,11 +131,7 @@ def main(argv=None):
             for name, key in zip(OUTPUTS, ("up", "dn", "5u", "2u5")):
                 print(f"worst_{key}_pct = {worst[name]:.5f}")
         else:
-            names = ["hz"] + [f"{node}_{loop}_{part}" for loop in ("up", "feed", "dn")
-                                     for node in ("ga", "gc") for part in ("re", "im")]
-            table = read_table(folder / "stab.txt", names)
-            for loop in ("up", "feed", "dn"):
-                gain_db, unity, margin = measure.loop_figures(table["hz"], loop_table(table, loop))
+            for loop, (gain_db, unity, margin) in stab_figures(folder).items():
                 print(f"loop_gain_{loop}_db = {gain_db:.2f}")
                 print(f"f_unity_{loop}_mhz = {unity / 1e6:.4f}")
                 print(f"pm_{loop}_deg = {margin:.2f}")

@@ -45,3 +45,20 @@ xrep_2u5 rep_2u5 rep_2u5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=1 ad=0.725 as=0
 bsup_2u5 src_2u5 vss v = min(v(vdd), max(0, 0.45 + v(vdd) - v(rep_2u5)))
 
 .ends output_loads
+
+* the macro with its reference, ammeters and loads
+* Currents read as i(v.xbench.viup) and the like, and inner nets as
+* v(xbench.xdut.vgp). The reference returns to vdd, not to the macro's own
+* supply pin, so idd excludes it.
+.subckt loaded_macro vdd pd_drive
+vidd vdd vdd_macro 0
+xsource vdd iref_source reference_source
+viref iref_source iref 0
+rpd pd_drive pd 1k
+xdut vdd_macro 0 iref pd out_up out_dn out_5u out_2u5 alertbias
+viup out_up load_up 0
+vidn load_dn out_dn 0
+vi5u load_5u out_5u 0
+vi2u5 load_2u5 out_2u5 0
+xloads vdd 0 load_up load_dn load_5u load_2u5 output_loads
+.ends loaded_macro

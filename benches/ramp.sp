@@ -4,27 +4,16 @@ alertbias supply ramp start-up
 .include ../cir/alertbias.sp
 .include fixture.sp
 
-* supply and reference
+* supply
 * 10 us supply ramp
 vdd vdd 0 pwl(0 0 10u {vdd})
-vidd vdd vdd_macro 0
-xsource vdd iref_source reference_source
-viref iref_source iref 0
 
 * awake throughout
 vpd pd_drive 0 0
-rpd pd_drive pd 1k
 
-xdut vdd_macro 0 iref pd out_up out_dn out_5u out_2u5 alertbias
+xbench vdd pd_drive loaded_macro
 
-* ammeters and loads
-viup out_up load_up 0
-vidn load_dn out_dn 0
-vi5u load_5u out_5u 0
-vi2u5 load_2u5 out_2u5 0
-xloads vdd 0 load_up load_dn load_5u load_2u5 output_loads
-
-.save v(vdd) v(pd) i(viup) i(vidn) i(vi5u) i(vi2u5) i(viref)
+.save v(vdd) v(xbench.pd) i(v.xbench.viup) i(v.xbench.vidn) i(v.xbench.vi5u) i(v.xbench.vi2u5) i(v.xbench.viref)
 
 * trapezoidal integration lets the reference drift in long transients
 .option method=gear
@@ -36,12 +25,12 @@ set wr_vecnames
 tran 10n 20u
 
 * outputs in amperes
-let up = i(viup)
-let dn = i(vidn)
-let five = i(vi5u)
-let two = i(vi2u5)
+let up = i(v.xbench.viup)
+let dn = i(v.xbench.vidn)
+let five = i(v.xbench.vi5u)
+let two = i(v.xbench.vi2u5)
 let vdd = v(vdd)
-let pd = v(pd)
+let pd = v(xbench.pd)
 wrdata ramp.txt vdd pd up dn five two
 .endc
 .end
