@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup tables sim-typ corners mc-lowv layout extract check test signoff
+.PHONY: setup tables sim-typ corners mc-lowv layout extract check test signoff datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
@@ -32,6 +32,10 @@ extract: layout
 signoff: setup layout
 	signoff run signoff/alertbias.toml
 	signoff run signoff/up_core.toml
+
+# reads the tables that signoff leaves and the records in doc/results
+datasheet: signoff
+	$(PYTHON) -m alertbias.datasheet
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,985 @@
+"""alertbias datasheet"""
+
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from alertbias import figures, post, record
+from alertbias.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+OUTPUTS = ("up", "dn", "5u", "2u5")
+PINS = {"up": "iout_up", "dn": "iout_dn", "5u": "iout_5u", "2u5": "iout_2u5"}
+SHARES = {"up": 1.0, "dn": 1.0, "5u": 0.5, "2u5": 0.25}
+WAVE_COLUMNS = {"up": "up", "dn": "dn", "5u": "five", "2u5": "two"}
+LOOP_NAMES = {"up": "up loop", "feed": "feed loop", "dn": "down loop"}
+
+MACRO_RUN = "signoff run signoff/alertbias.toml"
+CORE_RUN = "signoff run signoff/up_core.toml"
+CORNERS_RUN = "make corners"
+MISMATCH_RUN = "make mc-lowv"
+MODEL_RUN = "make model"
+NOT_RUN = "not run"
+
+# rows of signoff's tables, in the order of the datasheet
+MACRO_ROWS = [
+    ("error_up", "Systematic error of iout_up"),
+    ("error_dn", "Systematic error of iout_dn"),
+    ("error_5u", "Systematic error of iout_5u"),
+    ("error_2u5", "Systematic error of iout_2u5"),
+    ("supply_up", "Change of iout_up from 1.62 V to 1.98 V"),
+    ("supply_dn", "Change of iout_dn from 1.62 V to 1.98 V"),
+    ("supply_5u", "Change of iout_5u from 1.62 V to 1.98 V"),
+    ("supply_2u5", "Change of iout_2u5 from 1.62 V to 1.98 V"),
+    ("mismatch_up", "Error of iout_up, mean -/+ 3 sigma"),
+    ("phase_margin_up", "Phase margin of the up loop"),
+    ("phase_margin_feed", "Phase margin of the feed loop"),
+    ("phase_margin_dn", "Phase margin of the down loop"),
+    ("wake_pd", "Wake-up time after pd falls, last output within 0.5%"),
+    ("wake_ramp", "Start-up time after a 10 us supply ramp ends, last output within 0.5%"),
+    ("sleep_current", "Supply current asleep, reference excluded"),
+    ("active_current", "Supply current awake with the outputs loaded, reference excluded"),
+    ("noise_up", "Noise of iout_up at 100 kHz, from .noise"),
+    ("compliance_up", "Error of iout_up from 0.45 V to 1 V below vdd"),
+    ("compliance_dn", "Error of iout_dn, any output from 0.45 V to 1 V from its rail"),
+    ("compliance_5u", "Error of iout_5u, any output from 0.45 V to 1 V from its rail"),
+    ("compliance_2u5", "Error of iout_2u5, any output from 0.45 V to 1 V from its rail"),
+    ("compliance_point_up", "Distance of iout_up from vdd at its load"),
+    ("compliance_point_dn", "Distance of iout_dn from vss at its load"),
+    ("compliance_point_5u", "Distance of iout_5u from vss at its load"),
+    ("compliance_point_2u5", "Distance of iout_2u5 from vss at its load"),
+    ("function", "Outputs right when awake, asleep and awake again"),
+    ("model_agreement", "Model against transistors, iout_up error over the supply sweep at tt"),
+]
+CORE_ROWS = [
+    ("error_up_extracted", "Systematic error of iout_up, up path with the extracted up_core"),
+    ("source_wiring", "Error of iout_up from unequal source wiring of up_core"),
+]
+OPEN_ROWS = [
+    ("open_dn_5u", "Error of iout_5u at 1 V with iout_dn open"),
+    ("open_dn_2u5", "Error of iout_2u5 at 1 V with iout_dn open"),
+]
+# rows that the datasheet shows under another name
+SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
+                   "error_dn_stretch": "error_dn", "error_5u_stretch": "error_5u",
+                   "error_2u5_stretch": "error_2u5"}
+# rows that a run may lack while they stand in the pending list
+OPTIONAL_ROWS = {"model_agreement"}
+FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
+
+MODEL_FIGURE = re.compile(r"^model_(err|dvdd|sigma|noise)_(up|dn|5u|2u5)_(pct|pa)$")
+MODEL_KINDS = {"err": "Systematic error", "dvdd": "Change from 1.62 V to 1.98 V",
+               "sigma": "Mismatch sigma", "noise": "Noise"}
+UNITS = {"pct": "%", "pa": "pA/rtHz", "pp": "pp"}
+
+
+class DatasheetError(MeasurementError):
+    pass
+
+
+# number formatting
+
+def number(value, digits=3):
+    """A value to `digits` significant figures, in plain decimals."""
+    if value == 0:
+        return "0"
+    text = np.format_float_positional(value, precision=digits, unique=False, fractional=False, trim="-")
+    return text.rstrip(".")
+
+
+def spread(values):
+    """Least and greatest of (corner, value) pairs, as (corner, value) each."""
+    if not values:
+        raise DatasheetError("no values to take a spread of")
+    least = min(values, key=lambda item: item[1])
+    greatest = max(values, key=lambda item: item[1])
+    return least, greatest
+
+
+# reading the inputs
+
+def source_label(netlist, extracted):
+    """Source of a signoff value as the datasheet names it."""
+    if netlist == "schematic":
+        return ", ".join(["schematic"] + [f"{cell} extracted" for cell in extracted])
+    if netlist == "layout":
+        return "extracted layout"
+    if netlist == "model":
+        return "model"
+    raise DatasheetError(f"values name an unknown netlist {netlist!r}")
+
+
+RECORD_SOURCE = re.compile(r"^schematic(?:, with (.+) from its extracted layout)?$")
+
+
+def record_source(text, path):
+    """Source line of a record, such as 'schematic, with up_core from its extracted layout'."""
+    match = RECORD_SOURCE.match(text.rstrip("."))
+    if not match:
+        raise DatasheetError(f"{path}: source {text!r} not understood")
+    cells = match.group(1).split(", ") if match.group(1) else []
+    return source_label("schematic", cells)
+
+
+def read_csv(path, columns):
+    """Comment lines and rows of a CSV with '#' comments; every column must be there."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"no table at {path}")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    numbered = [(index, line) for index, line in enumerate(lines, start=1)
+                if line.strip() and not line.startswith("#")]
+    if not numbered:
+        raise DatasheetError(f"{path} is empty")
+    parsed = list(csv.reader([line for _, line in numbered]))
+    header = [name.strip() for name in parsed[0]]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise DatasheetError(f"{path} lacks the columns {missing}")
+    rows = []
+    for (line_number, _), fields in zip(numbered[1:], parsed[1:]):
+        if len(fields) != len(header):
+            raise DatasheetError(f"{path}:{line_number}: {len(fields)} fields, {len(header)} expected")
+        rows.append((line_number, dict(zip(header, (field.strip() for field in fields)))))
+    if not rows:
+        raise DatasheetError(f"{path} holds no rows")
+    return comments, rows
+
+
+def to_number(text, path, line_number, name):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise DatasheetError(f"{path}:{line_number}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}:{line_number}: {name} is {text}")
+    return value
+
+
+def comment_value(comments, key, path):
+    found = [comment[len(key) + 1:].strip() for comment in comments if comment.startswith(key + ":")]
+    if len(found) != 1:
+        raise DatasheetError(f"{path} has no single '# {key}:' line")
+    return found[0]
+
+
+def read_signoff(out):
+    """Values of one signoff run by (row, condition), each a list of (corner, value)."""
+    out = Path(out)
+    path = out / "spec" / "values.csv"
+    rows = figures.read_values(out)
+    values, units, netlists = {}, {}, {}
+    for line_number, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            raise DatasheetError(f"{path}:{line_number}: the line does not hold five fields")
+        corner, condition = record.split_where(row["where"])
+        value = to_number(row["value"], path, line_number, row["row"])
+        values.setdefault((row["row"], condition), []).append((corner, value))
+        units[row["row"]] = row["unit"]
+        netlists.setdefault(row["row"], set()).add(row["netlist"])
+    for name, found in netlists.items():
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: {name} names several netlists {sorted(found)}")
+    return {"path": path, "values": values, "units": units,
+            "netlists": {name: found.pop() for name, found in netlists.items()}}
+
+
+def read_corners(path):
+    """The corners record: source, corners in order and values by (figure, condition)."""
+    comments, rows = read_csv(path, ["figure", "condition", "corner", "value", "unit"])
+    source = record_source(comment_value(comments, "Source", path), path)
+    corners, values, units = [], {}, {}
+    for line_number, row in rows:
+        value = to_number(row["value"], path, line_number, row["figure"])
+        if row["corner"] not in corners:
+            corners.append(row["corner"])
+        values.setdefault((row["figure"], row["condition"]), []).append((row["corner"], value))
+        units[row["figure"]] = row["unit"]
+    return {"path": Path(path), "source": source, "corners": corners, "values": values, "units": units}
+
+
+def read_mismatch(path):
+    """Every sample of the mismatch record, as arrays by output."""
+    names = [f"dev_{output}_pct" for output in OUTPUTS]
+    comments, rows = read_csv(path, ["sample", *names])
+    source = record_source(comment_value(comments, "Source", path), path)
+    samples = {output: [] for output in OUTPUTS}
+    for index, (line_number, row) in enumerate(rows, start=1):
+        if row["sample"] != str(index):
+            raise DatasheetError(f"{path}:{line_number}: sample {row['sample']!r}, {index} expected")
+        for output, name in zip(OUTPUTS, names):
+            samples[output].append(to_number(row[name], path, line_number, name))
+    if len(rows) < 2:
+        raise DatasheetError(f"{path} holds fewer than two samples")
+    return {"path": Path(path), "source": source,
+            "samples": {output: np.array(found) for output, found in samples.items()}}
+
+
+def mismatch_figures(samples):
+    """Mean, sigma and the ends of mean -/+ 3 sigma of a set of samples."""
+    mean = float(np.mean(samples))
+    sigma = float(np.std(samples, ddof=1))
+    return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
+
+
+def model_label(figure):
+    """Label and unit of a figure of the model."""
+    if figure == "model_yield_pct":
+        return "Yield, all four outputs within 1.5% of their share", "%"
+    if figure == "agree_up_pp":
+        return "Model against transistors, iout_up error over the supply sweep", "pp"
+    match = MODEL_FIGURE.match(figure)
+    if not match:
+        raise DatasheetError(f"model figure {figure!r} not understood")
+    kind, output, unit = match.groups()
+    if kind == "noise" and unit == "pa":
+        return f"Noise of {PINS[output]} at 100 kHz", UNITS[unit]
+    if kind == "noise":
+        return f"Noise of {PINS[output]}, in % of its share", UNITS[unit]
+    return f"{MODEL_KINDS[kind]} of {PINS[output]}", UNITS[unit]
+
+
+def read_model(path):
+    """The model's figures, by figure and then corner."""
+    _, rows = read_csv(path, ["corner", "figure", "value"])
+    found = {}
+    for line_number, row in rows:
+        if row["corner"] not in CORNERS:
+            raise DatasheetError(f"{path}:{line_number}: unknown corner {row['corner']!r}")
+        try:
+            model_label(row["figure"])
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}:{line_number}: {error}") from None
+        value = to_number(row["value"], path, line_number, row["figure"])
+        cells = found.setdefault(row["figure"], {})
+        if row["corner"] in cells:
+            raise DatasheetError(f"{path}:{line_number}: {row['figure']} at {row['corner']} is given twice")
+        cells[row["corner"]] = value
+    for figure in ("model_yield_pct", "agree_up_pp"):
+        if figure not in found:
+            raise DatasheetError(f"{path} gives no {figure}")
+    return found
+
+
+def read_model_sweep(path):
+    """The supply sweep of the model and the transistors, by (corner, output)."""
+    _, rows = read_csv(path, ["corner", "vdd_v", "output", "transistor_pct", "model_pct"])
+    found = {}
+    for line_number, row in rows:
+        if row["corner"] not in CORNERS:
+            raise DatasheetError(f"{path}:{line_number}: unknown corner {row['corner']!r}")
+        if row["output"] not in OUTPUTS:
+            raise DatasheetError(f"{path}:{line_number}: unknown output {row['output']!r}")
+        point = [to_number(row[name], path, line_number, name)
+                 for name in ("vdd_v", "transistor_pct", "model_pct")]
+        found.setdefault((row["corner"], row["output"]), []).append(point)
+    sweeps = {}
+    for corner in CORNERS:
+        for output in OUTPUTS:
+            points = found.get((corner, output), [])
+            if len(points) < 2:
+                raise DatasheetError(f"{path} sweeps {output} at {corner} over {len(points)} points, "
+                                     "two or more expected")
+            sweeps[corner, output] = np.array(sorted(points))
+    return sweeps
+
+
+def read_area(out):
+    path = Path(out) / "report.json"
+    if not path.is_file():
+        raise DatasheetError(f"no report at {path}")
+    try:
+        report = json.loads(path.read_text())
+        area = float(report["figures"]["up_core.area_um2"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path} gives no area of up_core ({error})") from None
+    return area
+
+
+def bench_folder(out, bench, corner):
+    folder = figures.bench_run(out, bench, corner)
+    if not folder.is_dir():
+        raise DatasheetError(f"no run folder at {folder}")
+    return folder
+
+
+def read_waves(out):
+    """Wake, ramp, loop and compliance tables of the three corners."""
+    waves = {"wake": {}, "ramp": {}, "stab": {}, "loops": {}, "compliance": {}}
+    columns = ["time", "vdd", "pd", *post.OUTPUTS]
+    for corner in CORNERS:
+        for bench in ("wake", "ramp"):
+            folder = bench_folder(out, bench, corner)
+            table = post.read_table(folder / f"{bench}.txt", columns)
+            start, settle = post.settle_figure(table, None if bench == "wake" else "vdd")
+            waves[bench][corner] = (table, start, settle)
+        folder = bench_folder(out, "stab", corner)
+        names = ["hz"] + [f"{name}_{loop}_{part}" for loop in post.LOOPS
+                          for name in ("ga", "gc", "ia", "ic") for part in ("re", "im")]
+        table = post.read_table(folder / "stab.txt", names)
+        waves["stab"][corner] = (table["hz"], {loop: post.loop_table(table, loop) for loop in post.LOOPS})
+        found = figures.read_run(folder)
+        waves["loops"][corner] = figures.require(
+            found, [f"{kind}_{loop}_{unit}" for loop in post.LOOPS
+                    for kind, unit in (("loop_gain", "db"), ("f_unity", "mhz"))], folder / "post.log")
+        folder = bench_folder(out, "compliance", corner)
+        waves["compliance"][corner] = {
+            output: post.read_table(folder / f"compliance_v{output}", ["iref", *post.OUTPUTS])
+            for output in OUTPUTS}
+    return waves
+
+
+# tables
+
+def limit_text(spec, siblings=()):
+    if "min" in spec and "max" in spec:
+        text = f"{spec['min']:g} to {spec['max']:g}"
+    elif "min" in spec:
+        text = f"at least {spec['min']:g}"
+    elif "max" in spec:
+        text = f"at most {spec['max']:g}"
+    else:
+        raise DatasheetError(f"row {spec['name']} has no limit")
+    if spec.get("stretch"):
+        text += " (stretch)"
+    for sibling in siblings:
+        text += f", stretch {limit_text({key: value for key, value in sibling.items() if key != 'stretch'})}"
+    return text
+
+
+def stretch_siblings(specs, name):
+    """Stretch rows that judge the same figure as row `name`."""
+    figure = specs[name]["figure"]
+    return [spec for other, spec in specs.items()
+            if other != name and spec.get("stretch") and spec["figure"] == figure]
+
+
+def cell(pair, digits, every=False):
+    corner, value = pair
+    return f"{number(value, digits)} ({'every corner' if every else corner})"
+
+
+def min_typ_max(values, digits):
+    """Min, typical and max cells of a row's values over the corners."""
+    least, greatest = spread(values)
+    every = len({corner for corner, _ in values}) > 1 and least[1] == greatest[1]
+    typical = [value for corner, value in values if corner == "tt"]
+    typ = number(typical[0], digits) if len(typical) == 1 else NOT_RUN
+    return cell(least, digits, every), typ, cell(greatest, digits, every)
+
+
+def condition_text(condition):
+    match = re.match(r"^temp=(-?\d+(?:\.\d+)?)$", condition)
+    if match:
+        return f", at {match.group(1)} C"
+    match = re.match(r"^3sigma of (\d+) samples$", condition)
+    if match:
+        return f", {match.group(1)} mismatch samples"
+    return f", {condition}" if condition else ""
+
+
+def stale_rows(macro, corners_record):
+    """Rows whose typical values in the corners record differ from the sign-off run's."""
+    stale = set()
+    for key, values in macro["values"].items():
+        here = [value for corner, value in values if corner == "tt"]
+        there = [value for corner, value in corners_record["values"].get(key, []) if corner == "tt"]
+        if not here or not there:
+            continue
+        if len(here) != len(there) or not np.allclose(here, there, rtol=1e-3, atol=0):
+            stale.add(key[0] + condition_text(key[1]))
+    return sorted(stale)
+
+
+def check_rows(run, catalogue, path):
+    """Every row of a run must have its place in the datasheet."""
+    known = {name for name, _ in catalogue} | set(SHOWN_ELSEWHERE) | {name for name, _ in OPEN_ROWS}
+    for name, _ in run["values"]:
+        if name not in known:
+            raise DatasheetError(f"{path} holds row {name}, which the datasheet does not place")
+    present = {name for name, _ in run["values"]}
+    for name, _ in catalogue:
+        if name not in present and name not in OPTIONAL_ROWS:
+            raise DatasheetError(f"{path} holds no row {name}")
+
+
+def signoff_lines(run, catalogue, specs, extracted, command):
+    lines = []
+    for name, label in catalogue:
+        keys = [key for key in run["values"] if key[0] == name]
+        for key in keys:
+            digits = 4 if name in FOUR_DIGITS else 3
+            low, typ, high = min_typ_max(run["values"][key], digits)
+            if name not in specs:
+                raise DatasheetError(f"row {name} has no limit in the configuration")
+            limit = limit_text(specs[name], stretch_siblings(specs, name))
+            source = source_label(run["netlists"][name], extracted)
+
+            # the wiring figure is computed from the drawn geometry, which the extraction cannot see
+            if name == "source_wiring":
+                source = "drawn layout"
+            lines.append(f"| {label}{condition_text(key[1])} | {low} | {typ} | {high} | "
+                         f"{run['units'][name]} | {limit} | {source} | `{command}` |")
+    return lines
+
+
+def loop_lines(loops, source):
+    lines = []
+    for loop in post.LOOPS:
+        for kind, unit, label in (("loop_gain", "db", "DC loop gain"), ("f_unity", "mhz", "Unity-gain frequency")):
+            values = [(corner, loops[corner][f"{kind}_{loop}_{unit}"]) for corner in CORNERS]
+            low, typ, high = min_typ_max(values, 3)
+            shown = "dB" if unit == "db" else "MHz"
+            lines.append(f"| {label} of the {LOOP_NAMES[loop]} | {low} | {typ} | {high} | {shown} | "
+                         f"not specified | {source} | `{MACRO_RUN}` |")
+    return lines
+
+
+def model_rows(model, names):
+    lines = []
+    for figure in names:
+        label, unit = model_label(figure)
+        values = [(corner, model[figure][corner]) for corner in CORNERS if corner in model[figure]]
+        low, typ, high = min_typ_max(values, model_digits(figure))
+        limit = "at most 0.05" if figure == "agree_up_pp" else "not specified"
+        lines.append(f"| {label} | {low} | {typ} | {high} | {unit} | {limit} | model | `{MODEL_RUN}` |")
+    return lines
+
+
+def crossing_lines(corners_record, catalogue, specs, macro):
+    """Least and greatest of every row over the corners of the corners record."""
+    lines = []
+    for name, label in catalogue:
+        keys = [key for key in macro["values"] if key[0] == name]
+        for key in keys:
+            values = corners_record["values"].get(key)
+            if not values:
+                raise DatasheetError(f"{corners_record['path']} holds no {name}{condition_text(key[1])}; "
+                                     "rerun make corners")
+            digits = 4 if name in FOUR_DIGITS else 3
+            low, _, high = min_typ_max(values, digits)
+            lines.append(f"| {label}{condition_text(key[1])} | {low} | {high} | {corners_record['units'][name]} | "
+                         f"{limit_text(specs[name], stretch_siblings(specs, name))} |")
+    return lines
+
+
+# plots
+
+def plot_style():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.style.use("default")
+    plt.rcParams.update({
+        "figure.figsize": (6.0, 4.0), "figure.dpi": 100, "savefig.dpi": 100, "font.size": 8,
+        "axes.titlesize": 8, "axes.labelsize": 8, "legend.fontsize": 7, "lines.linewidth": 1.0,
+        "lines.markersize": 3.5, "axes.grid": True, "grid.linewidth": 0.4, "grid.alpha": 0.5,
+        "font.family": "DejaVu Sans", "path.simplify": True,
+    })
+    return plt
+
+
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:orange", "ff_hot": "tab:red"}
+OUTPUT_COLOURS = {"up": "tab:blue", "dn": "tab:green", "5u": "tab:purple", "2u5": "tab:brown"}
+
+
+def save(plt, figure, path, top=1.0):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.tight_layout(rect=(0, 0, 1, top))
+    figure.savefig(path, format="png", metadata={"Software": None})
+    plt.close(figure)
+    print(f"datasheet: wrote {path.parent.name}/{path.name}", flush=True)
+
+
+def plot_model_sweep(plt, sweeps, path):
+    figure, axes = plt.subplots(2, 2, sharex=True)
+    for axis, output in zip(axes.flat, OUTPUTS):
+        for corner in CORNERS:
+            data = sweeps[corner, output]
+            axis.plot(data[:, 0], data[:, 2], color=COLOURS[corner], label=corner)
+            axis.plot(data[:, 0], data[:, 1], "o", color=COLOURS[corner], fillstyle="none")
+        axis.set_title(PINS[output])
+        axis.set_ylabel("error (%)")
+    for axis in axes[1]:
+        axis.set_xlabel("vdd (V)")
+
+    # label corners by colour, and the two sources by style
+    handles, labels = axes[0, 0].get_legend_handles_labels()
+    handles += [plt.Line2D([], [], color="black"),
+                plt.Line2D([], [], color="black", marker="o", fillstyle="none", linestyle="none")]
+    labels += ["model", "transistors"]
+    figure.legend(handles, labels, loc="upper center", ncol=5, frameon=False)
+    save(plt, figure, path, top=0.93)
+
+
+def compliance_error(table, output):
+    """Signed error of one output over a compliance sweep, in percent of its share."""
+    return 100 * (table[WAVE_COLUMNS[output]] / (SHARES[output] * table["iref"]) - 1)
+
+
+def compliance_worst(compliance, output):
+    """Largest error of an output over every sweep: (error, corner, swept output, voltage)."""
+    worst = None
+    for corner in CORNERS:
+        for swept in OUTPUTS:
+            table = compliance[corner][swept]
+            error = compliance_error(table, output)
+            index = int(np.argmax(np.abs(error)))
+            if worst is None or abs(error[index]) > abs(worst[0]):
+                worst = (float(error[index]), corner, swept, float(table["v-sweep"][index]))
+    return worst
+
+
+STYLES = {"tt": "-", "ss_cold": "--", "ff_hot": ":"}
+
+
+def plot_compliance(plt, compliance, path):
+    figure, axes = plt.subplots(2, 2, sharex=True, sharey=True)
+    for axis, swept in zip(axes.flat, OUTPUTS):
+        for corner in CORNERS:
+            table = compliance[corner][swept]
+            for output in OUTPUTS:
+                axis.plot(table["v-sweep"], compliance_error(table, output), STYLES[corner],
+                          color=OUTPUT_COLOURS[output])
+        axis.set_title(f"{PINS[swept]} swept, the others at 0.45 V")
+    for axis in axes[:, 0]:
+        axis.set_ylabel("error (%)")
+    for axis in axes[1]:
+        axis.set_xlabel("distance of the swept output from its rail (V)")
+
+    # label outputs by colour, and corners by style
+    handles = [plt.Line2D([], [], color=OUTPUT_COLOURS[output]) for output in OUTPUTS]
+    handles += [plt.Line2D([], [], color="black", linestyle=STYLES[corner]) for corner in CORNERS]
+    labels = [PINS[output] for output in OUTPUTS] + list(CORNERS)
+    figure.legend(handles, labels, loc="upper center", ncol=7, frameon=False)
+    save(plt, figure, path, top=0.93)
+
+
+def slowest_pair(runs):
+    """tt and the corner that settles last; tt and the next slowest when tt is slowest."""
+    order = sorted(CORNERS, key=lambda corner: runs[corner][2], reverse=True)
+    other = [corner for corner in order if corner != "tt"][0]
+    return ["tt", other], order[0]
+
+
+def plot_settling(plt, runs, path, event):
+    shown, _ = slowest_pair(runs)
+    figure, axes = plt.subplots(1, 2, sharey=True)
+    for axis, corner in zip(axes, shown):
+        table, start, settle = runs[corner]
+        time = (table["time"] - start) * 1e6
+        tail = table["time"] >= table["time"][-1] - 0.2e-6
+        for output in OUTPUTS:
+            signal = table[WAVE_COLUMNS[output]]
+            final = float(np.mean(signal[tail]))
+            axis.plot(time, 100 * signal / final, color=OUTPUT_COLOURS[output], label=PINS[output])
+        if event == "pd falls":
+            axis.plot(time, 100 * table["pd"] / table["vdd"][-1], ":", color="grey", label="pd")
+        else:
+            axis.plot(time, 100 * table["vdd"] / table["vdd"][-1], ":", color="grey", label="vdd")
+        axis.axvline(settle * 1e6, color="black", linewidth=0.6)
+        axis.set_xlim(-1.0 if event == "pd falls" else -11.0, max(4.0, settle * 1e6 + 1.0))
+        axis.set_ylim(-5, 115)
+        axis.set_title(f"{corner}: settled {number(settle * 1e6)} us after {event}")
+        axis.set_xlabel(f"time after {event} (us)")
+    axes[0].set_ylabel("share of final value (%)")
+    axes[0].legend(loc="lower right")
+    save(plt, figure, path)
+
+
+def plot_mismatch(plt, samples, path):
+    stats = mismatch_figures(samples)
+    figure, axis = plt.subplots()
+    edges = np.linspace(-1.6, 1.6, 33)
+    axis.hist(np.clip(samples, edges[0], edges[-1]), bins=edges, color="tab:blue", edgecolor="white")
+    axis.axvline(stats["mean"], color="black", linewidth=0.8, label="mean")
+    for end in (stats["low"], stats["high"]):
+        axis.axvline(end, color="tab:orange", linestyle="--", linewidth=0.8)
+    for end in (-1.5, 1.5):
+        axis.axvline(end, color="tab:red", linewidth=0.8)
+    axis.plot([], [], "--", color="tab:orange", label="mean -/+ 3 sigma")
+    axis.plot([], [], color="tab:red", label="limit")
+    axis.set_xlabel("error of iout_up (%)")
+    axis.set_ylabel("samples")
+    axis.set_title(f"{len(samples)} samples at ss_cold")
+    axis.legend(loc="upper left")
+    save(plt, figure, path)
+
+
+def plot_loop(plt, stab, loop, path):
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True)
+    for corner in CORNERS:
+        frequency, loops = stab[corner]
+        gain = loops[loop]
+        gain_axis.semilogx(frequency, 20 * np.log10(np.abs(gain)), color=COLOURS[corner], label=corner)
+        phase_axis.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), color=COLOURS[corner])
+    gain_axis.axhline(0, color="black", linewidth=0.6)
+    phase_axis.axhline(-180, color="black", linewidth=0.6)
+    gain_axis.set_ylabel("loop gain (dB)")
+    phase_axis.set_ylabel("phase (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title(f"{LOOP_NAMES[loop].capitalize()}, Tian's method")
+    gain_axis.legend(loc="upper right")
+    save(plt, figure, path)
+
+
+# the document
+
+def relative(path, start):
+    return Path(os.path.relpath(Path(path).resolve(), Path(start).resolve())).as_posix()
+
+
+def shown_path(path, root):
+    try:
+        return Path(path).resolve().relative_to(Path(root).resolve()).as_posix()
+    except ValueError:
+        return Path(path).as_posix()
+
+
+def generate(root=ROOT, build=None, results=None, output=None, plots=None, layout_png=None):
+    root = Path(root)
+    build = Path(build) if build else root / "build" / "signoff"
+    results = Path(results) if results else root / "doc" / "results"
+    output = Path(output) if output else root / "doc" / "datasheet.md"
+    plots = Path(plots) if plots else output.parent / "datasheet"
+    layout_png = Path(layout_png) if layout_png else root / "doc" / "up_core_layout.png"
+
+    # read every input before anything is written
+    print("datasheet: reading the sign-off tables", flush=True)
+    macro_out, core_out = build / "alertbias", build / "up_core"
+    macro = read_signoff(macro_out)
+    core = read_signoff(core_out)
+    check_rows(macro, MACRO_ROWS, macro["path"])
+    check_rows(core, CORE_ROWS, core["path"])
+    extracted = figures.extracted_cells(macro_out)
+    macro_source = source_label("schematic", extracted)
+    area = read_area(core_out)
+    print("datasheet: reading the waveforms", flush=True)
+    waves = read_waves(macro_out)
+    print("datasheet: reading the records", flush=True)
+    corners_record = read_corners(results / "corners.csv")
+    mismatch = read_mismatch(results / "mc-lowv.csv")
+    model = read_model(results / "model.csv")
+    sweeps = read_model_sweep(results / "model_sweep.csv")
+    if not layout_png.is_file():
+        raise DatasheetError(f"no layout picture at {layout_png}")
+    config = record.load_config("signoff/corners.toml", root)
+    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    core_specs = {spec["name"]: spec for spec in record.load_config("signoff/up_core.toml", root).get("spec", [])}
+    corner_settings = config.get("corner", [])
+    if {corner["name"] for corner in corner_settings} != set(corners_record["corners"]):
+        raise DatasheetError(f"{corners_record['path']} holds the corners {corners_record['corners']}, "
+                             f"not those of signoff/corners.toml")
+
+    # draw the plots
+    plt = plot_style()
+    pictures = {}
+    for name, draw in (
+            ("model_sweep", lambda path: plot_model_sweep(plt, sweeps, path)),
+            ("compliance", lambda path: plot_compliance(plt, waves["compliance"], path)),
+            ("wake", lambda path: plot_settling(plt, waves["wake"], path, "pd falls")),
+            ("ramp", lambda path: plot_settling(plt, waves["ramp"], path, "the ramp ends")),
+            ("mismatch", lambda path: plot_mismatch(plt, mismatch["samples"]["up"], path)),
+            ("loop_up", lambda path: plot_loop(plt, waves["stab"], "up", path)),
+            ("loop_feed", lambda path: plot_loop(plt, waves["stab"], "feed", path)),
+            ("loop_dn", lambda path: plot_loop(plt, waves["stab"], "dn", path))):
+        path = plots / f"{name}.png"
+        draw(path)
+        pictures[name] = relative(path, output.parent)
+
+    inputs = [shown_path(path, root) for path in (
+        macro["path"], core["path"], macro_out / "spec", results / "corners.csv", results / "mc-lowv.csv",
+        results / "model.csv", results / "model_sweep.csv")]
+    data = {"macro": macro, "core": core, "model": model, "mismatch": mismatch, "specs": specs,
+            "core_specs": core_specs, "extracted": extracted, "macro_source": macro_source, "waves": waves,
+            "pictures": pictures, "corners_record": corners_record, "corner_settings": corner_settings,
+            "area": area, "inputs": inputs, "layout_png": layout_png, "output": output}
+    text = document(data)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    print(f"datasheet: wrote {shown_path(output, root)}", flush=True)
+    return output
+
+
+def document(data):
+    macro, core, model, mismatch = data["macro"], data["core"], data["model"], data["mismatch"]
+    specs, core_specs = data["specs"], data["core_specs"]
+    macro_source, waves, pictures = data["macro_source"], data["waves"], data["pictures"]
+    corners_record = data["corners_record"]
+    value = lambda name, corner: dict(macro["values"][name, ""])[corner]
+    lowv = {output: mismatch_figures(mismatch["samples"][output]) for output in OUTPUTS}
+    wake_shown, wake_slowest = slowest_pair(waves["wake"])
+    ramp_shown, ramp_slowest = slowest_pair(waves["ramp"])
+    samples = len(mismatch["samples"]["up"])
+    lines = [
+        "# alertbias datasheet",
+        "",
+        "This datasheet is generated by `make datasheet` (`python3 -m alertbias.datasheet`) from "
+        + ", ".join(f"`{path}`" for path in data["inputs"])
+        + ". Edit the generator, not this file.",
+        "",
+        "alertbias is a bias-distribution macro for the receive front end of an optical-link "
+        "transceiver, built from the 1.8 V devices of SKY130. From one 10 uA reference current it "
+        "sources a 10 uA copy and sinks copies of 10 uA, 5 uA and 2.5 uA, with no trim. Every copy is a "
+        "regulated-drain mirror, in which a five-transistor amplifier senses the mirror device's drain "
+        "and drives its output cascode, so the mirror device sees the VGS and VDS of the reference device. "
+        "A power-down pin puts the macro to sleep between bursts.",
+        "",
+        "## Block diagram",
+        "",
+        "```",
+        "  iref --> [ ref_cell ] -- vgn --+-------------------------+",
+        "                                 |                         |",
+        "                           [ up_feed ]  NMOS feed     [ dn_loop ] -- gc_dn --+",
+        "                                 |      and loop           |                 |",
+        "  vdd --> [ up_core ] <-- vgp ---+                   [ div_array ] 4:2:1 <---+",
+        "            PMOS mirror and loop                      |      |       |",
+        "            |                                      iout_dn iout_5u iout_2u5",
+        "          iout_up",
+        "",
+        "  pd --> [ pd_startup ] shunts the loop gates and the bias in sleep, start-up leg on vgp",
+        "```",
+        "",
+        "The reference current enters `iref`, the gate line of a self-cascoded NMOS reference. Every NMOS "
+        "copy is made of the same unit and hangs on that line. The sourced output passes a regulated NMOS "
+        "feed into a self-cascoded PMOS diode and a regulated PMOS mirror of it. The sunk outputs come "
+        "from one 4:2:1 array, whose four-unit group carries `iout_dn` inside the down loop while the "
+        "divided pair shares the loop's cascode gate.",
+        "",
+        "## Pins",
+        "",
+        "| Pin | Direction | Value |",
+        "|---|---|---|",
+        "| vdd | supply | 1.62 V to 1.98 V |",
+        "| vss | supply | 0 V |",
+        "| iref | input | 10 uA sourced into the pin, which sits at 0.80 V to 0.86 V |",
+        "| pd | input | 1.8 V CMOS, high puts the macro to sleep |",
+        "| iout_up | output | 10 uA sourced, held 0.45 V or more below vdd |",
+        "| iout_dn | output | 10 uA sunk, held 0.45 V or more above vss |",
+        "| iout_5u | output | 5 uA sunk, held 0.45 V or more above vss while `iout_dn` is loaded |",
+        "| iout_2u5 | output | 2.5 uA sunk, held 0.45 V or more above vss while `iout_dn` is loaded |",
+        "",
+        "## Operating conditions",
+        "",
+        "| Condition | Value |",
+        "|---|---|",
+        "| Supply | 1.62 V to 1.98 V |",
+        "| Temperature | -40 C to 85 C |",
+        "| Reference | 10 uA from a bandgap, with 20 Mohm and 1 pF of source impedance to vdd |",
+        "| Sourced load | NMOS diode of the next stage (`nfet_01v8` W=10 L=1) with 2 pF, 0.45 V below vdd |",
+        "| Sunk loads | PMOS diodes of the next stage (`pfet_01v8_lvt` L=1, W=10, 5 and 2.5) with 2 pF each, "
+        "0.45 V above vss |",
+        "",
+        "Every figure below is taken with these loads and with the reference's source impedance, and every "
+        "error is taken against the current that enters `iref`. The sign-off corners are tt (1.8 V, 27 C), "
+        "ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and "
+        "capacitors low).",
+        "",
+        "## Electrical characteristics",
+        "",
+        "Min and max are taken over the sign-off corners that the row is run at, with the corner in "
+        "parentheses, and typical is tt. A row that its run does not make at tt reads "
+        f"\"{NOT_RUN}\" there. \"schematic, up_core extracted\" means that every block is simulated from "
+        "its schematic but up_core, which is simulated from its extracted layout. signoff's own tables "
+        "label such figures \"schematic\".",
+        "",
+        "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    lines += signoff_lines(macro, MACRO_ROWS[:9], specs, data["extracted"], MACRO_RUN)
+    up = lowv["up"]
+    lines.append(f"| Error of iout_up, mean -/+ 3 sigma, {samples} mismatch samples | {number(up['low'])} "
+                 f"(ss_cold) | {NOT_RUN} | {number(up['high'])} (ss_cold) | % | "
+                 f"{limit_text(specs['mismatch_up'])} | {mismatch['source']} | `{MISMATCH_RUN}` |")
+    lines += signoff_lines(macro, MACRO_ROWS[9:12], specs, data["extracted"], MACRO_RUN)
+    lines += loop_lines(waves["loops"], macro_source)
+    lines += signoff_lines(macro, MACRO_ROWS[12:], specs, data["extracted"], MACRO_RUN)
+    lines += signoff_lines(core, CORE_ROWS, core_specs, data["extracted"], CORE_RUN)
+    lines += model_rows(model, ["model_yield_pct", "agree_up_pp"])
+    lines += [
+        "",
+        "The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows on source "
+        "wiring come from the drawn geometry of up_core and the kit's sheet and via resistances, "
+        "because a capacitance extraction has no wire resistance.",
+        "",
+        "### Over the crossings",
+        "",
+        f"`{CORNERS_RUN}` runs every row at the three sign-off corners and at the five crossings that the "
+        "ranges allow. The table gives the least and greatest value over those eight corners "
+        f"(source: {corners_record['source']}). The supply rows are run at the temperature that the row "
+        "names, so their corner gives the process, supply range and passives only.",
+        "",
+        "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
+        "|---|---|---|---|---|",
+    ]
+    for corner in data["corner_settings"]:
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
+                     f"{corner.get('res', 'typical')} |")
+    lines += ["", "| Figure | Min | Max | Unit | Limit |", "|---|---|---|---|---|"]
+    stale = stale_rows(macro, corners_record)
+    if stale:
+        lines += ["", f"Note that at tt the record of `{CORNERS_RUN}` differs from `{MACRO_RUN}` in "
+                  + ", ".join(f"`{name}`" for name in stale)
+                  + ", so it was made from another state of the design. Rerun it to bring them together."]
+    lines += crossing_lines(corners_record, [row for row in MACRO_ROWS if row[0] not in OPTIONAL_ROWS]
+                            + OPEN_ROWS, specs, macro)
+
+    # power-down and wake-up
+    wake = {corner: number(waves["wake"][corner][2] * 1e6) for corner in CORNERS}
+    ramp = {corner: number(waves["ramp"][corner][2] * 1e6) for corner in CORNERS}
+    lines += [
+        "",
+        "## Power-down and wake-up",
+        "",
+        "While `pd` is high the loop gates and the bias line are shunted to their rails, the amplifier "
+        "tails are switched off and every output carries less than 1% of its share. A keep-alive leg "
+        "holds `vgp` near its operating point, so the sourced path does not start from the rail. "
+        f"The macro then draws {number(value('sleep_current', 'ff_hot'))} uA at ff_hot, reference "
+        "excluded.",
+        "",
+        f"When `pd` falls, the last output is within 0.5% of its final value after {wake['tt']} us at tt, "
+        f"{wake['ss_cold']} us at ss_cold and {wake['ff_hot']} us at ff_hot (`{MACRO_RUN}`, "
+        f"{macro_source}). After a 10 us supply ramp with `pd` low, with the reference rising from "
+        f"1.2 V to 1.5 V of supply, the last output settles {ramp['tt']} us, {ramp['ss_cold']} us and "
+        f"{ramp['ff_hot']} us after the ramp ends.",
+        "",
+        "## Compliance and the load of iout_dn",
+        "",
+        "Each output is specified 0.45 V or more from its own rail. The up and down loops hold their "
+        "outputs' accuracy up to 1 V from the rail. The divided pair has no loop of its own: its "
+        "cascodes share the gate that the down loop drives, so its drains follow the regulated drain of "
+        "`iout_dn`, and its error moves with its own output voltage and with that of `iout_dn`. "
+        f"Over the compliance sweeps at the sign-off corners (`compliance` bench of `{MACRO_RUN}`, "
+        f"{macro_source}), the largest error of `iout_5u` is {worst_clause(waves['compliance'], '5u')}, "
+        f"and that of `iout_2u5` is {worst_clause(waves['compliance'], '2u5')}.",
+        "",
+        "You must load `iout_dn` and hold it 0.45 V or more above vss whenever you use `iout_5u` or "
+        "`iout_2u5`. With `iout_dn` open its regulated drain collapses, the down loop drives the shared "
+        "cascode gate to the top of its range, and the divided pair runs high. This case is outside the "
+        "rated use and gates nothing:",
+        "",
+        "| Figure | tt | ss_cold | ff_hot | Eight corners | Unit | Source | Run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for name, label in OPEN_ROWS:
+        values = dict(macro["values"][name, ""])
+        low, _, high = min_typ_max(corners_record["values"][name, ""], 3)
+        lines.append(f"| {label} | " + " | ".join(number(values[corner]) for corner in CORNERS)
+                     + f" | {low} to {high} | % | {macro_source} | "
+                     f"`{MACRO_RUN}`, `{CORNERS_RUN}` |")
+
+    # layout
+    lines += [
+        "",
+        "## Layout",
+        "",
+        f"up_core, the PMOS reference and mirror with their cascode, amplifier and compensation "
+        f"capacitor, is drawn by `layout/up_core.py` (`make layout`) and covers {number(data['area'], 5)} "
+        f"um2 (`{CORE_RUN}`). The reference units (A) and mirror units (B) are placed common-centroid in "
+        "two rows, `D A B B A D` over `D B A A B D`, with dummies (D) at the ends and the vdd bus between "
+        "the rows. Every unit's source reaches the bus through the same strap, and each column holds one "
+        "reference and one mirror unit on the same point of the bus, so both groups see the same source "
+        "resistance. The other blocks are not drawn yet and are simulated from their schematics with "
+        "junction areas and estimated wire loads.",
+        "",
+        f"![up_core layout]({relative(data['layout_png'], data['output'].parent)})",
+        "",
+        "## Model",
+        "",
+        f"The model (`{MODEL_RUN}`) computes each mirror's error from its VDS error, gds/ID and leakage, "
+        "with parameters taken from block runs at the same corner. Its figures by corner:",
+        "",
+        "| Figure | tt | ss_cold | ff_hot | Unit |",
+        "|---|---|---|---|---|",
+    ]
+    for figure in sorted(model, key=model_order):
+        label, unit = model_label(figure)
+        cells = [number(model[figure][corner], model_digits(figure)) if corner in model[figure] else NOT_RUN
+                 for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+
+    # plots
+    lines += [
+        "",
+        "## Plots",
+        "",
+        "Each output's error against supply at the three sign-off corners, from `make model`. Markers are "
+        "the transistor runs that it compares with, and lines the model.",
+        "",
+        f"![Error against supply]({pictures['model_sweep']})",
+        "",
+        "The error of every output while one output is swept from 0.45 V to 1 V from its rail and the "
+        f"others are held at 0.45 V (`compliance` bench of `{MACRO_RUN}`, {macro_source}).",
+        "",
+        f"![Error against output voltage]({pictures['compliance']})",
+        "",
+        f"Wake-up after `pd` falls at {wake_shown[0]} and {wake_shown[1]}; {wake_slowest} settles last "
+        f"(`wake` bench of `{MACRO_RUN}`, {macro_source}). The vertical line marks the settling time.",
+        "",
+        f"![Wake-up]({pictures['wake']})",
+        "",
+        f"Start-up after the 10 us supply ramp at {ramp_shown[0]} and {ramp_shown[1]}; {ramp_slowest} "
+        f"settles last (`ramp` bench of `{MACRO_RUN}`, {macro_source}).",
+        "",
+        f"![Supply ramp]({pictures['ramp']})",
+        "",
+        f"Error of `iout_up` over {samples} mismatch samples at ss_cold (`{MISMATCH_RUN}`, "
+        f"{mismatch['source']}). The mean is {number(up['mean'])}% and sigma {number(up['sigma'])}%.",
+        "",
+        f"![Mismatch of iout_up]({pictures['mismatch']})",
+        "",
+        f"Loop gain and phase of each loop by Tian's method at the three sign-off corners (`stab` bench of "
+        f"`{MACRO_RUN}`, {macro_source}).",
+        "",
+    ]
+    for loop in post.LOOPS:
+        lines += [f"![{LOOP_NAMES[loop].capitalize()}]({pictures['loop_' + loop]})", ""]
+    return "\n".join(lines)
+
+
+def worst_clause(compliance, output):
+    error, corner, swept, voltage = compliance_worst(compliance, output)
+    where = "the output itself" if swept == output else f"`{PINS[swept]}`"
+    return f"{number(error)}% at {corner} with {where} {number(voltage)} V from its rail"
+
+
+def model_digits(figure):
+    return 5 if figure == "model_yield_pct" else 3
+
+
+def model_order(figure):
+    kinds = ["err", "dvdd", "sigma", "noise"]
+    match = MODEL_FIGURE.match(figure)
+    if match:
+        return (kinds.index(match.group(1)), OUTPUTS.index(match.group(2)), match.group(3))
+    return (len(kinds), 0, figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=str(ROOT))
+    parser.add_argument("--build", help="signoff's run folders (default build/signoff)")
+    parser.add_argument("--results", help="the records (default doc/results)")
+    parser.add_argument("--output", help="the datasheet (default doc/datasheet.md)")
+    parser.add_argument("--plots", help="folder of the plots (default doc/datasheet)")
+    parser.add_argument("--layout-png", help="picture of the layout (default doc/up_core_layout.png)")
+    args = parser.parse_args(argv)
+    try:
+        generate(args.root, args.build, args.results, args.output, args.plots, args.layout_png)
+    except (MeasurementError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* The cells of bench dc
+* up_core, extracted by Magic
+* dn_loop

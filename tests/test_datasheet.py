@@ -1,0 +1,385 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alertbias import datasheet, figures
+from alertbias.measure import MeasurementError
+
+ROOT = Path(__file__).parent.parent
+CASE = Path(__file__).parent / "cases" / "datasheet"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+MACRO = "`signoff run signoff/alertbias.toml`"
+
+
+def write_table(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="")
+
+
+def step(time, start, tau):
+    return np.where(time < start, 0.0, 1 - np.exp(-(time - start) / max(tau, 1e-12)))
+
+
+def settling_columns(corner_index, ramp):
+    """Outputs that rise with first-order steps after pd falls or the supply ramp ends."""
+    time = np.linspace(0, 15e-6, 301)
+    start = 10e-6 if ramp else 5e-6
+    tau = 0.3e-6 + 0.05e-6 * corner_index
+    vdd = np.minimum(1.8, 1.8 * time / 10e-6) if ramp else np.full_like(time, 1.8)
+    pd = np.zeros_like(time) if ramp else np.where(time < start, 1.8, 0.0)
+    columns = {"time": time, "vdd": vdd, "pd": pd}
+    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25)):
+        columns[name] = share * 10e-6 * step(time, start, tau)
+    return columns
+
+
+def stab_columns(gain_db, pole_hz):
+    """Both runs of Tian's method around a two-pole loop."""
+    hz = np.logspace(0, 9, 46)
+    loop = 10 ** (gain_db / 20) / ((1 + 1j * hz / pole_hz) * (1 + 1j * hz / 5e6))
+    forward = 0.5 / (1 + loop)
+    columns = {"hz": hz}
+    for name in ("up", "feed", "dn"):
+        parts = {"ga": forward - 1, "gc": forward, "ia": 1 - forward, "ic": forward}
+        for part, value in parts.items():
+            columns[f"{part}_{name}_re"] = value.real
+            columns[f"{part}_{name}_im"] = value.imag
+    return columns
+
+
+def compliance_columns(swept):
+    voltage = np.linspace(0.45, 1.0, 12)
+    iref = np.full_like(voltage, 10e-6)
+    columns = {"v-sweep": voltage, "iref": iref}
+    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25)):
+        rise = 1e-3 * (voltage - 0.45) if name == swept else 0.0
+        columns[name] = share * iref * (1 + 1e-5 + rise)
+    return columns
+
+
+def case(tmp_path):
+    """The made-up inputs with waveforms of known shape in every run folder."""
+    folder = tmp_path / "case"
+    shutil.copytree(CASE, folder)
+    spec = folder / "runs" / "alertbias" / "spec"
+    for index, corner in enumerate(CORNERS):
+        for bench in ("wake", "ramp"):
+            (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+            write_table(spec / bench / corner / f"{bench}.txt", settling_columns(index, bench == "ramp"))
+        write_table(spec / "stab" / corner / "stab.txt", stab_columns(40 + index, 5e3))
+        (spec / "compliance" / corner).mkdir(parents=True, exist_ok=True)
+        for output, column in (("up", "up"), ("dn", "dn"), ("5u", "five"), ("2u5", "two")):
+            write_table(spec / "compliance" / corner / f"compliance_v{output}", compliance_columns(column))
+    return folder
+
+
+def generate(folder, tmp_path):
+    output = tmp_path / "doc" / "datasheet.md"
+    datasheet.generate(ROOT, folder / "runs", folder / "results", output, None,
+                       ROOT / "doc" / "up_core_layout.png")
+    return output
+
+
+# picking the worst
+
+@pytest.mark.parametrize("values", [
+    [("tt", 0.5), ("ss_cold", 0.2), ("ff_hot", 0.9)],
+    [("ff_hot", 0.9), ("ss_cold", 0.2), ("tt", 0.5)],
+])
+def test_min_typ_max_in_both_orders(values):
+    assert datasheet.spread(values) == (("ss_cold", 0.2), ("ff_hot", 0.9))
+    assert datasheet.min_typ_max(values, 3) == ("0.2 (ss_cold)", "0.5", "0.9 (ff_hot)")
+
+
+def test_signed_values_keep_their_sign():
+    values = [("ss_cold", 0.97), ("ss_cold", -0.99)]
+    assert datasheet.min_typ_max(values, 3) == ("-0.99 (ss_cold)", datasheet.NOT_RUN, "0.97 (ss_cold)")
+
+
+def test_equal_values_name_no_corner():
+    values = [("tt", 4.0), ("ss_cold", 4.0), ("ff_hot", 4.0)]
+    assert datasheet.min_typ_max(values, 3) == ("4 (every corner)", "4", "4 (every corner)")
+
+
+def test_number_keeps_significant_figures():
+    assert datasheet.number(7.78466e-05) == "0.0000778"
+    assert datasheet.number(64.91) == "64.9"
+    assert datasheet.number(0.449491, 4) == "0.4495"
+    assert datasheet.number(0.0) == "0"
+    assert datasheet.number(13689.18, 5) == "13689"
+
+
+# source labels
+
+def test_source_labels(tmp_path):
+    values = (CASE / "runs" / "alertbias" / "spec" / "values.csv").read_text()
+    labels = {}
+    for name, cells in (("extracted", "* up_core, extracted by Magic\n* dn_loop\n"),
+                        ("schematic", "* up_core\n* dn_loop\n")):
+        out = tmp_path / name
+        (out / "spec" / "dc" / "tt").mkdir(parents=True)
+        (out / "spec" / "values.csv").write_text(values)
+        (out / "spec" / "dc" / "tt" / "cells.spice").write_text("* The cells of bench dc\n" + cells)
+        run = datasheet.read_signoff(out)
+        specs = {"error_up": {"name": "error_up", "figure": "dc.err_up_pct", "max": 0.1}}
+        line, = datasheet.signoff_lines(run, [("error_up", "Error")], specs, figures.extracted_cells(out), "run")
+        labels[name] = line.split(" | ")[6]
+    assert labels == {"extracted": "schematic, up_core extracted", "schematic": "schematic"}
+    assert datasheet.source_label("layout", ["up_core"]) == "extracted layout"
+    with pytest.raises(MeasurementError, match="unknown netlist"):
+        datasheet.source_label("spectre", [])
+
+
+def test_record_source():
+    assert datasheet.record_source("schematic, with up_core from its extracted layout.", "x") == \
+        "schematic, up_core extracted"
+    assert datasheet.record_source("schematic", "x") == "schematic"
+    with pytest.raises(MeasurementError, match="not understood"):
+        datasheet.record_source("model", "x")
+
+
+# readers of the records
+
+def test_corners_reader():
+    record = datasheet.read_corners(CASE / "results" / "corners.csv")
+    assert record["source"] == "schematic, up_core extracted"
+    assert len(record["corners"]) == 8
+    assert dict(record["values"]["supply_dn", "temp=85"])["ff_hot"] == pytest.approx(0.0064)
+    assert record["values"]["mismatch_up", "3sigma of 50 samples"] == [("ss_cold", -0.99), ("ss_cold", 0.97)]
+
+
+def test_mismatch_reader_known_answer(tmp_path):
+    path = tmp_path / "mc-lowv.csv"
+    path.write_text("# Source: schematic\nsample,dev_up_pct,dev_dn_pct,dev_5u_pct,dev_2u5_pct\n"
+                    "1,1.0,0,0,0\n2,2.0,0,0,0\n3,4.5,0,0,0\n")
+    record = datasheet.read_mismatch(path)
+    stats = datasheet.mismatch_figures(record["samples"]["up"])
+    # mean 2.5, sample sigma sqrt(((1.5)^2 + 0.5^2 + 2^2) / 2) = sqrt(3.25)
+    assert stats["mean"] == pytest.approx(2.5)
+    assert stats["sigma"] == pytest.approx(np.sqrt(3.25))
+    assert stats["low"] == pytest.approx(2.5 - 3 * np.sqrt(3.25))
+    assert stats["high"] == pytest.approx(2.5 + 3 * np.sqrt(3.25))
+
+
+def test_mismatch_reader_of_the_case():
+    record = datasheet.read_mismatch(CASE / "results" / "mc-lowv.csv")
+    assert len(record["samples"]["up"]) == 40
+    assert record["samples"]["2u5"][0] != record["samples"]["up"][0]
+
+
+def test_model_readers():
+    model = datasheet.read_model(CASE / "results" / "model.csv")
+    assert model["model_err_dn_pct"] == {"tt": 0.003, "ss_cold": 0.004, "ff_hot": 0.005}
+    assert model["agree_up_pp"] == {"tt": 0.0021}
+    sweeps = datasheet.read_model_sweep(CASE / "results" / "model_sweep.csv")
+    up = sweeps["ss_cold", "up"]
+    assert list(up[:, 0]) == [1.62, 1.71, 1.80, 1.89, 1.98]
+    assert up[0, 1] == pytest.approx(0.004 + 0.004 * (1.62 - 1.8))
+    assert up[0, 2] == pytest.approx(up[0, 1] + 0.0005)
+
+
+@pytest.mark.parametrize("name, reader, column", [
+    ("corners.csv", datasheet.read_corners, "condition"),
+    ("mc-lowv.csv", datasheet.read_mismatch, "dev_5u_pct"),
+    ("model.csv", datasheet.read_model, "figure"),
+    ("model_sweep.csv", datasheet.read_model_sweep, "transistor_pct"),
+])
+def test_missing_column_fails(tmp_path, name, reader, column):
+    lines = (CASE / "results" / name).read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
+    names = lines[header].split(",")
+    keep = [index for index, field in enumerate(names) if field != column]
+    lines[header:] = [",".join(line.split(",")[index] for index in keep) for line in lines[header:]]
+    path = tmp_path / name
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match=column):
+        reader(path)
+
+
+@pytest.mark.parametrize("name, reader, before, after, message", [
+    ("corners.csv", datasheet.read_corners, "error_up,,tt,0.0052,%", "error_up,,tt,0.0052%", "fields"),
+    ("corners.csv", datasheet.read_corners, "error_up,,tt,0.0052,%", "error_up,,tt,n/a,%", "n/a"),
+    ("mc-lowv.csv", datasheet.read_mismatch, "\n3,", "\n4,", "sample '4'"),
+    ("model.csv", datasheet.read_model, "tt,model_yield_pct,99.99", "tt,model_yield_pct,nan", "nan"),
+    ("model.csv", datasheet.read_model, "tt,model_yield_pct", "tt,model_yeld_pct", "not understood"),
+    ("model.csv", datasheet.read_model, "tt,agree_up_pp", "hot,agree_up_pp", "unknown corner"),
+    ("model.csv", datasheet.read_model, "ff_hot,model_noise_up_pa", "tt,model_noise_up_pa", "twice"),
+    ("model_sweep.csv", datasheet.read_model_sweep, "ff_hot,1.98,2u5", "ff_hot,1.98,2u", "unknown output"),
+])
+def test_garbled_record_fails(tmp_path, name, reader, before, after, message):
+    text = (CASE / "results" / name).read_text()
+    assert before in text
+    path = tmp_path / name
+    path.write_text(text.replace(before, after, 1))
+    with pytest.raises(MeasurementError, match=message):
+        reader(path)
+
+
+def test_model_without_its_yield_fails(tmp_path):
+    text = (CASE / "results" / "model.csv").read_text()
+    path = tmp_path / "model.csv"
+    path.write_text("\n".join(line for line in text.splitlines() if "model_yield_pct" not in line) + "\n")
+    with pytest.raises(MeasurementError, match="model_yield_pct"):
+        datasheet.read_model(path)
+
+
+def test_sweep_missing_a_corner_fails(tmp_path):
+    text = (CASE / "results" / "model_sweep.csv").read_text()
+    path = tmp_path / "model_sweep.csv"
+    path.write_text("\n".join(line for line in text.splitlines() if not line.startswith("ff_hot,")) + "\n")
+    with pytest.raises(MeasurementError, match="at ff_hot over 0 points"):
+        datasheet.read_model_sweep(path)
+
+
+def test_record_without_rows_fails(tmp_path):
+    path = tmp_path / "model.csv"
+    path.write_text("# only a comment\ncorner,figure,value\n")
+    with pytest.raises(MeasurementError, match="no rows"):
+        datasheet.read_model(path)
+
+
+# a whole generation
+
+def test_generation_from_the_case(tmp_path):
+    output = generate(case(tmp_path), tmp_path)
+    text = output.read_text()
+    print(text)
+    assert text.startswith("# alertbias datasheet\n\nThis datasheet is generated by `make datasheet`")
+    rows = [line for line in text.splitlines() if line.startswith("| ")]
+    expected = [
+        "| Systematic error of iout_up | 0.0027 (ss_cold) | 0.0052 | 0.0052 (tt) | % | at most 0.1, "
+        f"stretch at most 0.05 | schematic, up_core extracted | {MACRO} |",
+        "| Systematic error of iout_2u5 | 0.0004 (ss_cold) | 0.0009 | 0.0035 (ff_hot) | % | at most 0.1, "
+        f"stretch at most 0.05 | schematic, up_core extracted | {MACRO} |",
+        "| Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.0029 (ss_cold) | 0.004 | 0.0064 (ff_hot) | % | "
+        f"at most 0.2 | schematic, up_core extracted | {MACRO} |",
+        "| Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.99 (ss_cold) | not run | 0.97 (ss_cold) | % | "
+        f"at most 1.5 | schematic, up_core extracted | {MACRO} |",
+        "| DC loop gain of the feed loop | 35.4 (ff_hot) | 41.1 | 41.7 (ss_cold) | dB | not specified | "
+        f"schematic, up_core extracted | {MACRO} |",
+        f"| Supply current asleep, reference excluded | 0.207 (ff_hot) | not run | 0.207 (ff_hot) | uA | at most 0.5 | "
+        f"schematic, up_core extracted | {MACRO} |",
+        "| Noise of iout_up at 100 kHz, from .noise | 2.45 (ss_cold) | 2.52 | 2.6 (ff_hot) | pA/rtHz | "
+        f"at most 5 (stretch) | schematic, up_core extracted | {MACRO} |",
+        "| Distance of iout_dn from vss at its load | 0.4496 (ff_hot) | 0.4497 | 0.4498 (ss_cold) | V | "
+        f"0.445 to 0.455 | schematic, up_core extracted | {MACRO} |",
+        "| Systematic error of iout_up, up path with the extracted up_core | 0.0027 (ss_cold) | 0.0052 | "
+        "0.0052 (tt) | % | at most 0.1 | extracted layout | `signoff run signoff/up_core.toml` |",
+        "| Error of iout_up from unequal source wiring of up_core | 0 (every corner) | 0 | 0 (every corner) | % | "
+        "at most 0.01 | drawn layout | `signoff run signoff/up_core.toml` |",
+        "| Yield, all four outputs within 1.5% of their share | 99.97 (ff_hot) | 99.99 | 99.99 (tt) | % | "
+        "not specified | model | `make model` |",
+        "| Model against transistors, iout_up error over the supply sweep | 0.0021 (tt) | 0.0021 | 0.0021 (tt) | pp | "
+        "at most 0.05 | model | `make model` |",
+        "| Systematic error of iout_up | 0.0027 (ss_cold) | 0.00884 (ff_cold_rchigh) | % | at most 0.1, "
+        "stretch at most 0.05 |",
+        "| Error of iout_5u at 1 V with iout_dn open | 1.49 | 1.65 | 1.43 | 1.43 (ff_hot) to 2.53 (ff_cold_rchigh) "
+        f"| % | schematic, up_core extracted | {MACRO}, `make corners` |",
+        "| Noise of iout_up at 100 kHz | 2.5 | 2.55 | 2.6 | pA/rtHz |",
+        "| Model against transistors, iout_up error over the supply sweep | 0.0021 | not run | not run | pp |",
+    ]
+    for row in expected:
+        assert row in rows
+    # the 200-sample row comes from the samples of the record
+    stats = datasheet.mismatch_figures(datasheet.read_mismatch(CASE / "results" / "mc-lowv.csv")["samples"]["up"])
+    assert (f"| Error of iout_up, mean -/+ 3 sigma, 40 mismatch samples | {datasheet.number(stats['low'])} "
+            f"(ss_cold) | not run | {datasheet.number(stats['high'])} (ss_cold) |") in text
+    # no empty cell anywhere
+    for row in rows:
+        assert all(field.strip() for field in row.strip("|").split("|")), row
+    # the wake-up plot shows tt and the slowest corner
+    assert "Wake-up after `pd` falls at tt and ff_hot; ff_hot settles last" in text
+    pictures = sorted(path.name for path in (output.parent / "datasheet").iterdir())
+    assert pictures == ["compliance.png", "loop_dn.png", "loop_feed.png", "loop_up.png", "mismatch.png",
+                        "model_sweep.png", "ramp.png", "wake.png"]
+    for name in pictures:
+        assert f"(datasheet/{name})" in text
+        assert (output.parent / "datasheet" / name).stat().st_size < 80_000
+    assert "![up_core layout](" in text
+
+
+def test_generation_repeats_exactly(tmp_path):
+    folder = case(tmp_path)
+    first = generate(folder, tmp_path / "first")
+    second = generate(folder, tmp_path / "second")
+    assert first.read_text() == second.read_text().replace("second", "first")
+    for path in sorted((first.parent / "datasheet").iterdir()):
+        assert path.read_bytes() == (second.parent / "datasheet" / path.name).read_bytes(), path.name
+
+
+@pytest.mark.parametrize("missing", [
+    "runs/alertbias/spec/values.csv", "runs/up_core/spec/values.csv", "runs/up_core/report.json",
+    "runs/alertbias/spec/wake/ss_cold/wake.txt", "runs/alertbias/spec/ramp/tt",
+    "runs/alertbias/spec/stab/ff_hot/post.log", "runs/alertbias/spec/compliance/tt/compliance_v2u5",
+    "runs/alertbias/spec/dc/tt/cells.spice", "results/corners.csv", "results/mc-lowv.csv",
+    "results/model.csv", "results/model_sweep.csv",
+])
+def test_missing_input_fails(tmp_path, missing):
+    folder = case(tmp_path)
+    path = folder / missing
+    if path.is_dir():
+        shutil.rmtree(path)
+    else:
+        path.unlink()
+    with pytest.raises(MeasurementError) as error:
+        generate(folder, tmp_path)
+    assert Path(missing).name in str(error.value) or Path(missing).parent.name in str(error.value)
+    assert not (tmp_path / "doc").exists()
+
+
+def test_missing_layout_picture_fails(tmp_path):
+    folder = case(tmp_path)
+    with pytest.raises(MeasurementError, match="nowhere.png"):
+        datasheet.generate(ROOT, folder / "runs", folder / "results", tmp_path / "doc" / "datasheet.md",
+                           None, tmp_path / "nowhere.png")
+
+
+@pytest.mark.parametrize("before, after, message", [
+    ("error_dn,tt,0.0007,%,schematic", "error_dn,tt,0.0007%,schematic", "five fields"),
+    ("error_dn,tt,0.0007,%,schematic", "error_dn,tt,abc,%,schematic", "abc"),
+    ("wake_pd,tt,2.11,us,schematic", "wake_pdx,tt,2.11,us,schematic", "wake_pdx"),
+    ("active_current,tt,37.76,uA,schematic\n", "", "active_current"),
+])
+def test_garbled_sign_off_table_fails(tmp_path, before, after, message):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "values.csv"
+    text = path.read_text()
+    assert before in text
+    path.write_text(text.replace(before, after, 1))
+    with pytest.raises(MeasurementError, match=message):
+        generate(folder, tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "wake" / "tt" / "wake.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace(" ", " x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="wake.txt"):
+        generate(folder, tmp_path)
+
+
+def test_stale_corners_record_is_named(tmp_path):
+    folder = case(tmp_path)
+    path = folder / "results" / "corners.csv"
+    text = path.read_text()
+    assert "\nwake_pd,,tt,2.11,us\n" in text
+    path.write_text(text.replace("\nwake_pd,,tt,2.11,us\n", "\nwake_pd,,tt,2.31,us\n"))
+    text = generate(folder, tmp_path).read_text()
+    assert "differs from `signoff run signoff/alertbias.toml` in `wake_pd`, so it" in text
+
+
+def test_fresh_corners_record_has_no_note(tmp_path):
+    assert "differs from" not in generate(case(tmp_path), tmp_path).read_text()
+
+
+def test_corners_record_of_other_corners_fails(tmp_path):
+    folder = case(tmp_path)
+    path = folder / "results" / "corners.csv"
+    path.write_text(path.read_text().replace(",ff_cold_rchigh,", ",ff_cold,"))
+    with pytest.raises(MeasurementError, match="not those of signoff/corners.toml"):
+        generate(folder, tmp_path)
