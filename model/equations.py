@@ -1,0 +1,157 @@
+"""Equations of the error and noise model
+
+Errors are fractions of an output's share of the reference current, VDS
+errors are in volts with the copy's |VDS| less the reference's, and noise
+densities are per root hertz. Names ending in _pct are in percent.
+"""
+
+import math
+
+import numpy as np
+
+# Pelgrom coefficients of the kit's threshold matching, one device, V um
+PELGROM = {
+    "sky130_fd_pr__nfet_01v8": 3.356e-3,
+    "sky130_fd_pr__pfet_01v8": 5.856e-3,
+    "sky130_fd_pr__nfet_01v8_lvt": 5.456e-3,
+    "sky130_fd_pr__pfet_01v8_lvt": 10.89e-3,
+}
+
+BAND = 1e6
+LIMIT_PCT = 1.5
+
+
+class ModelError(ValueError):
+    pass
+
+
+def mirror_error(gds_per_id, vds_error, leakage, current):
+    """e = gds/ID * dVDS + I_leak / ID"""
+    current = np.asarray(current, dtype=float)
+    if np.any(current <= 0):
+        raise ModelError("a mirror current is not positive")
+    return gds_per_id * vds_error + leakage / current
+
+
+def vds_error(offset, shift, gain):
+    """dVDS = Vos + shift / A, with shift the amplifier's balanced output less the one its loop needs."""
+    gain = np.asarray(gain, dtype=float)
+    if np.any(gain <= 0):
+        raise ModelError("an amplifier gain is not positive")
+    return offset + shift / gain
+
+
+def divided_vds(vds_dn, vgs_step, vgs_slope, output, output_dn):
+    """dVDS of a divided group: the down loop's, plus its cascode's VGS difference to the four-unit
+    cascode at equal outputs, plus that difference's change with the output voltage."""
+    return vds_dn + vgs_step + vgs_slope * (output - output_dn)
+
+
+def sourced_error(feed, core):
+    """iout_up passes the feed and the up core: (1 + e_feed)(1 + e_core) - 1"""
+    return (1 + np.asarray(feed)) * (1 + np.asarray(core)) - 1
+
+
+def supply_spread_pct(errors):
+    """Spread of an output over the supply sweep, as the supply bench takes it."""
+    ratio = 1 + np.asarray(errors, dtype=float)
+    if ratio.ndim != 1 or len(ratio) < 2:
+        raise ModelError("a supply spread needs at least two points")
+    return 100 * (ratio.max() - ratio.min()) / ratio.mean()
+
+
+def threshold_sigma(model, area):
+    """sigma(VT) of a group of devices of one type and total gate area in um2."""
+    if model not in PELGROM:
+        raise ModelError(f"no matching coefficient for {model}")
+    if area <= 0:
+        raise ModelError(f"gate area {area} of a {model} group is not positive")
+    return PELGROM[model] / math.sqrt(area)
+
+
+def quadrature(*terms):
+    return math.sqrt(sum(term * term for term in terms))
+
+
+def amplifier_offset_sigma(pair, load, load_to_pair):
+    """Input offset of a five-transistor stage from its pair's and its load's VT differences,
+    the load's referred to the input by gm_load / gm_pair."""
+    return quadrature(pair, load_to_pair * load)
+
+
+def sourced_noise(feed_gm, vgn_noise, feed_own, transfer, core_own):
+    """i_up^2 = |H|^2 ((gm_feed v_vgn)^2 + i_feed^2) + i_core^2"""
+    return math.sqrt(transfer ** 2 * ((feed_gm * vgn_noise) ** 2 + feed_own ** 2) + core_own ** 2)
+
+
+def sunk_noise(gm, vgn_noise, own, gds, amplifier_noise):
+    """i_k^2 = (gm v_vgn)^2 + i_own^2 + (gds v_amp)^2"""
+    return math.sqrt((gm * vgn_noise) ** 2 + own ** 2 + (gds * amplifier_noise) ** 2)
+
+
+def band_rms(density, band=BAND):
+    """rms over a band, the spot density at 100 kHz taken as flat across it."""
+    if band <= 0:
+        raise ModelError("band is not positive")
+    return density * math.sqrt(band)
+
+
+def _outside(low, high, mean, sigma):
+    """Chance that a normal variable falls outside (low, high)."""
+    if sigma == 0:
+        return np.where((mean > low) & (mean < high), 0.0, 1.0)
+    scale = sigma * math.sqrt(2)
+    erfc = np.vectorize(math.erfc)
+    return 0.5 * erfc((high - mean) / scale) + 0.5 * erfc((mean - low) / scale)
+
+
+def budget_yield(low, high, own, shared):
+    """Chance that every output's random error falls inside its window."""
+    return 1 - budget_fail(low, high, own, shared)
+
+
+def budget_fail(low, high, own, shared, nodes=(24, 48, 96)):
+    """Chance that some output's random error falls outside its window.
+
+    low, high: window of each output's random error in %, which is the
+    budget less the systematic error over the supply sweep.
+    own: sigma in % of the terms that only that output carries.
+    shared: one row per output, one column per shared unit normal, in %.
+    The shared terms are integrated by Gauss-Hermite quadrature, with the
+    outputs independent once they are fixed. The node count is doubled until
+    two counts agree, since an output whose own sigma is small against a
+    shared term bends the integrand sharply.
+    """
+    low, high, own = (np.asarray(x, dtype=float) for x in (low, high, own))
+    shared = np.asarray(shared, dtype=float).reshape(len(own), -1)
+    if not (len(low) == len(high) == len(own)) or np.any(own < 0):
+        raise ModelError("windows and sigmas do not match")
+    if np.any(low >= high):
+        return 1.0
+    if shared.shape[1] == 0:
+        return _fail_at(low, high, own, shared, 1)
+    last = None
+    for count in nodes:
+        fail = _fail_at(low, high, own, shared, count)
+        if last is not None and abs(fail - last) <= 1e-3 * fail + 1e-15:
+            return fail
+        last = fail
+    raise ModelError("the yield integral does not settle; an output's own sigma is too small "
+                     "against a shared term")
+
+
+def _fail_at(low, high, own, shared, count):
+    points, weights = np.polynomial.hermite_e.hermegauss(count)
+    weights = weights / math.sqrt(2 * math.pi)
+    dims = shared.shape[1]
+    mesh = np.meshgrid(*([points] * dims), indexing="ij")
+    grid = np.stack([m.reshape(-1) for m in mesh], axis=1) if dims else np.zeros((1, 0))
+    weight = (np.prod(np.stack(np.meshgrid(*([weights] * dims), indexing="ij")).reshape(dims, -1), axis=0)
+              if dims else np.ones(1))
+    means = grid @ shared.T
+    inside = np.zeros(len(weight))
+    for k in range(len(own)):
+        outside = _outside(low[k], high[k], means[:, k], own[k])
+        with np.errstate(divide="ignore"):
+            inside += np.log1p(-outside)
+    return float(np.sum(weight * -np.expm1(inside)))
