@@ -1,0 +1,361 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from alertbias.measure import MeasurementError
+from model import bench, blocks, record, sizes
+from model import equations as eq
+from model.equations import ModelError
+
+CASES = Path(__file__).parent / "cases" / "model"
+REF_COLUMNS = ["supply", "reference", "vgn", "vdn_ref", "vbp"]
+
+
+# equations, one known answer each
+
+def test_mirror_error():
+    assert eq.mirror_error(0.2, 1e-3, 10e-12, 10e-6) == pytest.approx(2e-4 + 1e-6)
+    assert eq.mirror_error(0.2, -1e-3, -10e-12, 10e-6) == pytest.approx(-2e-4 - 1e-6)
+    with pytest.raises(ModelError):
+        eq.mirror_error(0.2, 1e-3, 0, 0)
+
+
+def test_vds_error_adds_shift_over_gain():
+    assert eq.vds_error(10e-6, 30e-3, 100) == pytest.approx(310e-6)
+    assert eq.vds_error(10e-6, -30e-3, 100) == pytest.approx(-290e-6)
+    with pytest.raises(ModelError):
+        eq.vds_error(0, 30e-3, -100)
+
+
+def test_divided_pair_term():
+    assert eq.divided_vds(50e-6, 5e-6, 8e-3, 1.0, 0.45) == pytest.approx(55e-6 + 4.4e-3)
+    assert eq.divided_vds(50e-6, 0, 8e-3, 0.45, 0.45) == pytest.approx(50e-6)
+    assert eq.divided_vds(50e-6, 0, 8e-3, 0.45, 1.0) == pytest.approx(50e-6 - 4.4e-3)
+
+
+def test_sourced_error_multiplies_the_two_mirrors():
+    assert eq.sourced_error(0.01, -0.02) == pytest.approx(-0.0102)
+    assert eq.sourced_error(-0.02, 0.01) == pytest.approx(-0.0102)
+    assert eq.sourced_error(0.0, 0.001) == pytest.approx(0.001)
+
+
+def test_supply_spread_as_the_supply_bench():
+    assert eq.supply_spread_pct([0.001, -0.001, 0.0]) == pytest.approx(0.2)
+    assert eq.supply_spread_pct([0.0, 0.01]) == pytest.approx(100 * 0.01 / 1.005)
+    with pytest.raises(ModelError):
+        eq.supply_spread_pct([0.0])
+
+
+def test_threshold_sigma_of_a_group():
+    assert eq.threshold_sigma("sky130_fd_pr__nfet_01v8", 400) == pytest.approx(0.1678e-3)
+    assert eq.threshold_sigma("sky130_fd_pr__pfet_01v8_lvt", 420) == pytest.approx(0.5314e-3, rel=1e-3)
+    with pytest.raises(ModelError):
+        eq.threshold_sigma("sky130_fd_pr__nfet_g5v0d10v5", 100)
+
+
+def test_sigma_sums():
+    assert eq.quadrature(3, 4) == pytest.approx(5)
+    assert eq.amplifier_offset_sigma(3e-3, 2e-3, 2) == pytest.approx(5e-3)
+    assert eq.amplifier_offset_sigma(3e-3, 2e-3, 0) == pytest.approx(3e-3)
+
+
+def test_noise_sums():
+    # gm v_vgn = 1.2 pA and the feed's own 1.6 pA make 2 pA, halved by the core, plus the core's 1.5 pA
+    assert eq.sourced_noise(60e-6, 20e-9, 1.6e-12, 0.5, 1.5e-12) == pytest.approx(2.5e-12)
+    assert eq.sunk_noise(1.0, 3.0, 4.0, 2.0, 6.0) == pytest.approx(13.0)
+
+
+def test_noise_band():
+    assert eq.band_rms(2e-12) == pytest.approx(2e-9)
+    assert eq.band_rms(2e-12, 4e6) == pytest.approx(4e-9)
+    with pytest.raises(ModelError):
+        eq.band_rms(2e-12, 0)
+
+
+def test_yield_of_one_output_at_three_sigma():
+    assert eq.budget_yield([-1.5], [1.5], [0.5], [[]]) == pytest.approx(0.99730, abs=1e-5)
+
+
+def test_yield_with_a_shared_term_adds_in_quadrature():
+    assert eq.budget_yield([-1.5], [1.5], [0.3], [[0.4]]) == pytest.approx(0.99730, abs=1e-5)
+
+
+def test_yield_window_follows_the_systematic_error():
+    # a systematic +0.5% leaves the random error between -2% and 1%, at 4 and 2 sigma
+    assert eq.budget_yield([-2.0], [1.0], [0.5], [[]]) == pytest.approx(0.977218, abs=1e-6)
+    assert eq.budget_yield([-1.0], [2.0], [0.5], [[]]) == pytest.approx(0.977218, abs=1e-6)
+
+
+def test_yield_of_correlated_and_independent_outputs():
+    # two outputs of 0.5% each: a shared term lifts the yield from the product towards one output's
+    independent = eq.budget_yield([-1.5] * 2, [1.5] * 2, [0.5, 0.5], [[], []])
+    correlated = eq.budget_yield([-1.5] * 2, [1.5] * 2, [0.3, 0.3], [[0.4], [0.4]])
+    opposed = eq.budget_yield([-1.5] * 2, [1.5] * 2, [0.3, 0.3], [[0.4], [-0.4]])
+    assert independent == pytest.approx(0.99730 ** 2, abs=1e-5)
+    assert independent + 1e-4 < correlated < 0.99730
+    assert opposed == pytest.approx(correlated, abs=1e-9)
+    assert eq.budget_fail([-1.5], [1.5], [0.5], [[]]) == pytest.approx(0.00270, abs=1e-5)
+
+
+def test_yield_that_does_not_settle_fails():
+    with pytest.raises(ModelError, match="settle"):
+        eq.budget_fail([-1.5] * 2, [1.5] * 2, [0.0, 0.0], [[0.5], [0.5]])
+
+
+def test_yield_of_an_empty_window_is_zero():
+    assert eq.budget_yield([1.0], [-1.0], [0.5], [[]]) == 0.0
+
+
+# loop and unit parameters from block runs
+
+def loop_run(railed=False):
+    """Two supply points of a loop block's run, with gain 100, offset 11 uV and a shift of -30 mV."""
+    data = {
+        "vin_c": np.array([-289e-6, -0.3]),
+        "ga_up": np.array([0.725, 0.001]), "ga_down": np.array([0.705, 0.001]),
+        "vin_up": np.array([-290e-6, -0.3]), "vin_down": np.array([-90e-6, -0.3]),
+        "vin_bal": np.array([10e-6, -0.3]), "ga_bal": np.array([0.7001, 0.001]),
+        "diode_bal": np.array([0.70, 0.70]), "gc_c": np.array([0.73, 0.001]),
+        "vin_zero": np.array([1e-6, 1e-6]), "err_zero": np.array([1e-7, 1e-7]),
+        "vin_slope": np.array([1.001e-3, 1.001e-3]), "err_slope": np.array([1e-7 + 0.2e-3] * 2),
+        "vin_gate": np.array([2e-6, 2e-6]), "err_gate": np.array([6.5e-4 + 0.2e-6] * 2),
+        "vin_inject": np.array([-239e-6, -0.3]), "tail_c": np.array([5e-6, 5e-6]),
+        "tail_tail": np.array([4.9e-6, 4.9e-6]), "diode_c": np.array([0.70, 0.70]),
+        "diode_tail": np.array([0.69875, 0.69875]), "err_c": np.array([-5.8e-5, -0.06]),
+    }
+    if not railed:
+        for name, value in data.items():
+            data[name] = np.array([value[0], value[0]])
+    return data
+
+
+def test_loop_parameters_known_answer():
+    found = bench.loop_parameters("up_feed", loop_run(), +1)
+    assert found["gain"] == pytest.approx([100, 100])
+    assert found["offset"] == pytest.approx([11e-6, 11e-6])
+    assert found["shift"] == pytest.approx([-30e-3, -30e-3])
+    assert found["vds"] == pytest.approx([-289e-6, -289e-6])
+    assert found["gds_per_id"] == pytest.approx([0.2, 0.2])
+    assert found["residual"] == pytest.approx([-1e-7, -1e-7])
+    assert found["gm_per_id"] == pytest.approx([6.5, 6.5])
+    # 1 nA moves the input by 50 uV, and half of 0.1 uA moves the diode by 1.25 mV
+    assert found["load_to_pair"] == pytest.approx([2.0, 2.0])
+
+
+def test_pmos_copy_turns_the_signs():
+    found = bench.loop_parameters("up_core", loop_run(), -1)
+    assert found["vds"] == pytest.approx([289e-6, 289e-6])
+    assert found["gds_per_id"] == pytest.approx([-0.2, -0.2])
+    assert found["gm_per_id"] == pytest.approx([-6.5, -6.5])
+
+
+def test_loop_with_no_gain_takes_its_own_closed_loop():
+    found = bench.loop_parameters("up_feed", loop_run(railed=True), +1)
+    assert list(found["valid"]) == [True, False]
+    assert found["vin"] == pytest.approx([-289e-6, -0.3])
+    assert all(math.isfinite(value) for value in found["vin"])
+
+
+def test_loop_servo_that_misses_its_target_fails():
+    data = loop_run()
+    data["vin_zero"] = np.array([3e-3, 3e-3])
+    with pytest.raises(blocks.BlockError, match="zero servo"):
+        bench.loop_parameters("up_feed", data, +1)
+    data = loop_run()
+    data["vin_slope"] = data["vin_zero"]
+    with pytest.raises(blocks.BlockError, match="drain step"):
+        bench.loop_parameters("up_feed", data, +1)
+
+
+def down_run(gain=100.0):
+    return {
+        "vin_op": np.array([-50e-6]), "ga_op": np.array([0.780]),
+        "ga_up": np.array([0.7850]), "ga_down": np.array([0.7650]),
+        "vin_up": np.array([-60e-6]), "vin_down": np.array([-60e-6 + 0.02 / gain]),
+        "vin_bal": np.array([0.0]), "ga_bal": np.array([0.775]), "diode_bal": np.array([0.775]),
+        "vin_inject": np.array([0.0]), "tail_op": np.array([5e-6]), "tail_tail": np.array([4.9e-6]),
+        "diode_op": np.array([0.775]), "diode_tail": np.array([0.77375]),
+    }
+
+
+def test_down_loop_known_answer():
+    found = bench.down_parameters(down_run(), np.array([0.780]))
+    assert found["gain"] == pytest.approx([100])
+    assert found["shift"] == pytest.approx([-5e-3])
+    assert found["vin"] == pytest.approx([-50e-6])
+
+
+def test_down_loop_without_gain_fails():
+    with pytest.raises(blocks.BlockError, match="dn_loop"):
+        bench.down_parameters(down_run(gain=0.5), np.array([0.780]))
+
+
+def test_array_parameters_known_answer():
+    data = {"supply": np.array([1.8]), "gc_zero": np.array([0.777]), "gc_slope": np.array([0.778]),
+            "vin_zero": np.array([-20e-6]), "vin_slope": np.array([980e-6]),
+            "vin_gate": np.array([-20e-6]), "vin_raised": np.array([-20e-6])}
+    for suffix, output in (("", "dn"), ("_5u", "5u"), ("_2u5", "2u5")):
+        data[f"vin{suffix}_zero"] = np.array([-20e-6])
+        data[f"vin{suffix}_slope"] = np.array([980e-6])
+        data[f"vin{suffix}_gate"] = np.array([-20e-6])
+        data[f"vin{suffix}_raised"] = np.array([-20e-6 + (4.4e-3 if output != "dn" else 0)])
+        data[f"err_{output}_zero"] = np.array([-4e-6 - 1e-7])
+        data[f"err_{output}_slope"] = np.array([196e-6 - 1e-7])
+        data[f"err_{output}_gate"] = np.array([(1 + data[f"err_{output}_zero"][0]) * (1 + 6.5e-4) - 1])
+    found = bench.array_parameters(data)
+    assert found["dn"]["gds_per_id"] == pytest.approx([0.2])
+    assert found["5u"]["residual"] == pytest.approx([-1e-7])
+    assert found["2u5"]["gm_per_id"] == pytest.approx([6.5])
+    assert found["5u"]["vgs_slope"] == pytest.approx([4.4e-3 / blocks.OUTPUT_STEP])
+    assert found["dn"]["vgs_slope"] == pytest.approx([0.0])
+    assert found["gate_needed"] == pytest.approx([0.77702])
+
+
+def test_worst_difference_in_both_orders():
+    model = np.array([0.001, 0.002, -0.004])
+    transistor = np.array([0.0, 0.005, -0.004])
+    assert bench.largest_difference(model, transistor) == pytest.approx(0.3)
+    assert bench.largest_difference(transistor, model) == pytest.approx(0.3)
+    assert bench.largest_difference(model[::-1], transistor[::-1]) == pytest.approx(0.3)
+    with pytest.raises(ModelError):
+        bench.largest_difference(model, transistor[:2])
+
+
+def test_corner_index_needs_a_sweep_point():
+    supply = np.round(np.arange(37) * 0.01 + 1.62, 6)
+    assert bench.corner_index(supply, 1.8) == 18
+    with pytest.raises(ModelError):
+        bench.corner_index(supply, 1.805)
+
+
+# device groups of the netlist
+
+def test_matched_groups_from_the_netlist():
+    sigma = sizes.matched_groups((CASES / "cells.spice").read_text())
+    nmos_unit = 3.356e-3 / math.sqrt(100)
+    assert sigma["ref"] == pytest.approx(nmos_unit / 2)
+    assert sigma["5u"] == pytest.approx(nmos_unit / math.sqrt(2))
+    assert sigma["2u5"] == pytest.approx(nmos_unit)
+    assert sigma["pref"] == pytest.approx(10.89e-3 / math.sqrt(4 * 420))
+    assert sigma["pmir"] == pytest.approx(sigma["pref"])
+    assert sigma["feed_pair"] == pytest.approx(math.sqrt(2) * 10.89e-3 / math.sqrt(200))
+    # each half of the drawn load is two fingers of W=20 L=8
+    assert sigma["up_load"] == pytest.approx(math.sqrt(2) * 10.89e-3 / math.sqrt(320))
+
+
+def test_netlist_without_a_block_fails():
+    text = (CASES / "cells.spice").read_text().replace(".subckt dn_loop", ".subckt other_loop")
+    with pytest.raises(ModelError, match="dn_loop"):
+        sizes.matched_groups(text)
+
+
+def test_netlist_with_a_garbled_size_fails():
+    text = (CASES / "cells.spice").read_text().replace("xunit_2u5 vd_2u5 vgn vss vss sky130_fd_pr__nfet_01v8 w=5",
+                                                       "xunit_2u5 vd_2u5 vgn vss vss sky130_fd_pr__nfet_01v8 w=five")
+    with pytest.raises(ModelError, match="xunit_2u5"):
+        sizes.matched_groups(text)
+
+
+# block run logs and tables
+
+def test_block_log_known_answer():
+    found = blocks.scalars((CASES / "core_tt.log").read_text(), ["core_op_vin", "core_noise", "core_transfer"],
+                           "core_tt.log")
+    assert found == {"core_op_vin": 5.35819e-06, "core_noise": 1.30767e-12, "core_transfer": 0.989057}
+
+
+def test_block_log_with_a_missing_value_fails():
+    with pytest.raises(MeasurementError, match="core_transfer"):
+        blocks.scalars((CASES / "core_missing.log").read_text(), ["core_noise", "core_transfer"], "log")
+
+
+def test_block_log_with_a_garbled_line_fails():
+    with pytest.raises(MeasurementError, match="core_transfer"):
+        blocks.scalars((CASES / "core_garbled.log").read_text(), ["core_noise"], "log")
+
+
+def test_simulator_error_fails_the_run():
+    with pytest.raises(blocks.BlockError, match="no such vector"):
+        blocks.check_log((CASES / "failed.log").read_text(), "core")
+    blocks.check_log((CASES / "core_tt.log").read_text(), "core")
+
+
+def test_sweep_table_known_answer():
+    table = blocks.sweep(CASES / "ref_tt.txt", REF_COLUMNS)
+    assert len(table["supply"]) == 37
+    assert table["supply"][18] == pytest.approx(1.8)
+    assert table["vgn"][0] == pytest.approx(0.8200471231177826)
+    assert table["reference"][36] == pytest.approx(1.00579841e-05, rel=1e-8)
+
+
+@pytest.mark.parametrize("case", ["ref_garbled.txt", "ref_nan.txt", "ref_short.txt"])
+def test_bad_sweep_table_fails(case):
+    with pytest.raises(MeasurementError):
+        blocks.sweep(CASES / case, REF_COLUMNS)
+
+
+def test_sweep_table_without_a_column_fails():
+    with pytest.raises(MeasurementError, match="vgp"):
+        blocks.sweep(CASES / "ref_tt.txt", REF_COLUMNS + ["vgp"])
+
+
+def test_table_source_needs_finite_values():
+    supply = np.array([1.62, 1.63])
+    text = "\n".join(blocks.table("vgn", "vgn", supply, np.array([0.82, 0.83])))
+    assert text.startswith("bvgn vgn 0 v = pwl(v(vdd),") and text.endswith("8.300000000000000e-01)")
+    with pytest.raises(blocks.BlockError):
+        blocks.table("vgn", "vgn", supply, np.array([0.82, np.nan]))
+    with pytest.raises(blocks.BlockError):
+        blocks.table("vgn", "vgn", supply, np.array([0.82]))
+
+
+# records
+
+def test_sweep_written_and_read_back(tmp_path):
+    supply = np.array([1.62, 1.63])
+    transistor = {output: np.array([1e-5, 2e-5]) for output in bench.OUTPUTS}
+    model = {output: np.array([1.5e-5, -2e-5]) for output in bench.OUTPUTS}
+    bench.write_sweep(tmp_path / "sweep.csv", supply, transistor, model)
+    rows = record.read_sweep(tmp_path)
+    assert rows[0] == (1.62, "up", pytest.approx(0.001), pytest.approx(0.0015))
+    assert rows[-1] == (1.63, "2u5", pytest.approx(0.002), pytest.approx(-0.002))
+    assert len(rows) == 8
+
+
+def test_sweep_of_the_bench_reads(tmp_path):
+    (tmp_path / "sweep.csv").write_text((CASES / "sweep_tt.csv").read_text())
+    rows = record.read_sweep(tmp_path)
+    assert len(rows) == 37 * 4
+    assert rows[0] == (1.62, "up", pytest.approx(-0.0063553554), pytest.approx(-0.0062532975))
+
+
+def drop_last_row(text):
+    return "\n".join(text.splitlines()[:-1]) + "\n"
+
+
+@pytest.mark.parametrize("change", [drop_last_row,
+                                    lambda text: text.replace(",up,", ",upper,", 1),
+                                    lambda text: text.replace("-0.0063553554", "nan", 1),
+                                    lambda text: text.replace("-0.0063553554", "-0.0063.5", 1),
+                                    lambda text: text.replace("vdd_v,", "supply_v,", 1)])
+def test_bad_sweep_fails(tmp_path, change):
+    (tmp_path / "sweep.csv").write_text(change((CASES / "sweep_tt.csv").read_text()))
+    with pytest.raises(MeasurementError):
+        record.read_sweep(tmp_path)
+
+
+def test_figures_of_the_bench(tmp_path):
+    (tmp_path / "command.log").write_text((CASES / "command_tt.log").read_text())
+    found = record.read_figures(tmp_path)
+    assert found["agree_up_pp"] == pytest.approx(0.0001020579)
+    assert found["model_noise_up_pa"] == pytest.approx(2.5065475)
+
+
+def test_figures_without_agreement_fail(tmp_path):
+    text = "\n".join(line for line in (CASES / "command_tt.log").read_text().splitlines()
+                     if not line.startswith("agree_up_pp"))
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(MeasurementError, match="agree_up_pp"):
+        record.read_figures(tmp_path)
