@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup tables sim-typ corners mc-lowv layout extract check test signoff
+.PHONY: setup tables sim-typ corners mc-lowv layout extract model check test signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
@@ -28,6 +28,10 @@ layout: setup
 
 extract: layout
 	signoff extract signoff/up_core.toml up_core
+
+# model against the transistors at tt, ss_cold and ff_hot
+model: setup layout
+	$(PYTHON) -m model.record
 
 signoff: setup layout
 	signoff run signoff/alertbias.toml
