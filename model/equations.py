@@ -154,4 +154,5 @@ def _fail_at(low, high, own, shared, count):
         outside = _outside(low[k], high[k], means[:, k], own[k])
         with np.errstate(divide="ignore"):
             inside += np.log1p(-outside)
-    return float(np.sum(weight * -np.expm1(inside)))
+    # rounding can carry the sum a hair past either end
+    return float(min(1.0, max(0.0, np.sum(weight * -np.expm1(inside)))))

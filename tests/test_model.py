@@ -104,6 +104,10 @@ def test_yield_that_does_not_settle_fails():
         eq.budget_fail([-1.5] * 2, [1.5] * 2, [0.0, 0.0], [[0.5], [0.5]])
 
 
+def test_yield_far_outside_its_window_is_zero():
+    assert eq.budget_yield([4.3], [7.3], [0.3], [[0.1]]) == 0.0
+
+
 def test_yield_of_an_empty_window_is_zero():
     assert eq.budget_yield([1.0], [-1.0], [0.5], [[]]) == 0.0
 
