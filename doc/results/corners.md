@@ -9,7 +9,7 @@
 
 Every row of the specification is run at the three sign-off corners and at the five crossings that its ranges allow. The crossings are the kit's `sf` and `fs` at -40 C and 1.62 V, `ff` at 85 C and 1.62 V, and the passives against the transistors.
 
-The run ended in SIGNOFF OPEN. A row that misses at a crossing is mended, or listed in signoff/pending under `corners:spec:ROW`.
+The run ended in SIGNOFF PASS. A row that misses at a crossing is mended, or listed in signoff/pending under `corners:spec:ROW`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -31,20 +31,21 @@ The run ended in SIGNOFF OPEN. A row that misses at a crossing is mended, or lis
 | liberty | n/a | 0 |
 | arcs | n/a | 0 |
 | reference | n/a | 0 |
-| spec | open | 1 |
+| spec | pass | 0 |
 | rebuilt | n/a | 0 |
 | goals | n/a | 0 |
 | faults | pass | 0 |
 
 ## Misses
 
-- spec model_agreement: there is no [[bench]] named model yet
 - stretch row open_dn_5u, missed on the schematic: 1.76221 % (at most 0.1) at sf_cold; 8 values from 1.1478 to 1.7622, 8 outside (gates nothing)
 - stretch row open_dn_2u5, missed on the schematic: 1.76221 % (at most 0.1) at sf_cold; 8 values from 1.1478 to 1.7622, 8 outside (gates nothing)
 
 ## Planted faults
 
 - dn_loop_swapped_inputs, pass: caught by spec:error_dn: 100 % (at most 0.1) at fs_cold; 8 values from 0.00025806 to 100, 7 outside
+- up_feed_sense_on_cascode_drain, pass: caught by spec:error_up: 99.9999 % (at most 0.1) at ss_cold; 8 values from 99.751 to 100, 8 outside
+- up_feed_sense_on_cascode_drain_model, pass: caught by spec:model_agreement: 94.18873 pp (at most 0.05) at tt
 
 ## Figures by corner
 
@@ -77,6 +78,7 @@ The run ended in SIGNOFF OPEN. A row that misses at a crossing is mended, or lis
 | sleep_current | at most 0.5 | uA |  |  | 0.20737 |  |  |  |  |  | pass |
 | active_current | at most 120 | uA | 37.764 |  |  |  |  |  |  |  | pass |
 | noise_up | at most 5 | pA/rtHz | 2.5235 | 2.4484 | 2.6007 | 2.469 | 2.4094 | 2.6 | 2.6086 | 2.4396 | stretch |
+| model_agreement | at most 0.05 | pp | 0.00010206 |  |  |  |  |  |  |  | pass |
 | compliance_up | at most 0.1 | % | 0.00517 | 0.00836 | 0.01013 | 0.02138 | 0.01038 | 0.00915 | 0.00758 | 0.00825 | pass |
 | compliance_dn | at most 0.1 | % | 0.00073 | 0.00052 | 0.0033 | 0.00027 | 0.00421 | 0.01441 | 0.00121 | 0.00025 | pass |
 | compliance_5u | at most 0.1 | % | 0.05684 | 0.05091 | 0.07785 | 0.04589 | 0.04935 | 0.08553 | 0.0853 | 0.04379 | pass |
@@ -87,4 +89,3 @@ The run ended in SIGNOFF OPEN. A row that misses at a crossing is mended, or lis
 | compliance_point_2u5 | at least 0.445, at most 0.455 | V | 0.44947 | 0.44965 | 0.44929 | 0.44964 | 0.44961 | 0.44952 | 0.44954 | 0.44944 | pass |
 | open_dn_5u | at most 0.1 | % | 1.4886 | 1.6464 | 1.4288 | 1.7622 | 1.1478 | 1.3097 | 1.706 | 1.432 | stretch |
 | open_dn_2u5 | at most 0.1 | % | 1.4886 | 1.6464 | 1.4288 | 1.7622 | 1.1478 | 1.3097 | 1.706 | 1.432 | stretch |
-| model_agreement | at most 0.05 | pp |  |  |  |  |  |  |  |  | fail |
