@@ -44,4 +44,4 @@ datasheet: signoff
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: tables signoff test
+check: tables signoff datasheet test

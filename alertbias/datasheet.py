@@ -75,9 +75,35 @@ SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
 OPTIONAL_ROWS = {"model_agreement"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
 
-MODEL_FIGURE = re.compile(r"^model_(err|dvdd|sigma|noise)_(up|dn|5u|2u5)_(pct|pa)$")
-MODEL_KINDS = {"err": "Systematic error", "dvdd": "Change from 1.62 V to 1.98 V",
-               "sigma": "Mismatch sigma", "noise": "Noise"}
+# figures of the model bench, in the order of the datasheet: pattern, label, unit, table
+LOOPS_BY_NAME = {"feed": "feed", "up": "up", "dn": "down"}
+MODEL_CATALOGUE = [
+    (r"model_err_(up|dn|5u|2u5)_pct", "Systematic error of {pin}", "%", "prediction"),
+    (r"tran_err_(up|dn|5u|2u5)_pct", "Systematic error of {pin}, transistors in the same bench", "%", "prediction"),
+    (r"model_dvdd_(up|dn|5u|2u5)_pct", "Change of {pin} from 1.62 V to 1.98 V", "%", "prediction"),
+    (r"tran_dvdd_(up|dn|5u|2u5)_pct", "Change of {pin} from 1.62 V to 1.98 V, transistors in the same bench", "%",
+     "prediction"),
+    (r"agree_(up|dn|5u|2u5)_pp", "Model against transistors, {pin} error over the supply sweep", "pp", "prediction"),
+    (r"model_err_(5u|2u5)_1v_pct", "Error of {pin} at 1 V from its rail, iout_dn at 0.45 V", "%", "prediction"),
+    (r"model_sigma_(up|dn|5u|2u5)_pct", "Mismatch sigma of {pin}", "%", "prediction"),
+    (r"model_noise_(up|dn|5u|2u5)_pa", "Noise of {pin} at 100 kHz", "pA/rtHz", "prediction"),
+    (r"model_noise_(up|dn|5u|2u5)_pct", "Noise of {pin} over 1 MHz, in % of its share", "%", "prediction"),
+    (r"model_yield_pct", "Yield, all four outputs within 1.5% of their share", "%", "prediction"),
+    (r"model_fail_ppm", "Parts with an output outside 1.5% of its share", "ppm", "prediction"),
+    (r"model_err_(up|dn|5u|2u5)_vds_pct", "Part of the error of {pin} from the VDS error", "%", "parameter"),
+    (r"model_err_(up|dn|5u|2u5)_leak_pct", "Part of the error of {pin} from leakage", "%", "parameter"),
+    (r"model_err_feed_pct", "Error of the feed's copy into vgp", "%", "parameter"),
+    (r"model_err_core_pct", "Error of the up core against the feed", "%", "parameter"),
+    (r"model_gain_(feed|up|dn)_db", "DC gain of the {loop} loop", "dB", "parameter"),
+    (r"model_offset_(feed|up|dn)_uv", "Systematic offset of the {loop} loop's amplifier", "uV", "parameter"),
+    (r"model_shift_(feed|up|dn)_mv", "Output shift of the {loop} loop's amplifier", "mV", "parameter"),
+    (r"model_vds_(feed|up|dn)_uv", "VDS error of the {loop} loop's mirror", "uV", "parameter"),
+    (r"model_offset_sigma_(feed|up|dn)_mv", "Offset sigma of the {loop} loop's amplifier", "mV", "parameter"),
+    (r"model_gds_id_n", "gds/ID of the NMOS unit at the regulated VDS", "1/V", "parameter"),
+    (r"model_gds_id_p", "gds/ID of the PMOS unit at the regulated VDS", "1/V", "parameter"),
+    (r"model_gm_id_n", "gm/ID of the NMOS unit", "1/V", "parameter"),
+    (r"model_gm_id_p", "gm/ID of the PMOS unit", "1/V", "parameter"),
+]
 UNITS = {"pct": "%", "pa": "pA/rtHz", "pp": "pp"}
 
 
@@ -231,21 +257,22 @@ def mismatch_figures(samples):
     return {"mean": mean, "sigma": sigma, "low": mean - 3 * sigma, "high": mean + 3 * sigma}
 
 
+def model_entry(figure):
+    """Position, label, unit and table of a figure of the model."""
+    for position, (pattern, label, unit, table) in enumerate(MODEL_CATALOGUE):
+        match = re.fullmatch(pattern, figure)
+        if match:
+            name = match.group(1) if match.groups() else ""
+            text = label.format(pin=PINS.get(name, name), loop=LOOPS_BY_NAME.get(name, name))
+            order = OUTPUTS.index(name) if name in OUTPUTS else 0
+            return (position, order), text, unit, table
+    raise DatasheetError(f"model figure {figure!r} not understood")
+
+
 def model_label(figure):
     """Label and unit of a figure of the model."""
-    if figure == "model_yield_pct":
-        return "Yield, all four outputs within 1.5% of their share", "%"
-    if figure == "agree_up_pp":
-        return "Model against transistors, iout_up error over the supply sweep", "pp"
-    match = MODEL_FIGURE.match(figure)
-    if not match:
-        raise DatasheetError(f"model figure {figure!r} not understood")
-    kind, output, unit = match.groups()
-    if kind == "noise" and unit == "pa":
-        return f"Noise of {PINS[output]} at 100 kHz", UNITS[unit]
-    if kind == "noise":
-        return f"Noise of {PINS[output]}, in % of its share", UNITS[unit]
-    return f"{MODEL_KINDS[kind]} of {PINS[output]}", UNITS[unit]
+    _, label, unit, _ = model_entry(figure)
+    return label, unit
 
 
 def read_model(path):
@@ -427,6 +454,10 @@ def signoff_lines(run, catalogue, specs, extracted, command):
             # the wiring figure is computed from the drawn geometry, which the extraction cannot see
             if name == "source_wiring":
                 source = "drawn layout"
+
+            # the model bench compares the model with the transistors that it runs itself
+            if name == "model_agreement":
+                source = f"model against {source}"
             lines.append(f"| {label}{condition_text(key[1])} | {low} | {typ} | {high} | "
                          f"{run['units'][name]} | {limit} | {source} | `{command}` |")
     return lines
@@ -441,6 +472,18 @@ def loop_lines(loops, source):
             shown = "dB" if unit == "db" else "MHz"
             lines.append(f"| {label} of the {LOOP_NAMES[loop]} | {low} | {typ} | {high} | {shown} | "
                          f"not specified | {source} | `{MACRO_RUN}` |")
+    return lines
+
+
+def model_table(model, table):
+    lines = ["| Figure | tt | ss_cold | ff_hot | Unit |", "|---|---|---|---|---|"]
+    for figure in sorted(model, key=model_order):
+        _, label, unit, group = model_entry(figure)
+        if group != table:
+            continue
+        cells = [number(model[figure][corner], model_digits(figure)) if corner in model[figure] else NOT_RUN
+                 for corner in CORNERS]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
     return lines
 
 
@@ -898,14 +941,14 @@ def document(data):
         f"The model (`{MODEL_RUN}`) computes each mirror's error from its VDS error, gds/ID and leakage, "
         "with parameters taken from block runs at the same corner. Its figures by corner:",
         "",
-        "| Figure | tt | ss_cold | ff_hot | Unit |",
-        "|---|---|---|---|---|",
     ]
-    for figure in sorted(model, key=model_order):
-        label, unit = model_label(figure)
-        cells = [number(model[figure][corner], model_digits(figure)) if corner in model[figure] else NOT_RUN
-                 for corner in CORNERS]
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+    lines += model_table(model, "prediction")
+    lines += [
+        "",
+        "The parameters that it takes from the block runs, and the parts of each error:",
+        "",
+    ]
+    lines += model_table(model, "parameter")
 
     # plots
     lines += [
@@ -957,11 +1000,7 @@ def model_digits(figure):
 
 
 def model_order(figure):
-    kinds = ["err", "dvdd", "sigma", "noise"]
-    match = MODEL_FIGURE.match(figure)
-    if match:
-        return (kinds.index(match.group(1)), OUTPUTS.index(match.group(2)), match.group(3))
-    return (len(kinds), 0, figure)
+    return model_entry(figure)[0]
 
 
 def main(argv=None):

@@ -45,10 +45,13 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        50 mV, every amplifier has 50 dB or more, and gds/ID stays at or below
        0.5 /V.
      - error rows at every corner and the 0.05% stretch rows; ``stab`` prints
-       each loop's DC gain. The 50 dB rule is not met (29 dB to 45 dB at the
-       sign-off corners in ``signoff run``, schematic with the extracted
-       ``up_core``) and stands in ``signoff/pending``, while every error row is
-       met because the load diodes track their gates.
+       each loop's DC gain. The 50 dB rule is not met (30.5 dB to 45.2 dB at
+       the sign-off corners in ``signoff run``, 21.4 dB at worst in
+       ``make corners``, schematic with the extracted ``up_core``) and stands
+       in ``signoff/pending`` after three recorded attempts
+       (``doc/notes/amplifier-gain.md``), while every error row is met
+       because the load diodes track their gates. The model bench prints each
+       loop's VDS error and its part of every output's error.
    * - 4
      - Sizes taken from typical tables give a true 3-sigma near 1.31% at
        ``ss_cold``, so a 50-sample estimate can exceed 1.5%.
@@ -82,7 +85,10 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
      - the ``compliance`` bench, both orders, with the project's rows
        compliance_5u and compliance_2u5. After the fix of row 13 they read
        0.078% at ``ff_hot`` and 0.086% at worst over the crossings
-       (``make corners``, schematic with the extracted ``up_core``).
+       (``make corners``, schematic with the extracted ``up_core``). The
+       model carries the cascode's VGS shift and prints the divided pair's
+       error at 1 V with ``iout_dn`` at 0.45 V: 0.054%, 0.050% and 0.073% at
+       tt, ``ss_cold`` and ``ff_hot`` (``make model``, model).
    * - 8
      - A standard-threshold PMOS input pair at ``vdn_ref`` leaves its tail no
        VSD at 1.62 V.

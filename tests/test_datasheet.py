@@ -383,3 +383,35 @@ def test_corners_record_of_other_corners_fails(tmp_path):
     path.write_text(path.read_text().replace(",ff_cold_rchigh,", ",ff_cold,"))
     with pytest.raises(MeasurementError, match="not those of signoff/corners.toml"):
         generate(folder, tmp_path)
+
+
+def test_model_labels_name_each_output_and_loop():
+    assert datasheet.model_label("model_gain_dn_db") == ("DC gain of the down loop", "dB")
+    assert datasheet.model_label("model_offset_feed_uv") == ("Systematic offset of the feed loop's amplifier", "uV")
+    assert datasheet.model_label("tran_err_2u5_pct")[0].startswith("Systematic error of iout_2u5, transistors")
+    assert datasheet.model_label("model_err_5u_1v_pct")[0].startswith("Error of iout_5u at 1 V")
+    with pytest.raises(MeasurementError, match="not understood"):
+        datasheet.model_label("model_err_up_1v_pct")
+
+
+def test_model_tables_keep_predictions_apart_from_parameters():
+    model = {"model_gain_up_db": {"tt": 40.0}, "model_err_up_pct": {"tt": 0.001, "ss_cold": 0.002},
+             "agree_up_pp": {"tt": 0.0001}, "model_gds_id_n": {"tt": 0.2}}
+    prediction = "\n".join(datasheet.model_table(model, "prediction"))
+    parameter = "\n".join(datasheet.model_table(model, "parameter"))
+    assert "Systematic error of iout_up | 0.001 | 0.002 | not run | %" in prediction
+    assert prediction.index("Systematic error of iout_up") < prediction.index("Model against transistors")
+    assert "DC gain" not in prediction and "gds/ID of the NMOS unit" in parameter
+    assert "DC gain of the up loop | 40 | not run | not run | dB" in parameter
+
+
+def test_agreement_row_names_the_model_as_its_source():
+    run = {"values": {("model_agreement", ""): [("tt", 0.0001)], ("error_up", ""): [("tt", 0.005)]},
+           "netlists": {"model_agreement": "schematic", "error_up": "schematic"},
+           "units": {"model_agreement": "pp", "error_up": "%"}}
+    specs = {"model_agreement": {"figure": "model.agree_up_pp", "max": 0.05},
+             "error_up": {"figure": "dc.err_up_pct", "max": 0.1}}
+    catalogue = [("error_up", "Error"), ("model_agreement", "Agreement")]
+    lines = datasheet.signoff_lines(run, catalogue, specs, ["up_core"], "signoff run x")
+    assert "| schematic, up_core extracted |" in lines[0]
+    assert "| model against schematic, up_core extracted |" in lines[1]
