@@ -79,12 +79,17 @@ def compliance_errors(tables):
     worst = {name: 0.0 for name in OUTPUTS}
     for table in tables:
         for name in OUTPUTS:
-            with np.errstate(divide="ignore", invalid="ignore"):
-                error = 100 * np.abs(table[name] / (SHARES[name] * table["iref"]) - 1)
-            if not np.all(np.isfinite(error)):
-                raise measure.MeasurementError("compliance sweep holds a value that is not finite")
-            worst[name] = max(worst[name], float(np.max(error)))
+            worst[name] = max(worst[name], float(np.max(np.abs(signed_error(table, name)))))
     return worst
+
+
+def signed_error(table, name):
+    """Error of one output against its share of the reference current, in %."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        error = 100 * (table[name] / (SHARES[name] * table["iref"]) - 1)
+    if not np.all(np.isfinite(error)):
+        raise measure.MeasurementError("compliance sweep holds a value that is not finite")
+    return error
 
 
 LOOPS = ("up", "feed", "dn")

@@ -10,6 +10,7 @@ from pathlib import Path
 from alertbias import figures
 from alertbias.measure import MeasurementError
 from alertbias.record import run, write
+from model import catalogue
 from model.bench import OUTPUTS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,56 +24,10 @@ REQUIRED = ([f"model_err_{o}_pct" for o in OUTPUTS] + [f"model_dvdd_{o}_pct" for
             + [f"model_sigma_{o}_pct" for o in OUTPUTS] + ["model_noise_up_pa"]
             + [f"model_noise_{o}_pct" for o in OUTPUTS] + ["model_yield_pct", "agree_up_pp"])
 
-UNITS = {"pct": "%", "pp": "pp", "pa": "pA/rtHz", "db": "dB", "mv": "mV", "uv": "uV", "ppm": "ppm",
-         "n": "1/V", "p": "1/V"}
-
-MEANINGS = {
-    "model_err": "signed error at the corner's supply",
-    "model_err_feed": "signed error of the feed's copy into vgp",
-    "model_err_core": "signed error of the up core against its input",
-    "model_dvdd": "spread over 1.62 V to 1.98 V",
-    "model_sigma": "one-sigma mismatch",
-    "model_noise": "noise, rms over 1 MHz from the spot density at 100 kHz",
-    "model_yield": "all four outputs within 1.5% of their share",
-    "model_fail": "outputs outside the 1.5% budget",
-    "agree": "largest model less transistor difference over the supply sweep",
-    "tran_err": "transistors, signed error at the corner's supply",
-    "tran_dvdd": "transistors, spread over 1.62 V to 1.98 V",
-    "model_gain": "amplifier gain over the output shift",
-    "model_shift": "amplifier output shift, balance less the gate its loop needs",
-    "model_offset_sigma": "amplifier input offset, one sigma",
-    "model_offset": "amplifier systematic input offset",
-    "model_vds": "VDS error that the loop leaves",
-    "model_gds": "gds/ID of the matched units",
-    "model_gm": "gm/ID of the matched units",
-}
-
 
 def command(corner):
     return ["signoff", "sim", CONFIG, "model", "--corner", corner, "--samples", "0", "-j", "2",
             "--out", f"{OUT}/{corner}"]
-
-
-def unit(name):
-    return UNITS.get(name.rsplit("_", 1)[-1], "")
-
-
-SUFFIXES = {
-    "_1v_pct": "signed error with the divided output at 1 V",
-    "_vds_pct": "part of the error from the VDS error",
-    "_leak_pct": "part of the error from leakage",
-    "_pa": "noise density at 100 kHz",
-}
-
-
-def meaning(name):
-    for suffix, text in SUFFIXES.items():
-        if name.endswith(suffix):
-            return text
-    for prefix in sorted(MEANINGS, key=len, reverse=True):
-        if name.startswith(prefix):
-            return MEANINGS[prefix]
-    return ""
 
 
 def read_figures(folder):
@@ -140,10 +95,11 @@ def markdown(results, sweeps, commands, date, source):
         "| Figure | Meaning | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
     ]
-    for name in results[CORNERS[0]]:
+    for name in sorted(results[CORNERS[0]], key=lambda name: catalogue.describe(name)[0]):
+        _, label, unit, _ = catalogue.describe(name)
         digits = 8 if name == "model_yield_pct" else 5
         values = [f"{results[corner][name]:.{digits}g}" if name in results[corner] else "" for corner in CORNERS]
-        lines.append(f"| {name} | {meaning(name)} | {unit(name)} | " + " | ".join(values) + " |")
+        lines.append(f"| {name} | {label} | {unit} | " + " | ".join(values) + " |")
 
     lines += ["", "## Supply sweep at tt", "",
               "Signed errors in %, transistors against the model, every second point of the sweep.", "",

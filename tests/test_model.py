@@ -363,3 +363,13 @@ def test_figures_without_agreement_fail(tmp_path):
     (tmp_path / "command.log").write_text(text)
     with pytest.raises(MeasurementError, match="agree_up_pp"):
         record.read_figures(tmp_path)
+
+
+def test_catalogue_names_every_figure_and_refuses_others():
+    from model import catalogue
+    order, label, unit, table = catalogue.describe("model_err_2u5_pct")
+    assert (label, unit, table) == ("Systematic error of iout_2u5", "%", "prediction")
+    assert catalogue.describe("model_vds_dn_uv")[1:] == ("VDS error of the down loop's mirror", "uV", "parameter")
+    assert catalogue.describe("model_err_up_pct")[0] < catalogue.describe("model_err_dn_pct")[0]
+    with pytest.raises(catalogue.UnknownFigure):
+        catalogue.describe("model_err_up_1v_pct")

@@ -215,3 +215,10 @@ def test_compliance_rejects_missing_sweeps_and_bad_values(tmp_path):
     with pytest.raises(measure.MeasurementError):
         post.compliance_errors([broken])
     assert post.main(["compliance", "--dir", str(tmp_path)]) == 1
+
+
+def test_signed_error_keeps_its_sign_and_share():
+    table = {"iref": np.array([10e-6, 10e-6]), "five": np.array([5.01e-6, 4.98e-6])}
+    assert np.allclose(post.signed_error(table, "five"), [0.2, -0.4])
+    with pytest.raises(measure.MeasurementError):
+        post.signed_error({"iref": np.array([0.0]), "five": np.array([5e-6])}, "five")

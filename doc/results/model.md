@@ -17,71 +17,71 @@ The model in the `model` package predicts each output's error from block runs at
 
 | Figure | Meaning | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_err_up_pct | signed error at the corner's supply | % | -0.0050989 | -0.0026111 | -0.0026619 |
-| model_err_dn_pct | signed error at the corner's supply | % | -0.00073681 | 0.00021705 | -0.0034277 |
-| model_err_5u_pct | signed error at the corner's supply | % | -0.00073681 | 0.00021706 | -0.0034277 |
-| model_err_2u5_pct | signed error at the corner's supply | % | -0.00073681 | 0.00021705 | -0.0034277 |
-| model_dvdd_up_pct | spread over 1.62 V to 1.98 V | % | 0.0019404 | 0.00069786 | 0.006266 |
-| model_dvdd_dn_pct | spread over 1.62 V to 1.98 V | % | 0.00052536 | 7.4904e-05 | 0.012182 |
-| model_dvdd_5u_pct | spread over 1.62 V to 1.98 V | % | 0.00052535 | 7.4905e-05 | 0.012182 |
-| model_dvdd_2u5_pct | spread over 1.62 V to 1.98 V | % | 0.00052535 | 7.491e-05 | 0.012182 |
-| model_sigma_up_pct | one-sigma mismatch | % | 0.27985 | 0.34511 | 0.24199 |
-| model_sigma_dn_pct | one-sigma mismatch | % | 0.15635 | 0.18966 | 0.13835 |
-| model_sigma_5u_pct | one-sigma mismatch | % | 0.19061 | 0.23171 | 0.16822 |
-| model_sigma_2u5_pct | one-sigma mismatch | % | 0.24518 | 0.29854 | 0.21591 |
-| model_noise_up_pa | noise density at 100 kHz | pA/rtHz | 2.5065 | 2.4361 | 2.5784 |
-| model_noise_up_pct | noise, rms over 1 MHz from the spot density at 100 kHz | % | 0.024943 | 0.024267 | 0.025632 |
-| model_noise_dn_pct | noise, rms over 1 MHz from the spot density at 100 kHz | % | 0.021505 | 0.020916 | 0.022179 |
-| model_noise_5u_pct | noise, rms over 1 MHz from the spot density at 100 kHz | % | 0.026325 | 0.025603 | 0.027146 |
-| model_noise_2u5_pct | noise, rms over 1 MHz from the spot density at 100 kHz | % | 0.034054 | 0.033103 | 0.03513 |
-| model_yield_pct | all four outputs within 1.5% of their share | % | 99.99999 | 99.998481 | 100 |
-| model_fail_ppm | outputs outside the 1.5% budget | ppm | 0.09725 | 15.19 | 0.00078586 |
-| agree_up_pp | largest model less transistor difference over the supply sweep | pp | 0.00010206 | 8.575e-05 | 0.00024311 |
-| agree_dn_pp | largest model less transistor difference over the supply sweep | pp | 9.0907e-06 | 7.131e-06 | 0.001172 |
-| agree_5u_pp | largest model less transistor difference over the supply sweep | pp | 4.6229e-06 | 4.9948e-06 | 0.001154 |
-| agree_2u5_pp | largest model less transistor difference over the supply sweep | pp | 4.9695e-06 | 4.0012e-06 | 0.0011645 |
-| tran_err_up_pct | transistors, signed error at the corner's supply | % | -0.0051746 | -0.0026969 | -0.0027479 |
-| tran_dvdd_up_pct | transistors, spread over 1.62 V to 1.98 V | % | 0.0019807 | 0.00071395 | 0.0064232 |
-| tran_err_dn_pct | transistors, signed error at the corner's supply | % | -0.00073277 | 0.00022382 | -0.003322 |
-| tran_dvdd_dn_pct | transistors, spread over 1.62 V to 1.98 V | % | 0.00051877 | 7.5265e-05 | 0.011115 |
-| tran_err_5u_pct | transistors, signed error at the corner's supply | % | -0.00073825 | 0.00022205 | -0.0033493 |
-| tran_dvdd_5u_pct | transistors, spread over 1.62 V to 1.98 V | % | 0.00051672 | 7.4436e-05 | 0.011106 |
-| tran_err_2u5_pct | transistors, signed error at the corner's supply | % | -0.00073782 | 0.00022106 | -0.0033333 |
-| tran_dvdd_2u5_pct | transistors, spread over 1.62 V to 1.98 V | % | 0.00051688 | 7.3962e-05 | 0.011111 |
-| model_err_up_vds_pct | part of the error from the VDS error | % | -0.0050783 | -0.0025559 | -0.0073994 |
-| model_err_up_leak_pct | part of the error from leakage | % | -2.0652e-05 | -5.512e-05 | 0.0047375 |
-| model_err_dn_vds_pct | part of the error from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_dn_leak_pct | part of the error from leakage | % | -1.2508e-05 | -2.2765e-05 | 0.0026911 |
-| model_err_5u_vds_pct | part of the error from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_5u_leak_pct | part of the error from leakage | % | -1.2502e-05 | -2.2758e-05 | 0.0026911 |
-| model_err_2u5_vds_pct | part of the error from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_2u5_leak_pct | part of the error from leakage | % | -1.2506e-05 | -2.2763e-05 | 0.0026911 |
-| model_err_feed_pct | signed error of the feed's copy into vgp | % | -0.0048709 | -0.0044854 | -0.00068927 |
-| model_err_core_pct | signed error of the up core against its input | % | -0.00022803 | 0.0018744 | -0.0019727 |
-| model_gain_feed_db | amplifier gain over the output shift | dB | 43.149 | 44.727 | 39.745 |
-| model_shift_feed_mv | amplifier output shift, balance less the gate its loop needs | mV | -39.677 | -48.144 | -27.275 |
-| model_offset_feed_uv | amplifier systematic input offset | uV | 0.10345 | 0.040432 | 0.2618 |
-| model_vds_feed_uv | VDS error that the loop leaves | uV | -276 | -279.34 | -280.63 |
-| model_offset_sigma_feed_mv | amplifier input offset, one sigma | mV | 1.2887 | 1.2796 | 1.2943 |
-| model_gain_up_db | amplifier gain over the output shift | dB | 46.505 | 43.729 | 45.639 |
-| model_shift_up_mv | amplifier output shift, balance less the gate its loop needs | mV | 1.1332 | -7.4208 | 11.343 |
-| model_offset_up_uv | amplifier systematic input offset | uV | -0.0022815 | -0.0046139 | 0.003403 |
-| model_vds_up_uv | VDS error that the loop leaves | uV | 5.3566 | -48.309 | 59.266 |
-| model_offset_sigma_up_mv | amplifier input offset, one sigma | mV | 0.99006 | 1.0276 | 0.96828 |
-| model_gain_dn_db | amplifier gain over the output shift | dB | 42.306 | 46.518 | 33.333 |
-| model_shift_dn_mv | amplifier output shift, balance less the gate its loop needs | mV | -5.3182 | 3.1604 | -14.536 |
-| model_offset_dn_uv | amplifier systematic input offset | uV | 4.0238e-07 | 2.6086e-07 | -5.1492e-07 |
-| model_vds_dn_uv | VDS error that the loop leaves | uV | -40.783 | 14.922 | -313.16 |
-| model_offset_sigma_dn_mv | amplifier input offset, one sigma | mV | 1.4523 | 1.4438 | 1.4671 |
-| model_gds_id_n | gds/ID of the matched units | 1/V | 0.17751 | 0.16057 | 0.19536 |
-| model_gds_id_p | gds/ID of the matched units | 1/V | 0.33397 | 0.39936 | 0.32346 |
-| model_gm_id_n | gm/ID of the matched units | 1/V | 6.4982 | 7.9325 | 5.7032 |
-| model_gm_id_p | gm/ID of the matched units | 1/V | 6.1225 | 7.6006 | 5.2302 |
-| model_err_5u_1v_pct | signed error with the divided output at 1 V | % | 0.054328 | 0.049999 | 0.072661 |
-| model_err_2u5_1v_pct | signed error with the divided output at 1 V | % | 0.054328 | 0.049999 | 0.072661 |
-| model_noise_dn_pa | noise density at 100 kHz | pA/rtHz | 2.161 | 2.0997 | 2.231 |
-| model_noise_5u_pa | noise density at 100 kHz | pA/rtHz | 1.3227 | 1.2851 | 1.3653 |
-| model_noise_2u5_pa | noise density at 100 kHz | pA/rtHz | 0.85551 | 0.83079 | 0.88344 |
+| model_err_up_pct | Systematic error of iout_up | % | -0.0050989 | -0.0026111 | -0.0026619 |
+| model_err_dn_pct | Systematic error of iout_dn | % | -0.00073681 | 0.00021705 | -0.0034277 |
+| model_err_5u_pct | Systematic error of iout_5u | % | -0.00073681 | 0.00021706 | -0.0034277 |
+| model_err_2u5_pct | Systematic error of iout_2u5 | % | -0.00073681 | 0.00021705 | -0.0034277 |
+| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0051746 | -0.0026969 | -0.0027479 |
+| tran_err_dn_pct | Systematic error of iout_dn, transistors in the same bench | % | -0.00073277 | 0.00022382 | -0.003322 |
+| tran_err_5u_pct | Systematic error of iout_5u, transistors in the same bench | % | -0.00073825 | 0.00022205 | -0.0033493 |
+| tran_err_2u5_pct | Systematic error of iout_2u5, transistors in the same bench | % | -0.00073782 | 0.00022106 | -0.0033333 |
+| model_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V | % | 0.0019404 | 0.00069786 | 0.006266 |
+| model_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V | % | 0.00052536 | 7.4904e-05 | 0.012182 |
+| model_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V | % | 0.00052535 | 7.4905e-05 | 0.012182 |
+| model_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V | % | 0.00052535 | 7.491e-05 | 0.012182 |
+| tran_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | % | 0.0019807 | 0.00071395 | 0.0064232 |
+| tran_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051877 | 7.5265e-05 | 0.011115 |
+| tran_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051672 | 7.4436e-05 | 0.011106 |
+| tran_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051688 | 7.3962e-05 | 0.011111 |
+| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 0.00010206 | 8.575e-05 | 0.00024311 |
+| agree_dn_pp | Model against transistors, iout_dn error over the supply sweep | pp | 9.0907e-06 | 7.131e-06 | 0.001172 |
+| agree_5u_pp | Model against transistors, iout_5u error over the supply sweep | pp | 4.6229e-06 | 4.9948e-06 | 0.001154 |
+| agree_2u5_pp | Model against transistors, iout_2u5 error over the supply sweep | pp | 4.9695e-06 | 4.0012e-06 | 0.0011645 |
+| model_err_5u_1v_pct | Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | % | 0.054328 | 0.049999 | 0.072661 |
+| model_err_2u5_1v_pct | Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | % | 0.054328 | 0.049999 | 0.072661 |
+| model_sigma_up_pct | Mismatch sigma of iout_up | % | 0.27985 | 0.34511 | 0.24199 |
+| model_sigma_dn_pct | Mismatch sigma of iout_dn | % | 0.15635 | 0.18966 | 0.13835 |
+| model_sigma_5u_pct | Mismatch sigma of iout_5u | % | 0.19061 | 0.23171 | 0.16822 |
+| model_sigma_2u5_pct | Mismatch sigma of iout_2u5 | % | 0.24518 | 0.29854 | 0.21591 |
+| model_noise_up_pa | Noise of iout_up at 100 kHz | pA/rtHz | 2.5065 | 2.4361 | 2.5784 |
+| model_noise_dn_pa | Noise of iout_dn at 100 kHz | pA/rtHz | 2.161 | 2.0997 | 2.231 |
+| model_noise_5u_pa | Noise of iout_5u at 100 kHz | pA/rtHz | 1.3227 | 1.2851 | 1.3653 |
+| model_noise_2u5_pa | Noise of iout_2u5 at 100 kHz | pA/rtHz | 0.85551 | 0.83079 | 0.88344 |
+| model_noise_up_pct | Noise of iout_up over 1 MHz, in % of its share | % | 0.024943 | 0.024267 | 0.025632 |
+| model_noise_dn_pct | Noise of iout_dn over 1 MHz, in % of its share | % | 0.021505 | 0.020916 | 0.022179 |
+| model_noise_5u_pct | Noise of iout_5u over 1 MHz, in % of its share | % | 0.026325 | 0.025603 | 0.027146 |
+| model_noise_2u5_pct | Noise of iout_2u5 over 1 MHz, in % of its share | % | 0.034054 | 0.033103 | 0.03513 |
+| model_yield_pct | Yield, all four outputs within 1.5% of their share | % | 99.99999 | 99.998481 | 100 |
+| model_fail_ppm | Parts with an output outside 1.5% of its share | ppm | 0.09725 | 15.19 | 0.00078586 |
+| model_err_up_vds_pct | Part of the error of iout_up from the VDS error | % | -0.0050783 | -0.0025559 | -0.0073994 |
+| model_err_dn_vds_pct | Part of the error of iout_dn from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
+| model_err_5u_vds_pct | Part of the error of iout_5u from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
+| model_err_2u5_vds_pct | Part of the error of iout_2u5 from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
+| model_err_up_leak_pct | Part of the error of iout_up from leakage | % | -2.0652e-05 | -5.512e-05 | 0.0047375 |
+| model_err_dn_leak_pct | Part of the error of iout_dn from leakage | % | -1.2508e-05 | -2.2765e-05 | 0.0026911 |
+| model_err_5u_leak_pct | Part of the error of iout_5u from leakage | % | -1.2502e-05 | -2.2758e-05 | 0.0026911 |
+| model_err_2u5_leak_pct | Part of the error of iout_2u5 from leakage | % | -1.2506e-05 | -2.2763e-05 | 0.0026911 |
+| model_err_feed_pct | Error of the feed's copy into vgp | % | -0.0048709 | -0.0044854 | -0.00068927 |
+| model_err_core_pct | Error of the up core against the feed | % | -0.00022803 | 0.0018744 | -0.0019727 |
+| model_gain_feed_db | DC gain of the feed loop | dB | 43.149 | 44.727 | 39.745 |
+| model_gain_up_db | DC gain of the up loop | dB | 46.505 | 43.729 | 45.639 |
+| model_gain_dn_db | DC gain of the down loop | dB | 42.306 | 46.518 | 33.333 |
+| model_offset_feed_uv | Systematic offset of the feed loop's amplifier | uV | 0.10345 | 0.040432 | 0.2618 |
+| model_offset_up_uv | Systematic offset of the up loop's amplifier | uV | -0.0022815 | -0.0046139 | 0.003403 |
+| model_offset_dn_uv | Systematic offset of the down loop's amplifier | uV | 4.0238e-07 | 2.6086e-07 | -5.1492e-07 |
+| model_shift_feed_mv | Output shift of the feed loop's amplifier | mV | -39.677 | -48.144 | -27.275 |
+| model_shift_up_mv | Output shift of the up loop's amplifier | mV | 1.1332 | -7.4208 | 11.343 |
+| model_shift_dn_mv | Output shift of the down loop's amplifier | mV | -5.3182 | 3.1604 | -14.536 |
+| model_vds_feed_uv | VDS error of the feed loop's mirror | uV | -276 | -279.34 | -280.63 |
+| model_vds_up_uv | VDS error of the up loop's mirror | uV | 5.3566 | -48.309 | 59.266 |
+| model_vds_dn_uv | VDS error of the down loop's mirror | uV | -40.783 | 14.922 | -313.16 |
+| model_offset_sigma_feed_mv | Offset sigma of the feed loop's amplifier | mV | 1.2887 | 1.2796 | 1.2943 |
+| model_offset_sigma_up_mv | Offset sigma of the up loop's amplifier | mV | 0.99006 | 1.0276 | 0.96828 |
+| model_offset_sigma_dn_mv | Offset sigma of the down loop's amplifier | mV | 1.4523 | 1.4438 | 1.4671 |
+| model_gds_id_n | gds/ID of the NMOS unit at the regulated VDS | 1/V | 0.17751 | 0.16057 | 0.19536 |
+| model_gds_id_p | gds/ID of the PMOS unit at the regulated VDS | 1/V | 0.33397 | 0.39936 | 0.32346 |
+| model_gm_id_n | gm/ID of the NMOS unit | 1/V | 6.4982 | 7.9325 | 5.7032 |
+| model_gm_id_p | gm/ID of the PMOS unit | 1/V | 6.1225 | 7.6006 | 5.2302 |
 
 ## Supply sweep at tt
 
