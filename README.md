@@ -70,9 +70,9 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Divided pair error, outputs from 0.45 V to 1 V (own rows) | 0.1% | 0.078% (ff_hot) | 0.086% (ff, 85 C, 1.62 V) |
 | Source wiring of the drawn up_core, error of iout_up (own row) | 0.01% | 0% | drawn geometry |
 | Whole macro awake, asleep, awake | 4 outputs | 4 outputs | 4 outputs |
-| Model against transistors, iout_up error over 1.62 V to 1.98 V at tt | 0.05 pp | 0.0001 pp | not run |
+| Model against transistors, iout_up error over 1.62 V to 1.98 V at tt (model against the same netlists, `model` bench) | 0.05 pp | 0.0001 pp | not run |
 
-The 0.05% stretch rows on the four errors are met at every corner and crossing. The 3 sigma of `iout_up` over 200 mismatch samples at ss_cold is 0.91% (`make mc-lowv`, recorded in `doc/results/mc-lowv.md` with the other outputs), and `doc/results/corners.md` holds every row at every corner and crossing. The model's figures are in `doc/results/model.md` (`make model`): it predicts the error of `iout_up` within 0.0003 pp and the sunk errors within 0.0012 pp of the transistors over the supply sweep at the three sign-off corners, a mismatch sigma of `iout_up` of 0.345% at ss_cold against 0.301% from 200 samples, and a yield of the 1.5% bias budget of 99.998% at ss_cold.
+The 0.05% stretch rows on the four errors are met at every corner and crossing. The 3 sigma of `iout_up` over 200 mismatch samples at ss_cold is 0.91% (`make mc-lowv`, recorded in `doc/results/mc-lowv.md` with the other outputs), and `doc/results/corners.md` holds every row at every corner and crossing. The model's figures are in `doc/results/model.md` (`make model`): it predicts the error of `iout_up` within 0.0003 pp and the sunk errors within 0.0012 pp of the transistors over the supply sweep at the three sign-off corners, a mismatch sigma of `iout_up` of 0.345% at ss_cold against 0.301% from 200 samples of the schematic with the extracted `up_core` (`make mc-lowv`), and a yield of the 1.5% bias budget of 99.998% at ss_cold.
 
 signoff's tables label the macro's figures "schematic", although their runs simulate `up_core` from its extraction, which the run's cell list (`cells.spice`) shows. The records in `doc/results/` name the extracted block.
 
