@@ -7,12 +7,14 @@ xtail1 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20
 xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
-* pfet_01v8_lvt L=8 table at 0.125 uA/um: gm/ID 10.9 (ss_cold) to 7.5 (ff_hot), and 160 um2
-* gives 1.2 mV sigma for the pair. The n-well goes to vdd because its body effect lifts the
-* tail node by 0.1 V to 0.2 V, which is what keeps the sense device saturated with ga_dn near
-* 0.75 V at ff_hot. Do not tie it to the tail.
-xin_ref mirror vdn_ref tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin_sense ga_dn vd_dn tail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pfet_01v8 L=1 at 0.025 uA/um, n-well on the tail: weak inversion, gm/ID 16 (ff_hot) to 21.5
+* (ss_cold), gds/ID 0.05 to 0.075 /V, VSG 0.78 V (fs, 85 C) to 1.11 V (sf, -40 C). The sense
+* device's room above saturation is its VSG less the array cascode's VGS, so the pair needs the
+* higher threshold of the standard device. An lvt pair with its n-well on vdd sat 66 mV inside
+* triode at fs, 85 C, 1.62 V. The wide short device keeps the VSG low enough at -40 C to leave
+* the tail 87 mV above its vdsat at sf, 1.62 V, and 100 um2 gives 0.83 mV sigma for the pair.
+xin_ref mirror vdn_ref tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xin_sense ga_dn vd_dn tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror load
 * nfet_01v8 L=8 table at 0.83 uA/um, VDS 0.8 V: VGS 0.79 (ss_cold), 0.76 (tt), 0.73 V (ff_hot),

@@ -22,12 +22,12 @@ xtail1 ftail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=2
 xtail2 ftail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * input pair
-* pfet_01v8_lvt L=10 table at 0.125 uA/um: gm/ID 6.9 (ff_hot) to 10.1 (ss_cold), gds/ID
-* 0.035 /V to 0.063 /V at 0.4 V, 200 um2 each for an offset under 1 mV.
-* The n-well goes to vdd, not to ftail, because the body effect adds the VSG that keeps
-* the output side saturated. vd_feed drives the output side, so vd_feed rising pulls ga_feed down.
-xpair_ref fdiode vdn_ref ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xpair_feed ga_feed vd_feed ftail vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pfet_01v8 L=1 at 0.025 uA/um with its n-well on ftail, as in the down loop: gm/ID 16 to 21.5,
+* gds/ID 0.05 to 0.066 /V. Its VSG less the feed cascode's VGS keeps the sense device 320 mV
+* above saturation at fs, 85 C, 1.62 V, where an lvt pair was 11 mV inside triode.
+* vd_feed drives the output side, so vd_feed rising pulls ga_feed down.
+xpair_ref fdiode vdn_ref ftail ftail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+xpair_feed ga_feed vd_feed ftail ftail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror loads
 * nfet_01v8 L=10 table at 0.36 uA/um: VGS 0.66 V (ff_hot) to 0.74 V (ss_cold), which sits

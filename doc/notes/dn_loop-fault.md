@@ -11,3 +11,7 @@ With the inputs swapped the loop's feedback is positive, and its balance point i
 ## Fix
 
 The circuit is unchanged and the fault stays as it is, since signoff needs one failing corner to count it caught. The patch's first lines now say where it fails and why ss_cold passes. The second circuit fault, the feed loop's sense gate on the cascode's drain, fails error_up at all eight corners.
+
+## After the standard-threshold input pair
+
+With the down amplifier's pair changed to `pfet_01v8` W=100 L=1 (see `doc/notes/skewed-hot-headroom.md`), the swapped-input fault fails error_dn at all 17 corners of the grid, 99.966% to 100% (`signoff run signoff/corners.toml --only faults`, schematic with the extracted `up_core`). The operating point no longer settles on the positive loop's balance point at ss_cold.
