@@ -11,10 +11,10 @@ alertbias loop stability
 + vac_up=0 vac_feed=0 vac_dn=0 iac_up=0 iac_feed=0 iac_dn=0
 xref vdd vss iref vdn_ref vbp pd_b ref_cell
 xfeed vdd vss iref vdn_ref vbp vgp ga_feed gc_feed up_feed
-xcore vdd vss iref vgp ga_up gc_up pd_b out_up up_core
+xcore vdd vss iref vgp ga_up gc_up pd_b out_up leg_top up_core
 xdnloop vdd vss vbp vdn_ref vd_dn ga_dn dn_loop
 xdiv vss iref gc_dn vd_dn out_dn out_5u out_2u5 div_array
-xpd vdd vss iref pd pd_b gc_feed gc_dn gc_up vgp vbp pd_startup
+xpd vdd vss iref pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top pd_startup
 
 * loop probes
 vbreak_up mid_up ga_up dc 0 ac {vac_up}
@@ -36,6 +36,7 @@ cw_vbp vbp vss 30f
 cw_pd_b pd_b vss 30f
 cw_vd_dn vd_dn vss 10f
 cw_gc_dn gc_dn vss 15f
+cw_leg_top leg_top vss 20f
 .ends open_macro
 
 * one loaded macro per run, awake, outputs at their compliance points

@@ -1,6 +1,6 @@
 * alertbias power-down and start-up
 
-.subckt pd_startup vdd vss vgn pd pd_b gc_feed gc_dn gc_up vgp vbp
+.subckt pd_startup vdd vss vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top
 
 * pd buffer
 * L=1 on both devices, nfet_01v8 L=1 table at ff_hot: 2.9 pA/um off at VGS 0,
@@ -24,6 +24,7 @@ xshbp vbp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * start-up leg switch
 * on only in sleep, where it passes 0.1 uA at a VGS of 0.7 V or more. Off, it leaks
 * under 4 pA into vgp at ff_hot, because the stack holds its source at vss.
+* leg_top is a port because up_core's sleep tie brings the mirror drain down to it.
 xlegsw vgp sleep leg_top vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up leg, scaled copy of vgn

@@ -1,6 +1,6 @@
 * alertbias up core
 
-.subckt up_core vdd vss vgn vgp ga_up gc_up pd_b iout_up
+.subckt up_core vdd vss vgn vgp ga_up gc_up pd_b iout_up leg_top
 
 * reference units
 * pfet_01v8_lvt L=20 table at ss_cold, VSD 0.25 V: 0.106 uA/um at gm/ID 8, so W=21 carries
@@ -43,10 +43,12 @@ xcas4 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 a
 
 * sleep drain tie
 * The output cascode still conducts at VSG = 0 at ff_hot, so in sleep this switch ties
-* vd_up to vgp. The mirror units then share the start-up leg with the reference as
-* diodes, and vd_up sits below vdd by a diode drop, which turns the cascode off.
-* Standard-VT with its gate at vdd when awake, it leaks femtoamperes into vgp.
-xtie vgp pd_b vd_up vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vd_up to the top of the start-up leg, which sits 0.5 V to 0.7 V below vgp. The cascode
+* then sees a VSG of -0.35 V to -0.7 V and passes under 0.1 nA. Tied to vgp, vd_up sat only
+* 0.21 V below vdd and the four cascodes passed 77 nA at ff_hot and 0.3 uA at fs, 85 C.
+* The mirror units' sleep current joins the leg's, so the supply current does not rise.
+* Standard-VT with its gate at vdd when awake, it leaks femtoamperes into leg_top.
+xtie leg_top pd_b vd_up vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
 * nfet_01v8 L=7 table at 0.36 uA/um: gm/ID 11.7 (ff_hot) to 15.2 (ss_cold), 49 um2 each.

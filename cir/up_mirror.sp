@@ -1,12 +1,12 @@
 * alertbias up mirror
 
-.subckt up_mirror vdd vss vgn vdn_ref vbp pd_b vgp gc_feed gc_up iout_up
+.subckt up_mirror vdd vss vgn vdn_ref vbp pd_b vgp gc_feed gc_up iout_up leg_top
 
 * feed loop
 xfeed vdd vss vgn vdn_ref vbp vgp gc_feed gc_feed up_feed
 
 * up loop
-xcore vdd vss vgn vgp gc_up gc_up pd_b iout_up up_core
+xcore vdd vss vgn vgp gc_up gc_up pd_b iout_up leg_top up_core
 
 * wire loads
 * vgp runs the length of the turnaround rows

@@ -296,12 +296,12 @@ def build():
         d.box("met1", strip.x1, strip.cy, strip.x2, cascode_self.heads[0].y1 + 0.1)
     d.via("via1", cascode_self.heads[0], lines["vgp", "top"], cascode_self.heads[0])
 
-    # place the sleep tie on the bottom row's lines
+    # place the sleep tie on the bottom row's vd_up line, its drain out to leg_top
     tie = Mos(d, x_right + 2.2, y_bottom_row - 16.3, 1.0, 1.0, 1, "p", pad_out=0.87)
     d.via("via1", tie.strips[0], lines["vd_up", "bottom"], tie.strips[0])
-    tie_drain = d.box("met1", tie.strips[1].x1, tie.strips[1].cy, tie.strips[1].x2,
-                      lines["vgp", "bottom"].y1 - 0.05)
-    d.via("via1", tie_drain, lines["vgp", "bottom"], tie_drain)
+    leg_top = d.box("met2", tie.strips[1].x1, y_bottom_row - 19.4, trunk_x["pd_b"] + 3.0, y_bottom_row - 18.6)
+    tie_drain = d.box("met1", tie.strips[1].x1, tie.strips[1].cy, tie.strips[1].x2, leg_top.y1 - 0.05)
+    d.via("via1", tie_drain, leg_top, tie_drain)
     stubs = {"pd_b tie": d.box("met2", tie.heads[0].x1, tie.heads[0].y2 - 0.7, trunk_x["pd_b"] + 0.6,
                                tie.heads[0].y2)}
     d.via("via1", tie.heads[0], stubs["pd_b tie"], tie.heads[0])
@@ -420,6 +420,7 @@ def build():
     d.label("met2", "gc_up", gc_stub.x2 - 1.0, gc_stub.cy, Box(gc_stub.x2 - 2.0, gc_stub.y1, gc_stub.x2, gc_stub.y2))
     d.label("met2", "iout_up", iout_track.x2 - 1.0, iout_track.cy,
             Box(iout_track.x2 - 2.0, iout_track.y1, iout_track.x2, iout_track.y2))
+    d.label("met2", "leg_top", leg_top.x2 - 1.0, leg_top.cy, Box(leg_top.x2 - 2.0, leg_top.y1, leg_top.x2, leg_top.y2))
 
     return d, straps, {"pin_x": x_vdd, "bus_width": bus.y2 - bus.y1}
 

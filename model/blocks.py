@@ -168,7 +168,7 @@ def core_deck(header, netlist, ref):
     lines = head("up_core", header, netlist)
     lines += table("vgn", "vgn", supply, ref["vgn"])
     lines += table("iref", "iref_value", supply, ref["reference"])
-    lines += ["bawake pd_b 0 v = v(vdd)", "vvgn_zero vgn vgn_zero 0",
+    lines += ["bawake pd_b 0 v = v(vdd)", "vleg_top leg_top 0 0", "vvgn_zero vgn vgn_zero 0",
               f"bvgn_tail vgn_tail 0 v = v(vgn) + {TAIL_STEP:g}",
               f"bvgp_gate vgp_gate 0 v = v(vgp_zero) + {GATE_STEP:g}"]
     for case in LOOP_CASES:
@@ -180,7 +180,7 @@ def core_deck(header, netlist, ref):
     # the gate case steps vgp from the zero case's own, with its drain held at the zero case's reference
     def ports(case):
         bias = {"zero": "vgn_zero", "tail": "vgn_tail"}.get(case, "vgn")
-        return f"vdd vss_{case} {bias} vgp_{case} ga_{case} gc_{case} pd_b out_{case}"
+        return f"vdd vss_{case} {bias} vgp_{case} ga_{case} gc_{case} pd_b out_{case} leg_top"
 
     def reference(case):
         return "v(xzero.vdp_ref)" if case == "gate" else f"v(x{case}.vdp_ref)"
@@ -360,7 +360,7 @@ def pd_deck(header, netlist, ref, vgp, gates):
     for name, values in sources:
         lines += table(name, f"{name}_source", supply, values)
         lines.append(f"v{name} {name}_source {name} 0")
-    lines += ["vpd pd 0 0", "xa vdd 0 vgn pd pd_b gc_feed gc_dn gc_up vgp vbp pd_startup"]
+    lines += ["vpd pd 0 0", "xa vdd 0 vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top pd_startup"]
     vectors = ["let supply = v(vdd)"] + [f"let leak_{name} = i(v{name})" for name, _ in sources]
     lines.append(control([supply_sweep(), *vectors, "wrdata pd.txt " + " ".join(PD_COLUMNS)]))
     return "\n".join(lines)
