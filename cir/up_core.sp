@@ -43,8 +43,8 @@ xcas4 iout_up gc_up vd_up vd_up sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 a
 
 * sleep drain tie
 * The output cascode still conducts at VSG = 0 at ff_hot, so in sleep this switch ties
-* vd_up to the top of the start-up leg, which sits 0.5 V to 0.7 V below vgp. The cascode
-* then sees a VSG of -0.35 V to -0.7 V and passes under 0.1 nA. Tied to vgp, vd_up sat only
+* vd_up to the top of the start-up leg, which holds vd_up 0.48 V to 0.69 V below vdd over the
+* grid, so the four cascodes pass under 0.1 nA. Tied to vgp, vd_up sat only
 * 0.21 V below vdd and the four cascodes passed 77 nA at ff_hot and 0.3 uA at fs, 85 C.
 * The mirror units' sleep current joins the leg's, so the supply current does not rise.
 * Standard-VT with its gate at vdd when awake, it leaks femtoamperes into leg_top.
