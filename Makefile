@@ -36,6 +36,7 @@ model: setup layout
 signoff: setup layout
 	signoff run signoff/alertbias.toml
 	signoff run signoff/up_core.toml
+	signoff run signoff/corners.toml
 
 # reads the tables that signoff leaves and the records in doc/results
 datasheet: signoff

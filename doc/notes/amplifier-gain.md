@@ -60,3 +60,7 @@ The attempt was dropped and the circuits are as they were before it. It leaves t
 ## Effect and status
 
 The best of the three attempts raised the worst loop gain by 4 dB, and even then the plan's 50 dB was met only by the feed loop at sf, -40 C, 1.62 V. The remaining gap comes from the lvt PMOS threshold against the cascode's VGS, which no size of pair or load changes. A folded stage would put the pair's drains near ground and remove the limit, but it is no longer the five-transistor amplifier that the specification names. Every error row is met with margin at every corner and crossing because each load diode tracks its gate. The 50 dB rule stays open on the pending list.
+
+## After the standard-threshold pair
+
+The PMOS-input amplifiers now have `pfet_01v8` W=100 L=1 pairs with their n-well on their own tail (`doc/notes/skewed-hot-headroom.md`), which moves the sense device far from the edge of saturation. Over the 17 corners of the grid, `signoff run signoff/corners.toml` (schematic with the extracted `up_core`) gives loop gains of 43.0 dB to 47.6 dB on the down loop, 43.4 dB to 46.4 dB on the feed loop and 36.7 dB to 45.2 dB on the up loop, whose worst is sf, -40 C, 1.62 V. The plan's 50 dB rule is still missed by 13.3 dB, and it stays open. The project's own rows hold every loop to 26 dB at every grid corner.

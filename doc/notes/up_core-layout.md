@@ -1,6 +1,6 @@
 # Drawn up core
 
-`layout/up_core.py` draws `up_core` with gdstk (`make layout`), and `signoff/up_core.toml` signs it off from Magic's extraction. The twelve 21 um / 20 um units stand in two rows, `D A B B A D` over `D B A A B D`, where A is a reference unit and B a mirror unit. The `vdd` bus runs between the rows and is fed from its left end, and every unit's source reaches it through the same metal1 strap of 1.6 squares and 9 vias. Each column therefore holds one reference and one mirror unit on the same point of the bus, so the two groups see the same source resistance whatever the bus carries. The self-cascodes and the sleep tie stand right of the array, the output cascodes in their own well beside them, and the amplifier and the MIM below. The drain and gate lines of both rows meet on metal3 trunks at the right edge.
+`layout/up_core.py` draws `up_core` with gdstk (`make layout`), and `signoff/up_core.toml` signs it off from Magic's extraction. The twelve 21 um / 20 um units stand in two rows, `D A B B A D` over `D B A A B D`, where A is a reference unit and B a mirror unit. The `vdd` bus runs between the rows and is fed from its left end, and every unit's source reaches it through the same metal1 strap of 1.6 squares and 9 vias. Each column therefore holds one reference and one mirror unit on the same point of the bus, so the two groups see the same source resistance whatever the bus carries. The self-cascodes and the sleep tie stand right of the array, with the tie's drain on a met2 stub out to the `leg_top` pin at the right edge, the output cascodes in their own well beside them, and the amplifier and the MIM below. The drain and gate lines of both rows meet on metal3 trunks at the right edge.
 
 ![up_core layout](../up_core_layout.png)
 
@@ -16,7 +16,7 @@
 | Source resistance, reference group | 5.315 ohm (3.788 to 7.153 ohm over the tech file's corners) | drawn geometry, `python3 layout/up_core.py --wiring` |
 | Source resistance, mirror group | 5.315 ohm | drawn geometry, same run |
 | Difference and its error of iout_up | 0 ohm, 0% | drawn geometry, same run |
-| Cell area | 13,689 um2 | extracted, `signoff run signoff/up_core.toml` |
+| Cell area | 13,902 um2 | extracted, `signoff run signoff/up_core.toml` |
 | Wiring capacitance | 1,443 fF | extracted, same run |
 
 The source resistances take the sheet and cut resistances of the extract section of the kit's Magic tech file (`$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech`, the typical, `hrhc` and `lrlc` variants): 0.125 ohm/sq for metal1 and metal2, 4.5 ohm per via, 9.3 ohm per mcon and 585 ohm per licon on p-diffusion at typical. Each group's figure is the mean drop at its four sources over its 10 uA, with all eight units drawing 2.5 uA. Most of it is the 61 licons of each source strip, which are the same in every unit.
