@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alertbias import measure
+from alertbias import headroom, measure
 
 OUTPUTS = ("up", "dn", "five", "two")
 SHARES = {"up": 1.0, "dn": 1.0, "five": 0.5, "two": 0.25}
@@ -110,12 +110,19 @@ def stab_figures(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "ramp", "sleep", "macro", "stab", "compliance"])
+    parser.add_argument("bench", choices=["dc", "wake", "ramp", "sleep", "macro", "stab", "compliance"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
-        if args.bench in ("wake", "ramp"):
+        if args.bench == "dc":
+            found = headroom.read_margins(folder)
+            for (amplifier, role), (margin, device, count) in found.items():
+                print(f"headroom: {amplifier} {role}, {count} devices, least {margin:.1f} mV at {device}",
+                      file=sys.stderr)
+            for (amplifier, role), (margin, _, _) in found.items():
+                print(f"sat_{amplifier}_{role}_mv = {margin:.2f}")
+        elif args.bench in ("wake", "ramp"):
             table = read_table(folder / f"{args.bench}.txt", ["time", "vdd", "pd", *OUTPUTS])
             start, settle = settle_figure(table, None if args.bench == "wake" else "vdd")
             print(f"t_start_us = {start * 1e6:.4f}")

@@ -61,5 +61,9 @@ echo "vc_up_v = $&vc_up"
 echo "vc_dn_v = $&vc_dn"
 echo "vc_5u_v = $&vc_5u"
 echo "vc_2u5_v = $&vc_2u5"
+
+* every device with its full path, for the amplifier headroom
+set altshow
+show m : vds vdsat > headroom.txt
 .endc
 .end
