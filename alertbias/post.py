@@ -72,6 +72,25 @@ def outputs_ok(table):
     return count
 
 
+def sleep_figures(table, window=5e-6):
+    """Supply current and each output's leakage, averaged over the last `window` of sleep."""
+    time = table["time"]
+    asleep = table["pd"][-1]
+    if not asleep > 0:
+        raise measure.MeasurementError("pd is not high at the end")
+    sleep_at = measure.single_edge(time, table["pd"], 0.5 * asleep, rising=True)
+    end = time[-1]
+    begin = end - window
+    if not sleep_at < begin:
+        raise measure.MeasurementError(f"pd rises at {sleep_at * 1e6:.3f} us, inside the averaging "
+                                       f"window from {begin * 1e6:.3f} us")
+    print(f"sleep: pd rises at {sleep_at * 1e6:.3f} us, averaging from {begin * 1e6:.3f} us "
+          f"to {end * 1e6:.3f} us", file=sys.stderr)
+    supply = measure.mean_between(time, table["idd"], begin, end)
+    leaks = {name: abs(measure.mean_between(time, table[name], begin, end)) for name in OUTPUTS}
+    return supply, leaks
+
+
 def compliance_errors(tables):
     """Worst error of each output over every sweep, in percent of its share."""
     if not tables:
@@ -128,10 +147,11 @@ def main(argv=None):
             print(f"t_start_us = {start * 1e6:.4f}")
             print(f"t_settle_us = {settle * 1e6:.4f}")
         elif args.bench == "sleep":
-            table = read_table(folder / "sleep.txt", ["time", "idd"])
-            end = table["time"][-1]
-            current = measure.mean_between(table["time"], table["idd"], end - 5e-6, end)
-            print(f"idd_pd_ua = {current * 1e6:.5f}")
+            table = read_table(folder / "sleep.txt", ["time", "pd", "idd", *OUTPUTS])
+            supply, leaks = sleep_figures(table)
+            print(f"idd_pd_ua = {supply * 1e6:.5f}")
+            for name, key in zip(OUTPUTS, ("up", "dn", "5u", "2u5")):
+                print(f"leak_{key}_na = {leaks[name] * 1e9:.6f}")
         elif args.bench == "macro":
             table = read_table(folder / "macro.txt", ["time", "vdd", "pd", "iref", *OUTPUTS])
             print(f"outputs_ok = {outputs_ok(table)}")

@@ -7,12 +7,15 @@ alertbias power-down current
 * supply
 vdd vdd 0 {vdd}
 
-* asleep throughout
-vpd pd_drive 0 {vdd}
+* awake to 5 us, then asleep to 55 us
+* The outputs' currents decay as their nodes discharge through leakage alone,
+* so the smallest settle slowest. After 50 us they still fall by 1% to 6% in
+* 10 us at 85 C, and by a quarter at -40 C where they are below 0.3 nA.
+vpd pd_drive 0 pwl(0 0 5u 0 5.001u {vdd})
 
 xbench vdd pd_drive loaded_macro
 
-.save i(v.xbench.vidd)
+.save v(xbench.pd) i(v.xbench.vidd) i(v.xbench.viup) i(v.xbench.vidn) i(v.xbench.vi5u) i(v.xbench.vi2u5)
 
 * trapezoidal integration lets the reference drift in long transients
 .option method=gear
@@ -21,10 +24,13 @@ xbench vdd pd_drive loaded_macro
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* a failed operating point would turn silently into a transient one, so the
-* sleep current is the average of the last 5 us of a 20 us transient
-tran 50n 20u
+tran 50n 55u
+let pd = v(xbench.pd)
 let idd = i(v.xbench.vidd)
-wrdata sleep.txt idd
+let up = i(v.xbench.viup)
+let dn = i(v.xbench.vidn)
+let five = i(v.xbench.vi5u)
+let two = i(v.xbench.vi2u5)
+wrdata sleep.txt pd idd up dn five two
 .endc
 .end

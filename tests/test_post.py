@@ -172,11 +172,60 @@ def test_tian_missing_column_fails(tmp_path):
     assert post.main(["stab", "--dir", str(tmp_path)]) == 1
 
 
-def test_sleep_current(tmp_path, capsys):
-    time = np.linspace(0, 20e-6, 401)
-    write_table(tmp_path / "sleep.txt", {"time": time, "idd": np.where(time < 2e-6, 50e-6, 0.2e-6)})
+def sleep_columns(edge=5e-6, stop=55e-6, points=2201):
+    """Awake, then asleep from `edge`, with leakage that halves in the last 10 us."""
+    time = np.linspace(0, stop, points)
+    asleep = time > edge
+    late = time > stop - 10e-6
+    leak = lambda late_value: np.where(late, late_value, 2 * late_value)
+    return {"time": time, "pd": np.where(asleep, 1.8, 0.0),
+            "idd": np.where(asleep, leak(0.2e-6), 40e-6),
+            "up": np.where(asleep, leak(77e-9), 10e-6),
+            "dn": np.where(asleep, leak(-3e-9), 10e-6),
+            "five": np.where(asleep, leak(1.5e-9), 5e-6),
+            "two": np.where(asleep, leak(0.4e-9), 2.5e-6)}
+
+
+def test_sleep_current_and_leaks(tmp_path, capsys):
+    write_table(tmp_path / "sleep.txt", sleep_columns())
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 0
-    assert "idd_pd_ua = 0.20000" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert printed(out, "idd_pd_ua") == pytest.approx(0.2, rel=1e-6)
+    # the sunk 10 uA output leaks the other way, which is a magnitude of 3 nA
+    for key, value in (("up", 77.0), ("dn", 3.0), ("5u", 1.5), ("2u5", 0.4)):
+        assert printed(out, f"leak_{key}_na") == pytest.approx(value, rel=1e-5)
+
+
+def test_sleep_window_is_the_last_5_us():
+    supply, leaks = post.sleep_figures(sleep_columns(stop=45e-6, points=1801))
+    assert supply == pytest.approx(0.2e-6, rel=1e-6)
+    assert leaks["up"] == pytest.approx(77e-9, rel=1e-6)
+    # a 10 us window takes in the doubled leakage before it
+    supply, leaks = post.sleep_figures(sleep_columns(), window=10e-6)
+    assert supply == pytest.approx(0.2e-6, rel=0.02)
+    supply, leaks = post.sleep_figures(sleep_columns(), window=15e-6)
+    assert supply == pytest.approx(0.2e-6 * 4 / 3, rel=0.02)
+
+
+def test_sleep_needs_pd_to_rise_before_the_window(tmp_path):
+    with pytest.raises(measure.MeasurementError, match="inside the averaging window"):
+        post.sleep_figures(sleep_columns(edge=52e-6))
+    # asleep from the start has no edge, and awake at the end is not sleep
+    columns = sleep_columns()
+    columns["pd"] = np.full_like(columns["time"], 1.8)
+    with pytest.raises(measure.MeasurementError, match="rising edge"):
+        post.sleep_figures(columns)
+    columns["pd"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasurementError, match="not high"):
+        post.sleep_figures(columns)
+
+
+@pytest.mark.parametrize("column", ["pd", "idd", "up", "dn", "five", "two"])
+def test_sleep_missing_column_fails(tmp_path, column):
+    columns = sleep_columns()
+    del columns[column]
+    write_table(tmp_path / "sleep.txt", columns)
+    assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
 
 
 def test_missing_and_garbled_inputs_fail(tmp_path):
