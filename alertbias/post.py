@@ -12,6 +12,10 @@ from alertbias import headroom, measure
 OUTPUTS = ("up", "dn", "five", "two")
 SHARES = {"up": 1.0, "dn": 1.0, "five": 0.5, "two": 0.25}
 
+# share of full scale: within 1% awake, below 0.1% asleep
+AWAKE_TOLERANCE = 0.01
+ASLEEP_TOLERANCE = 0.001
+
 
 def read_table(path, names):
     """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
@@ -64,9 +68,9 @@ def outputs_ok(table):
             current = measure.value_at(time, table[name], instant)
             share = SHARES[name] * reference
             if awake:
-                good &= measure.within_share(current, share)
+                good &= measure.within_share(current, share, AWAKE_TOLERANCE)
             else:
-                good &= measure.below_share(current, share)
+                good &= measure.below_share(current, share, ASLEEP_TOLERANCE)
         print(f"macro: {name} {'right' if good else 'wrong'} in all three states", file=sys.stderr)
         count += int(good)
     return count

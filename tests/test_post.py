@@ -60,6 +60,42 @@ def test_macro_counts_outputs(tmp_path, capsys):
     assert "outputs_ok = 2" in capsys.readouterr().out
 
 
+def macro_columns(asleep_currents=None, awake_scale=None):
+    """Outputs at their share when awake and off in sleep, unless given."""
+    time = np.linspace(0, 45e-6, 4501)
+    asleep = (time > 10e-6) & (time < 30e-6)
+    columns = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(asleep, 1.8, 0.0),
+               "iref": np.full_like(time, 10e-6)}
+    for name, share in post.SHARES.items():
+        leak = (asleep_currents or {}).get(name, 0.0)
+        scale = (awake_scale or {}).get(name, 1.0)
+        columns[name] = np.where(asleep, leak, scale * share * 10e-6)
+    return columns
+
+
+@pytest.mark.parametrize("first, last", [("up", "two"), ("two", "up")])
+def test_macro_holds_asleep_outputs_to_a_tenth_of_a_percent(first, last):
+    # 77 nA passes 1% of 10 uA but not 0.1%; 0.2 nA is well under 0.1% of any share
+    print(f"leaking {first}, then {last}")
+    current = {"up": 77e-9, "two": 19e-9}
+    assert post.outputs_ok(macro_columns({first: current[first], last: 0.2e-9})) == 3
+    assert post.outputs_ok(macro_columns({first: 0.2e-9, last: current[last]})) == 3
+    assert post.outputs_ok(macro_columns({first: current[first], last: current[last]})) == 2
+
+
+def test_macro_asleep_bound_follows_each_share():
+    # 0.1% of 5 uA is 5 nA, in either direction
+    assert post.outputs_ok(macro_columns({"five": 4e-9})) == 4
+    assert post.outputs_ok(macro_columns({"five": 6e-9})) == 3
+    assert post.outputs_ok(macro_columns({"five": -6e-9})) == 3
+
+
+def test_macro_awake_bound_stays_at_one_percent():
+    assert post.outputs_ok(macro_columns(awake_scale={"dn": 1.009})) == 4
+    assert post.outputs_ok(macro_columns(awake_scale={"dn": 1.011})) == 3
+    assert post.outputs_ok(macro_columns(awake_scale={"dn": 0.989})) == 3
+
+
 def tian_runs(frequency, gain, pole1, pole2, coupling=0.2e-12):
     """Both runs of Tian's method on a loop of known return ratio.
 
