@@ -59,19 +59,24 @@ def outputs_ok(table):
     wake_at = measure.single_edge(time, table["pd"], half, rising=False)
     if not sleep_at < wake_at:
         raise measure.MeasurementError("the macro wakes before it sleeps")
-    checks = ((sleep_at - 0.2e-6, True), (wake_at - 0.2e-6, False), (time[-1], True))
+    checks = ((sleep_at - 0.2e-6, True, "awake"), (wake_at - 0.2e-6, False, "asleep"),
+              (time[-1], True, "awake again"))
     count = 0
     for name in OUTPUTS:
-        good = True
-        for instant, awake in checks:
+        wrong = []
+        for instant, awake, state in checks:
             reference = measure.value_at(time, table["iref"], instant)
             current = measure.value_at(time, table[name], instant)
             share = SHARES[name] * reference
             if awake:
-                good &= measure.within_share(current, share, AWAKE_TOLERANCE)
+                good = measure.within_share(current, share, AWAKE_TOLERANCE)
             else:
-                good &= measure.below_share(current, share, ASLEEP_TOLERANCE)
-        print(f"macro: {name} {'right' if good else 'wrong'} in all three states", file=sys.stderr)
+                good = measure.below_share(current, share, ASLEEP_TOLERANCE)
+            if not good:
+                wrong.append(f"{state} at {current * 1e9:.3f} nA")
+        good = not wrong
+        verdict = "right in all three states" if good else "wrong " + ", ".join(wrong)
+        print(f"macro: {name} {verdict}", file=sys.stderr)
         count += int(good)
     return count
 
