@@ -62,7 +62,9 @@ echo "vc_dn_v = $&vc_dn"
 echo "vc_5u_v = $&vc_5u"
 echo "vc_2u5_v = $&vc_2u5"
 
-* every device with its full path, for the amplifier headroom
+* list every device by its full path for the amplifier headroom
+* The listing goes to a file of its own, because its "model = ..." lines would
+* read as figures in the log.
 set altshow
 show m : vds vdsat > headroom.txt
 .endc
