@@ -7,10 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-from alertbias import measure
+from alertbias import headroom, measure
 
 OUTPUTS = ("up", "dn", "five", "two")
 SHARES = {"up": 1.0, "dn": 1.0, "five": 0.5, "two": 0.25}
+
+# share of full scale: within 1% awake, below 0.1% asleep
+AWAKE_TOLERANCE = 0.01
+ASLEEP_TOLERANCE = 0.001
 
 
 def read_table(path, names):
@@ -55,21 +59,45 @@ def outputs_ok(table):
     wake_at = measure.single_edge(time, table["pd"], half, rising=False)
     if not sleep_at < wake_at:
         raise measure.MeasurementError("the macro wakes before it sleeps")
-    checks = ((sleep_at - 0.2e-6, True), (wake_at - 0.2e-6, False), (time[-1], True))
+    checks = ((sleep_at - 0.2e-6, True, "awake"), (wake_at - 0.2e-6, False, "asleep"),
+              (time[-1], True, "awake again"))
     count = 0
     for name in OUTPUTS:
-        good = True
-        for instant, awake in checks:
+        wrong = []
+        for instant, awake, state in checks:
             reference = measure.value_at(time, table["iref"], instant)
             current = measure.value_at(time, table[name], instant)
             share = SHARES[name] * reference
             if awake:
-                good &= measure.within_share(current, share)
+                good = measure.within_share(current, share, AWAKE_TOLERANCE)
             else:
-                good &= measure.below_share(current, share)
-        print(f"macro: {name} {'right' if good else 'wrong'} in all three states", file=sys.stderr)
+                good = measure.below_share(current, share, ASLEEP_TOLERANCE)
+            if not good:
+                wrong.append(f"{state} at {current * 1e9:.3f} nA")
+        good = not wrong
+        verdict = "right in all three states" if good else "wrong " + ", ".join(wrong)
+        print(f"macro: {name} {verdict}", file=sys.stderr)
         count += int(good)
     return count
+
+
+def sleep_figures(table, window=5e-6):
+    """Supply current and each output's leakage, averaged over the last `window` of sleep."""
+    time = table["time"]
+    asleep = table["pd"][-1]
+    if not asleep > 0:
+        raise measure.MeasurementError("pd is not high at the end")
+    sleep_at = measure.single_edge(time, table["pd"], 0.5 * asleep, rising=True)
+    end = time[-1]
+    begin = end - window
+    if not sleep_at < begin:
+        raise measure.MeasurementError(f"pd rises at {sleep_at * 1e6:.3f} us, inside the averaging "
+                                       f"window from {begin * 1e6:.3f} us")
+    print(f"sleep: pd rises at {sleep_at * 1e6:.3f} us, averaging from {begin * 1e6:.3f} us "
+          f"to {end * 1e6:.3f} us", file=sys.stderr)
+    supply = measure.mean_between(time, table["idd"], begin, end)
+    leaks = {name: abs(measure.mean_between(time, table[name], begin, end)) for name in OUTPUTS}
+    return supply, leaks
 
 
 def compliance_errors(tables):
@@ -110,21 +138,29 @@ def stab_figures(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["wake", "ramp", "sleep", "macro", "stab", "compliance"])
+    parser.add_argument("bench", choices=["dc", "wake", "ramp", "sleep", "macro", "stab", "compliance"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     folder = Path(args.dir)
     try:
-        if args.bench in ("wake", "ramp"):
+        if args.bench == "dc":
+            found = headroom.read_margins(folder)
+            for (amplifier, role), (margin, device, count) in found.items():
+                print(f"headroom: {amplifier} {role}, {count} devices, least {margin:.1f} mV at {device}",
+                      file=sys.stderr)
+            for (amplifier, role), (margin, _, _) in found.items():
+                print(f"sat_{amplifier}_{role}_mv = {margin:.2f}")
+        elif args.bench in ("wake", "ramp"):
             table = read_table(folder / f"{args.bench}.txt", ["time", "vdd", "pd", *OUTPUTS])
             start, settle = settle_figure(table, None if args.bench == "wake" else "vdd")
             print(f"t_start_us = {start * 1e6:.4f}")
             print(f"t_settle_us = {settle * 1e6:.4f}")
         elif args.bench == "sleep":
-            table = read_table(folder / "sleep.txt", ["time", "idd"])
-            end = table["time"][-1]
-            current = measure.mean_between(table["time"], table["idd"], end - 5e-6, end)
-            print(f"idd_pd_ua = {current * 1e6:.5f}")
+            table = read_table(folder / "sleep.txt", ["time", "pd", "idd", *OUTPUTS])
+            supply, leaks = sleep_figures(table)
+            print(f"idd_pd_ua = {supply * 1e6:.5f}")
+            for name, key in zip(OUTPUTS, ("up", "dn", "5u", "2u5")):
+                print(f"leak_{key}_na = {leaks[name] * 1e9:.6f}")
         elif args.bench == "macro":
             table = read_table(folder / "macro.txt", ["time", "vdd", "pd", "iref", *OUTPUTS])
             print(f"outputs_ok = {outputs_ok(table)}")
