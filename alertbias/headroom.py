@@ -11,11 +11,13 @@ from alertbias.measure import MeasurementError
 SHOW_FILE = "headroom.txt"
 CELLS_FILE = "cells.spice"
 
-# block, instance path, pair type and gates, load type and diffusion nets
+# block, instance path, pair type and tail, load type, and the diode and output nets
+# The pair is found by its tail and drains, not by its gates, so a miswired input
+# still has its headroom printed and the error rows judge the slip.
 AMPLIFIERS = {
-    "up": ("up_core", "xbench.xdut.xup.xcore", "nfet", ("vdp_ref", "vd_up"), "pfet", ("udiode", "ga_up")),
-    "feed": ("up_feed", "xbench.xdut.xup.xfeed", "pfet", ("vdn_ref", "vd_feed"), "nfet", ("fdiode", "ga_feed")),
-    "dn": ("dn_loop", "xbench.xdut.xdnloop", "pfet", ("vdn_ref", "vd_dn"), "nfet", ("mirror", "ga_dn")),
+    "up": ("up_core", "xbench.xdut.xup.xcore", "nfet", "utail", "pfet", ("udiode", "ga_up")),
+    "feed": ("up_feed", "xbench.xdut.xup.xfeed", "pfet", "ftail", "nfet", ("fdiode", "ga_feed")),
+    "dn": ("dn_loop", "xbench.xdut.xdnloop", "pfet", "tail", "nfet", ("mirror", "ga_dn")),
 }
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np]fet)_\w+$")
@@ -96,12 +98,15 @@ def read_show(text):
     return devices
 
 
-def group(devices, kind, nets, terminals):
-    """Devices of one type whose given terminals touch the nets, checked for balance."""
+def group(devices, kind, nets, terminals, through=None):
+    """Devices of one type whose given terminals touch the nets, checked for balance.
+
+    With through, only devices whose drain or source sits on that net count.
+    """
     chosen = []
     counts = {net: 0 for net in nets}
     for instance, nodes, device_kind, model in devices:
-        if device_kind != kind:
+        if device_kind != kind or (through is not None and through not in (nodes[0], nodes[2])):
             continue
         touched = {nodes[index] for index in terminals} & set(nets)
         if len(touched) > 1:
@@ -146,13 +151,13 @@ def margins(cells_text, show_text):
     blocks = subcircuit_devices(cells_text)
     listing = read_show(show_text)
     found = {}
-    for amplifier, (block, path, pair_kind, pair_nets, load_kind, load_nets) in AMPLIFIERS.items():
+    for amplifier, (block, path, pair_kind, tail, load_kind, drains) in AMPLIFIERS.items():
         if block not in blocks:
             raise MeasurementError(f"the cell list has no subcircuit {block}")
         devices = blocks[block]
         try:
-            pair = group(devices, pair_kind, pair_nets, (1,))
-            load = group(devices, load_kind, load_nets, (0, 2))
+            pair = group(devices, pair_kind, drains, (0, 2), through=tail)
+            load = group(devices, load_kind, drains, (0, 2))
         except MeasurementError as error:
             raise MeasurementError(f"{block}: {error}") from None
         for role, chosen in (("pair", pair), ("load", load)):

@@ -93,8 +93,13 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
      - A standard-threshold PMOS input pair at ``vdn_ref`` leaves its tail no
        VSD at 1.62 V.
      - high
-     - PMOS-input pairs, tails and the bias diode are lvt.
-     - rows phase_margin_feed and phase_margin_dn at ``ss_cold``; ``stab``
+     - PMOS-input pairs, tails and the bias diode were made lvt. Row 14 later
+       showed that an lvt pair leaves the sense device in triode at skewed
+       process and 85 C. The pairs are now ``pfet_01v8`` W=100 L=1 with their
+       n-well on their own tail, whose weak inversion keeps the VSG at 1.11 V
+       at worst (sf, -40 C, 1.62 V), and the tails and bias diode stay lvt.
+     - rows phase_margin_feed and phase_margin_dn at every corner of the
+       grid; the project's rows sat_feed_pair and sat_dn_pair; ``stab``
        prints each loop's DC gain.
    * - 9
      - The extracted ``up_core`` is simulated with capacitance only. About

@@ -104,9 +104,23 @@ def test_load_found_by_source_side_too():
 
 def test_pair_on_one_side_only_fails():
     cells, show = texts()
-    cells = cells.replace("xin_sense ga_dn vd_dn tail", "xin_sense ga_dn vdn_ref tail")
-    with pytest.raises(MeasurementError, match="no pfet on vd_dn"):
+    cells = cells.replace("xin_sense ga_dn vd_dn tail", "xin_sense mirror vd_dn tail")
+    with pytest.raises(MeasurementError, match="no pfet on ga_dn"):
         headroom.margins(cells, show)
+
+
+def test_pair_off_the_tail_is_not_the_pair():
+    cells, show = texts()
+    cells = cells.replace("xin_sense ga_dn vd_dn tail tail", "xin_sense ga_dn vd_dn vdd tail")
+    with pytest.raises(MeasurementError, match="no pfet on ga_dn"):
+        headroom.margins(cells, show)
+
+
+def test_miswired_gate_still_has_headroom():
+    # the feed's sense gate moved to vgp, as the planted sense-node slip does
+    cells, show = texts()
+    cells = cells.replace("xpair_feed ga_feed vd_feed ftail", "xpair_feed ga_feed vgp ftail")
+    check_expected(headroom.margins(cells, show))
 
 
 def test_swapped_type_fails():
