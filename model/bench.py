@@ -77,6 +77,16 @@ def load_over_pair(data, closed):
     return load / pair
 
 
+def refuse(name, supply, good, reason):
+    """Stop on a block run that the model cannot read at some supply points."""
+    good = np.asarray(good, dtype=bool)
+    if good.all():
+        return
+    points = ", ".join(f"{value:.2f}" for value in np.asarray(supply, dtype=float)[~good])
+    raise BlockError(f"{name}: {reason} at {np.count_nonzero(~good)} of {good.size} supply points "
+                     f"({points} V), so the model cannot read this block run")
+
+
 def loop_parameters(name, data, polarity):
     """Loop and unit parameters of a block run whose loop is broken at its ports.
 
@@ -91,17 +101,13 @@ def loop_parameters(name, data, polarity):
         gain = -(data["ga_up"] - data["ga_down"]) / (data["vin_up"] - data["vin_down"])
         load_to_pair = load_over_pair(data, "c")
     balance_gap = data["ga_bal"] - data["diode_bal"]
-    valid = np.isfinite(gain) & (gain > 1) & (np.abs(balance_gap) < GAP) & np.isfinite(load_to_pair)
-    safe_gain = np.where(valid, gain, 1.0)
-    offset = data["vin_bal"] + balance_gap / safe_gain
+    refuse(name, data["supply"], np.isfinite(gain) & (gain > 1), "no loop gain")
+    refuse(name, data["supply"], np.abs(balance_gap) < GAP, "the amplifier output far from its balance point")
+    refuse(name, data["supply"], np.isfinite(load_to_pair), "no load-to-pair ratio")
+    offset = data["vin_bal"] + balance_gap / gain
     shift = data["diode_bal"] - data["gc_c"]
-
-    # with no loop gain left, take the VDS error that the block's own loop shows
-    vin = np.where(valid, eq.vds_error(offset, shift, safe_gain), data["vin_c"])
-    if not valid.all():
-        log(f"{name}: no loop gain at {np.count_nonzero(~valid)} supply points, "
-            "the VDS error is the block's own closed loop there")
-    return {"gain": gain, "offset": offset, "shift": shift, "valid": valid, "vin": vin,
+    vin = eq.vds_error(offset, shift, gain)
+    return {"gain": gain, "offset": offset, "shift": shift, "vin": vin,
             "vds": polarity * vin, "gds_per_id": polarity * slope, "residual": residual,
             "gm_per_id": polarity * gate, "load_to_pair": load_to_pair, "vin_closed": data["vin_c"],
             "err_closed": data["err_c"]}
@@ -133,13 +139,14 @@ def down_parameters(data, gate_needed):
     balance_gap = data["ga_bal"] - data["diode_bal"]
     target_gap = data["ga_op"] - gate_needed
     load_to_pair = load_over_pair(data, "op")
-    if not (np.all(np.isfinite(gain)) and np.all(gain > 1) and np.abs(balance_gap).max() < GAP
-            and np.abs(target_gap).max() < GAP and np.all(np.isfinite(load_to_pair))):
-        raise BlockError("dn_loop: the amplifier does not reach the gate that the array needs")
+    refuse("dn_loop", data["supply"], np.isfinite(gain) & (gain > 1), "no loop gain")
+    refuse("dn_loop", data["supply"], np.abs(balance_gap) < GAP, "the amplifier output far from its balance point")
+    refuse("dn_loop", data["supply"], np.abs(target_gap) < GAP, "the amplifier short of the gate that the array needs")
+    refuse("dn_loop", data["supply"], np.isfinite(load_to_pair), "no load-to-pair ratio")
     offset = data["vin_bal"] + balance_gap / gain
     shift = data["diode_bal"] - gate_needed
     return {"gain": gain, "offset": offset, "shift": shift, "vin": eq.vds_error(offset, shift, gain),
-            "vin_op": data["vin_op"], "load_to_pair": load_to_pair, "valid": np.ones(len(gain), dtype=bool)}
+            "vin_op": data["vin_op"], "load_to_pair": load_to_pair}
 
 
 def run_blocks(settings):
@@ -217,12 +224,10 @@ def mismatch_terms(sigma, array, feed, core, down, index):
     def at(values):
         return float(np.asarray(values)[index])
 
-    # an amplifier with no loop gain left sets no VDS, so its offset drops out
     offset = {}
     for name, params in (("feed", feed), ("up", core), ("dn", down)):
-        ratio = at(params["load_to_pair"])
-        offset[name] = (eq.amplifier_offset_sigma(sigma[f"{name}_pair"], sigma[f"{name}_load"], ratio)
-                        if math.isfinite(ratio) and params["valid"][index] else 0.0)
+        offset[name] = eq.amplifier_offset_sigma(sigma[f"{name}_pair"], sigma[f"{name}_load"],
+                                                 at(params["load_to_pair"]))
     gm = {"up": at(feed["gm_per_id"])}
     gds = {"up": at(feed["gds_per_id"])}
     for output in ("dn", "5u", "2u5"):
@@ -335,6 +340,8 @@ def figures(settings):
     found["model_yield_pct"] = 100 * (1 - fail)
     found["model_fail_ppm"] = 1e6 * fail
     found["agree_up_pp"] = largest_difference(errors["up"], transistor["up"])
+    found["agree_up_bound_pp"] = eq.agreement_bound_pp(transistor["up"])
+    found["agree_up_ratio"] = found["agree_up_pp"] / found["agree_up_bound_pp"]
 
     # parts and parameters for the datasheet
     for output in ("dn", "5u", "2u5"):

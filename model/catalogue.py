@@ -19,6 +19,9 @@ MODEL_CATALOGUE = [
     (r"tran_dvdd_(up|dn|5u|2u5)_pct", "Change of {pin} from 1.62 V to 1.98 V, transistors in the same bench", "%",
      "prediction"),
     (r"agree_(up|dn|5u|2u5)_pp", "Model against transistors, {pin} error over the supply sweep", "pp", "prediction"),
+    (r"agree_(up)_bound_pp", "Bound on the model against transistors, a tenth of the largest {pin} error of the "
+     "transistors over the supply sweep", "pp", "prediction"),
+    (r"agree_(up)_ratio", "Model against transistors, {pin} error, over its bound", "of bound", "prediction"),
     (r"model_err_(5u|2u5)_1v_pct", "Error of {pin} at 1 V from its rail, iout_dn at 0.45 V", "%", "prediction"),
     (r"model_sigma_(up|dn|5u|2u5)_pct", "Mismatch sigma of {pin}", "%", "prediction"),
     (r"model_noise_(up|dn|5u|2u5)_pa", "Noise of {pin} at 100 kHz", "pA/rtHz", "prediction"),

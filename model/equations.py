@@ -20,6 +20,10 @@ PELGROM = {
 BAND = 1e6
 LIMIT_PCT = 1.5
 
+# the model must track the transistors to a tenth of their own largest error
+BOUND_SHARE = 0.1
+BOUND_FLOOR_PP = 0.0002
+
 
 class ModelError(ValueError):
     pass
@@ -58,6 +62,20 @@ def supply_spread_pct(errors):
     if ratio.ndim != 1 or len(ratio) < 2:
         raise ModelError("a supply spread needs at least two points")
     return 100 * (ratio.max() - ratio.min()) / ratio.mean()
+
+
+def agreement_bound_pp(errors, share=BOUND_SHARE, floor=BOUND_FLOOR_PP):
+    """Bound on the model's difference from the transistors, in pp:
+    share times the largest |error| of the transistors over the sweep, and never below floor."""
+    try:
+        errors = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError("the transistors' error sweep is not a list of numbers") from None
+    if errors.ndim != 1 or errors.size == 0:
+        raise ModelError("the transistors' error sweep is empty")
+    if not np.all(np.isfinite(errors)):
+        raise ModelError("the transistors' error sweep holds a value that is not finite")
+    return max(share * 100 * float(np.max(np.abs(errors))), floor)
 
 
 def threshold_sigma(model, area):

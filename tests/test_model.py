@@ -48,6 +48,26 @@ def test_supply_spread_as_the_supply_bench():
         eq.supply_spread_pct([0.0])
 
 
+def test_agreement_bound_is_a_tenth_of_the_largest_error():
+    assert eq.agreement_bound_pp([-4e-5, 1e-5, 3e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([3e-5, 1e-5, -4e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([4e-5, -3e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([-3e-5, 4e-5]) == pytest.approx(4e-4, rel=1e-9)
+
+
+def test_agreement_bound_has_a_floor():
+    assert eq.agreement_bound_pp([1e-6, -1.5e-5]) == pytest.approx(2e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([0.0, 0.0]) == pytest.approx(2e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([2.1e-5]) == pytest.approx(2.1e-4, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[], [[]], ["a", "b"], [1e-5, float("nan")], [1e-5, float("inf")],
+                                    [[1e-5, 2e-5], [3e-5, 4e-5]], None])
+def test_agreement_bound_of_a_bad_sweep_fails(errors):
+    with pytest.raises(ModelError):
+        eq.agreement_bound_pp(errors)
+
+
 def test_threshold_sigma_of_a_group():
     assert eq.threshold_sigma("sky130_fd_pr__nfet_01v8", 400) == pytest.approx(0.1678e-3)
     assert eq.threshold_sigma("sky130_fd_pr__pfet_01v8_lvt", 420) == pytest.approx(0.5314e-3, rel=1e-3)
@@ -132,6 +152,7 @@ def loop_run(railed=False):
     if not railed:
         for name, value in data.items():
             data[name] = np.array([value[0], value[0]])
+    data["supply"] = np.array([1.62, 1.98])
     return data
 
 
@@ -155,11 +176,23 @@ def test_pmos_copy_turns_the_signs():
     assert found["gm_per_id"] == pytest.approx([-6.5, -6.5])
 
 
-def test_loop_with_no_gain_takes_its_own_closed_loop():
-    found = bench.loop_parameters("up_feed", loop_run(railed=True), +1)
-    assert list(found["valid"]) == [True, False]
-    assert found["vin"] == pytest.approx([-289e-6, -0.3])
-    assert all(math.isfinite(value) for value in found["vin"])
+def test_loop_with_no_gain_stops_the_bench():
+    with pytest.raises(blocks.BlockError, match=r"up_feed: no loop gain at 1 of 2 supply points \(1\.98 V\)"):
+        bench.loop_parameters("up_feed", loop_run(railed=True), +1)
+
+
+def test_loop_with_no_gain_at_the_first_point_names_it():
+    data = {name: value[::-1].copy() for name, value in loop_run(railed=True).items()}
+    data["supply"] = np.array([1.62, 1.98])
+    with pytest.raises(blocks.BlockError, match=r"up_core: no loop gain at 1 of 2 supply points \(1\.62 V\)"):
+        bench.loop_parameters("up_core", data, -1)
+
+
+def test_loop_far_from_its_balance_point_stops_the_bench():
+    data = loop_run()
+    data["ga_bal"] = np.array([0.7001, 0.7021])
+    with pytest.raises(blocks.BlockError, match=r"up_feed: the amplifier output far from its balance point .*1\.98 V"):
+        bench.loop_parameters("up_feed", data, +1)
 
 
 def test_loop_servo_that_misses_its_target_fails():
@@ -175,6 +208,7 @@ def test_loop_servo_that_misses_its_target_fails():
 
 def down_run(gain=100.0):
     return {
+        "supply": np.array([1.8]),
         "vin_op": np.array([-50e-6]), "ga_op": np.array([0.780]),
         "ga_up": np.array([0.7850]), "ga_down": np.array([0.7650]),
         "vin_up": np.array([-60e-6]), "vin_down": np.array([-60e-6 + 0.02 / gain]),
@@ -192,8 +226,13 @@ def test_down_loop_known_answer():
 
 
 def test_down_loop_without_gain_fails():
-    with pytest.raises(blocks.BlockError, match="dn_loop"):
+    with pytest.raises(blocks.BlockError, match=r"dn_loop: no loop gain at 1 of 1 supply points \(1\.80 V\)"):
         bench.down_parameters(down_run(gain=0.5), np.array([0.780]))
+
+
+def test_down_loop_short_of_the_array_gate_fails():
+    with pytest.raises(blocks.BlockError, match="dn_loop: the amplifier short of the gate"):
+        bench.down_parameters(down_run(), np.array([0.790]))
 
 
 def test_array_parameters_known_answer():
