@@ -77,14 +77,26 @@ def load_over_pair(data, closed):
     return load / pair
 
 
+def point_ranges(supply, bad):
+    """Supply points where bad holds, with neighbouring points joined into ranges."""
+    supply = np.asarray(supply, dtype=float)
+    spans = []
+    for index in np.flatnonzero(bad):
+        if spans and spans[-1][1] == index - 1:
+            spans[-1][1] = index
+        else:
+            spans.append([index, index])
+    return ", ".join(f"{supply[first]:.2f} V" if first == last else f"{supply[first]:.2f} V to {supply[last]:.2f} V"
+                     for first, last in spans)
+
+
 def refuse(name, supply, good, reason):
     """Stop on a block run that the model cannot read at some supply points."""
     good = np.asarray(good, dtype=bool)
     if good.all():
         return
-    points = ", ".join(f"{value:.2f}" for value in np.asarray(supply, dtype=float)[~good])
-    raise BlockError(f"{name}: {reason} at {np.count_nonzero(~good)} of {good.size} supply points "
-                     f"({points} V), so the model cannot read this block run")
+    raise BlockError(f"the model cannot read {name}: {reason} at {np.count_nonzero(~good)} of {good.size} "
+                     f"supply points ({point_ranges(supply, ~good)})")
 
 
 def loop_parameters(name, data, polarity):

@@ -177,21 +177,29 @@ def test_pmos_copy_turns_the_signs():
 
 
 def test_loop_with_no_gain_stops_the_bench():
-    with pytest.raises(blocks.BlockError, match=r"up_feed: no loop gain at 1 of 2 supply points \(1\.98 V\)"):
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_feed: no loop gain at 1 of 2 supply points \(1\.98 V\)"):
         bench.loop_parameters("up_feed", loop_run(railed=True), +1)
 
 
 def test_loop_with_no_gain_at_the_first_point_names_it():
     data = {name: value[::-1].copy() for name, value in loop_run(railed=True).items()}
     data["supply"] = np.array([1.62, 1.98])
-    with pytest.raises(blocks.BlockError, match=r"up_core: no loop gain at 1 of 2 supply points \(1\.62 V\)"):
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_core: no loop gain at 1 of 2 supply points \(1\.62 V\)"):
         bench.loop_parameters("up_core", data, -1)
+
+
+def test_unreadable_points_are_joined_into_ranges():
+    supply = np.round(np.arange(37) * 0.01 + 1.62, 6)
+    bad = np.zeros(37, dtype=bool)
+    bad[[0, 1, 2, 10, 34, 35, 36]] = True
+    assert bench.point_ranges(supply, bad) == "1.62 V to 1.64 V, 1.72 V, 1.96 V to 1.98 V"
+    assert bench.point_ranges(supply, np.ones(37, dtype=bool)) == "1.62 V to 1.98 V"
 
 
 def test_loop_far_from_its_balance_point_stops_the_bench():
     data = loop_run()
     data["ga_bal"] = np.array([0.7001, 0.7021])
-    with pytest.raises(blocks.BlockError, match=r"up_feed: the amplifier output far from its balance point .*1\.98 V"):
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_feed: the amplifier output far from its balance point .*\(1\.98 V\)"):
         bench.loop_parameters("up_feed", data, +1)
 
 
@@ -226,12 +234,12 @@ def test_down_loop_known_answer():
 
 
 def test_down_loop_without_gain_fails():
-    with pytest.raises(blocks.BlockError, match=r"dn_loop: no loop gain at 1 of 1 supply points \(1\.80 V\)"):
+    with pytest.raises(blocks.BlockError, match=r"cannot read dn_loop: no loop gain at 1 of 1 supply points \(1\.80 V\)"):
         bench.down_parameters(down_run(gain=0.5), np.array([0.780]))
 
 
 def test_down_loop_short_of_the_array_gate_fails():
-    with pytest.raises(blocks.BlockError, match="dn_loop: the amplifier short of the gate"):
+    with pytest.raises(blocks.BlockError, match="cannot read dn_loop: the amplifier short of the gate"):
         bench.down_parameters(down_run(), np.array([0.790]))
 
 
