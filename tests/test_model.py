@@ -82,14 +82,15 @@ def test_sigma_sums():
 
 
 def test_noise_sums():
-    # gm v_vgn = 1.2 pA and the feed's own 1.6 pA make 2 pA, halved by the core, plus the core's 1.5 pA
-    assert eq.sourced_noise(60e-6, 20e-9, 1.6e-12, 0.5, 1.5e-12) == pytest.approx(2.5e-12)
-    assert eq.sunk_noise(1.0, 3.0, 4.0, 2.0, 6.0) == pytest.approx(13.0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.6, 4e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.3, 4e-12) == pytest.approx(4.272e-12, rel=1e-3, abs=0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.6, 0.0) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert eq.sunk_noise(1.0, 3.0, 4.0, 2.0, 6.0) == pytest.approx(13.0, rel=1e-9, abs=0)
 
 
 def test_noise_band():
-    assert eq.band_rms(2e-12) == pytest.approx(2e-9)
-    assert eq.band_rms(2e-12, 4e6) == pytest.approx(4e-9)
+    assert eq.band_rms(2e-12) == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert eq.band_rms(2e-12, 4e6) == pytest.approx(4e-9, rel=1e-9, abs=0)
     with pytest.raises(ModelError):
         eq.band_rms(2e-12, 0)
 
@@ -163,7 +164,7 @@ def test_loop_parameters_known_answer():
     assert found["shift"] == pytest.approx([-30e-3, -30e-3])
     assert found["vds"] == pytest.approx([-289e-6, -289e-6])
     assert found["gds_per_id"] == pytest.approx([0.2, 0.2])
-    assert found["residual"] == pytest.approx([-1e-7, -1e-7])
+    assert found["residual"] == pytest.approx([-1e-7, -1e-7], rel=1e-6, abs=0)
     assert found["gm_per_id"] == pytest.approx([6.5, 6.5])
     # 1 nA moves the input by 50 uV, and half of 0.1 uA moves the diode by 1.25 mV
     assert found["load_to_pair"] == pytest.approx([2.0, 2.0])
@@ -257,10 +258,10 @@ def test_array_parameters_known_answer():
         data[f"err_{output}_gate"] = np.array([(1 + data[f"err_{output}_zero"][0]) * (1 + 6.5e-4) - 1])
     found = bench.array_parameters(data)
     assert found["dn"]["gds_per_id"] == pytest.approx([0.2])
-    assert found["5u"]["residual"] == pytest.approx([-1e-7])
+    assert found["5u"]["residual"] == pytest.approx([-1e-7], rel=1e-6, abs=0)
     assert found["2u5"]["gm_per_id"] == pytest.approx([6.5])
     assert found["5u"]["vgs_slope"] == pytest.approx([4.4e-3 / blocks.OUTPUT_STEP])
-    assert found["dn"]["vgs_slope"] == pytest.approx([0.0])
+    assert list(found["dn"]["vgs_slope"]) == [0.0]
     assert found["gate_needed"] == pytest.approx([0.77702])
 
 
@@ -338,7 +339,7 @@ def test_sweep_table_known_answer():
     assert len(table["supply"]) == 37
     assert table["supply"][18] == pytest.approx(1.8)
     assert table["vgn"][0] == pytest.approx(0.8200471231177826)
-    assert table["reference"][36] == pytest.approx(1.00579841e-05, rel=1e-8)
+    assert table["reference"][36] == pytest.approx(1.00579841e-05, rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("case", ["ref_garbled.txt", "ref_nan.txt", "ref_short.txt"])

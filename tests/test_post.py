@@ -204,7 +204,7 @@ def test_compliance_takes_worst_over_sweeps_in_both_orders():
         worst = post.compliance_errors(tables)
         assert worst["five"] == pytest.approx(0.1, rel=1e-6)
         assert worst["two"] == pytest.approx(0.2, rel=1e-6)
-        assert worst["up"] == pytest.approx(0.0, abs=1e-9)
+        assert worst["up"] == 0.0
 
 
 def test_compliance_rejects_missing_sweeps_and_bad_values(tmp_path):
