@@ -402,6 +402,8 @@ def test_figures_of_the_bench(tmp_path):
     (tmp_path / "command.log").write_text((CASES / "command_tt.log").read_text())
     found = record.read_figures(tmp_path)
     assert found["agree_up_pp"] == pytest.approx(0.0001020579)
+    assert found["agree_up_bound_pp"] == pytest.approx(0.00063553554)
+    assert found["agree_up_ratio"] == pytest.approx(found["agree_up_pp"] / found["agree_up_bound_pp"], rel=1e-7)
     assert found["model_noise_up_pa"] == pytest.approx(2.5065475)
 
 
@@ -421,3 +423,133 @@ def test_catalogue_names_every_figure_and_refuses_others():
     assert catalogue.describe("model_err_up_pct")[0] < catalogue.describe("model_err_dn_pct")[0]
     with pytest.raises(catalogue.UnknownFigure):
         catalogue.describe("model_err_up_1v_pct")
+
+
+# the narrowed feed load
+
+def narrow_pair(model_move=-0.002, tran_move=-0.0021, ratio=0.3):
+    base = {"model_err_up_pct": -0.0036, "tran_err_up_pct": -0.0036, "agree_up_pp": 5e-5,
+            "agree_up_bound_pp": 4e-4, "agree_up_ratio": 0.125}
+    patched = {"model_err_up_pct": -0.0036 + model_move, "tran_err_up_pct": -0.0036 + tran_move,
+               "agree_up_pp": 1.8e-4, "agree_up_bound_pp": 6e-4, "agree_up_ratio": ratio}
+    return base, patched
+
+
+def test_narrow_verdict_known_answer():
+    verdict = record.narrow_verdict(*narrow_pair())
+    assert (verdict["model_moved"], verdict["tran_moved"], verdict["agrees"]) == (True, True, True)
+    assert verdict["model_move_pp"] == pytest.approx(0.002, rel=1e-9, abs=0)
+    assert verdict["tran_move_pp"] == pytest.approx(0.0021, rel=1e-9, abs=0)
+    assert verdict["bound_pp"] == pytest.approx(6e-4, rel=1e-9, abs=0)
+
+
+def test_narrow_verdict_takes_the_move_either_way():
+    verdict = record.narrow_verdict(*narrow_pair(model_move=0.002, tran_move=0.0021))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (True, True)
+    base, patched = narrow_pair()
+    verdict = record.narrow_verdict(patched, base)
+    assert verdict["bound_pp"] == pytest.approx(4e-4, rel=1e-9, abs=0)
+    assert verdict["agrees"]
+
+
+def test_narrow_verdict_sees_a_model_that_stays():
+    verdict = record.narrow_verdict(*narrow_pair(model_move=-0.0005))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (False, True)
+    verdict = record.narrow_verdict(*narrow_pair(tran_move=0.0005))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (True, False)
+
+
+def test_narrow_section_records_a_miss():
+    lines = record.narrow_lines(*narrow_pair(ratio=2.5), record.narrow_command())
+    text = "\n".join(lines)
+    assert "misses the patched transistors by 2.5 times the bound" in text
+    assert "Both moved by more than the bound." in text
+    assert "| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.125 | 2.5 |" in text
+    assert "`signoff sim signoff/alertbias.toml model --corner tt --samples 0 -j 2 --out build/model/narrow`" in text
+
+
+def test_narrow_section_records_an_agreement_and_a_still_model():
+    text = "\n".join(record.narrow_lines(*narrow_pair(model_move=-1e-4), record.narrow_command()))
+    assert "agrees with the patched transistors within the bound (0.3 of it)" in text
+    assert "The move of the model is within the bound, so the slip does not test the model." in text
+    assert "| model_err_up_pct | Systematic error of iout_up | % | -0.0036 | -0.0037 |" in text
+
+
+def test_narrow_verdict_needs_every_figure():
+    base, patched = narrow_pair()
+    del patched["agree_up_ratio"]
+    with pytest.raises(MeasurementError, match="patched run gives no agree_up_ratio"):
+        record.narrow_verdict(base, patched)
+    base, patched = narrow_pair()
+    del base["tran_err_up_pct"]
+    with pytest.raises(MeasurementError, match="unpatched run gives no tran_err_up_pct"):
+        record.narrow_verdict(base, patched)
+    base, patched = narrow_pair()
+    patched["agree_up_bound_pp"] = 0.0
+    with pytest.raises(MeasurementError, match="bound"):
+        record.narrow_verdict(base, patched)
+
+
+def test_narrow_section_from_the_bench_logs(tmp_path):
+    for name in ("command_tt.log", "command_narrow_tt.log"):
+        (tmp_path / name[:-4]).mkdir()
+        (tmp_path / name[:-4] / "command.log").write_text((CASES / name).read_text())
+    base = record.read_figures(tmp_path / "command_tt")
+    patched = record.read_figures(tmp_path / "command_narrow_tt")
+    text = "\n".join(record.narrow_lines(base, patched, record.narrow_command()))
+    assert "| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0051746 | -0.0016551 |" in text
+    assert "| agree_up_bound_pp |" in text and "| 0.00063554 | 0.00020244 |" in text
+    assert "The model's iout_up error moved by 0.00347 pp and the transistors' by 0.00352 pp" in text
+    assert "within the bound (0.119 of it)" in text
+
+
+def test_narrow_log_without_its_bound_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "command_narrow_tt.log").read_text().splitlines()
+                     if not line.startswith("agree_up_bound_pp"))
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(MeasurementError, match="agree_up_bound_pp"):
+        record.read_figures(tmp_path)
+
+
+def small_project(root):
+    """A project with the feed netlist, the narrowing patch and a drawn GDS."""
+    for path in ("cir/up_feed.sp", record.NARROW_PATCH):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text((record.ROOT / path).read_text())
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "gds" / "up_core.gds").write_bytes(b"gds")
+    (root / "build" / "other").mkdir()
+
+
+def bench_stand_in(log):
+    """A command that checks the copy and leaves a command log where the model bench would."""
+    folder = f"{record.NARROW_OUT}/spec/model/tt"
+    return ["sh", "-c", f"grep -q 'w=5.6 l=10 ad=1.624' cir/up_feed.sp && test -f build/gds/up_core.gds && "
+                        f"test ! -e build/other && mkdir -p {folder} && cp {log} {folder}/command.log"]
+
+
+def test_patched_run_reads_the_copy(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    found = record.run_patched(record.NARROW_PATCH, tmp_path / "work",
+                               bench_stand_in(CASES / "command_narrow_tt.log"))
+    assert found["agree_up_ratio"] == pytest.approx(0.11946543, rel=1e-9, abs=0)
+    assert "w=7 l=10" in (tmp_path / "root" / "cir" / "up_feed.sp").read_text()
+
+
+def test_patched_run_that_fails_stops_the_record(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    with pytest.raises(MeasurementError, match="exited with 1"):
+        record.run_patched(record.NARROW_PATCH, tmp_path / "work", ["sh", "-c", "exit 1"])
+
+
+def test_patch_that_does_not_apply_stops_the_record(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    (tmp_path / "root" / "cir" / "up_feed.sp").write_text("* alertbias up feed\n")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    with pytest.raises(MeasurementError, match="does not apply"):
+        record.run_patched(record.NARROW_PATCH, tmp_path / "work", ["true"])
