@@ -17,67 +17,69 @@ The model in the `model` package predicts each output's error from block runs at
 
 | Figure | Meaning | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_err_up_pct | Systematic error of iout_up | % | -0.0050989 | -0.0026111 | -0.0026619 |
-| model_err_dn_pct | Systematic error of iout_dn | % | -0.00073681 | 0.00021705 | -0.0034277 |
-| model_err_5u_pct | Systematic error of iout_5u | % | -0.00073681 | 0.00021706 | -0.0034277 |
-| model_err_2u5_pct | Systematic error of iout_2u5 | % | -0.00073681 | 0.00021705 | -0.0034277 |
-| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0051746 | -0.0026969 | -0.0027479 |
-| tran_err_dn_pct | Systematic error of iout_dn, transistors in the same bench | % | -0.00073277 | 0.00022382 | -0.003322 |
-| tran_err_5u_pct | Systematic error of iout_5u, transistors in the same bench | % | -0.00073825 | 0.00022205 | -0.0033493 |
-| tran_err_2u5_pct | Systematic error of iout_2u5, transistors in the same bench | % | -0.00073782 | 0.00022106 | -0.0033333 |
-| model_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V | % | 0.0019404 | 0.00069786 | 0.006266 |
-| model_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V | % | 0.00052536 | 7.4904e-05 | 0.012182 |
-| model_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V | % | 0.00052535 | 7.4905e-05 | 0.012182 |
-| model_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V | % | 0.00052535 | 7.491e-05 | 0.012182 |
-| tran_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | % | 0.0019807 | 0.00071395 | 0.0064232 |
-| tran_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051877 | 7.5265e-05 | 0.011115 |
-| tran_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051672 | 7.4436e-05 | 0.011106 |
-| tran_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00051688 | 7.3962e-05 | 0.011111 |
-| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 0.00010206 | 8.575e-05 | 0.00024311 |
-| agree_dn_pp | Model against transistors, iout_dn error over the supply sweep | pp | 9.0907e-06 | 7.131e-06 | 0.001172 |
-| agree_5u_pp | Model against transistors, iout_5u error over the supply sweep | pp | 4.6229e-06 | 4.9948e-06 | 0.001154 |
-| agree_2u5_pp | Model against transistors, iout_2u5 error over the supply sweep | pp | 4.9695e-06 | 4.0012e-06 | 0.0011645 |
-| model_err_5u_1v_pct | Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | % | 0.054328 | 0.049999 | 0.072661 |
-| model_err_2u5_1v_pct | Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | % | 0.054328 | 0.049999 | 0.072661 |
-| model_sigma_up_pct | Mismatch sigma of iout_up | % | 0.27985 | 0.34511 | 0.24199 |
-| model_sigma_dn_pct | Mismatch sigma of iout_dn | % | 0.15635 | 0.18966 | 0.13835 |
-| model_sigma_5u_pct | Mismatch sigma of iout_5u | % | 0.19061 | 0.23171 | 0.16822 |
-| model_sigma_2u5_pct | Mismatch sigma of iout_2u5 | % | 0.24518 | 0.29854 | 0.21591 |
-| model_noise_up_pa | Noise of iout_up at 100 kHz | pA/rtHz | 2.5065 | 2.4361 | 2.5784 |
-| model_noise_dn_pa | Noise of iout_dn at 100 kHz | pA/rtHz | 2.161 | 2.0997 | 2.231 |
-| model_noise_5u_pa | Noise of iout_5u at 100 kHz | pA/rtHz | 1.3227 | 1.2851 | 1.3653 |
-| model_noise_2u5_pa | Noise of iout_2u5 at 100 kHz | pA/rtHz | 0.85551 | 0.83079 | 0.88344 |
-| model_noise_up_pct | Noise of iout_up over 1 MHz, in % of its share | % | 0.024943 | 0.024267 | 0.025632 |
-| model_noise_dn_pct | Noise of iout_dn over 1 MHz, in % of its share | % | 0.021505 | 0.020916 | 0.022179 |
-| model_noise_5u_pct | Noise of iout_5u over 1 MHz, in % of its share | % | 0.026325 | 0.025603 | 0.027146 |
-| model_noise_2u5_pct | Noise of iout_2u5 over 1 MHz, in % of its share | % | 0.034054 | 0.033103 | 0.03513 |
-| model_yield_pct | Yield, all four outputs within 1.5% of their share | % | 99.99999 | 99.998481 | 100 |
-| model_fail_ppm | Parts with an output outside 1.5% of its share | ppm | 0.09725 | 15.19 | 0.00078586 |
-| model_err_up_vds_pct | Part of the error of iout_up from the VDS error | % | -0.0050783 | -0.0025559 | -0.0073994 |
-| model_err_dn_vds_pct | Part of the error of iout_dn from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_5u_vds_pct | Part of the error of iout_5u from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_2u5_vds_pct | Part of the error of iout_2u5 from the VDS error | % | -0.0007243 | 0.00023982 | -0.0061188 |
-| model_err_up_leak_pct | Part of the error of iout_up from leakage | % | -2.0652e-05 | -5.512e-05 | 0.0047375 |
+| model_err_up_pct | Systematic error of iout_up | % | -0.0035788 | -0.0014511 | 5.1275e-05 |
+| model_err_dn_pct | Systematic error of iout_dn | % | -0.00046767 | 5.0467e-05 | 0.0012232 |
+| model_err_5u_pct | Systematic error of iout_5u | % | -0.00046767 | 5.0473e-05 | 0.0012232 |
+| model_err_2u5_pct | Systematic error of iout_2u5 | % | -0.00046767 | 5.0468e-05 | 0.0012232 |
+| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036243 | -0.0015169 | 8.7208e-06 |
+| tran_err_dn_pct | Systematic error of iout_dn, transistors in the same bench | % | -0.00046622 | 5.7335e-05 | 0.0012151 |
+| tran_err_5u_pct | Systematic error of iout_5u, transistors in the same bench | % | -0.00047171 | 5.5564e-05 | 0.0011874 |
+| tran_err_2u5_pct | Systematic error of iout_2u5, transistors in the same bench | % | -0.00047127 | 5.456e-05 | 0.0012036 |
+| model_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V | % | 0.00066407 | 0.00035244 | 0.00074031 |
+| model_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V | % | 0.0001718 | 0.00017542 | 0.00017521 |
+| model_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V | % | 0.00017179 | 0.00017542 | 0.00017519 |
+| model_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V | % | 0.00017179 | 0.00017542 | 0.0001752 |
+| tran_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00066677 | 0.00035993 | 0.00073898 |
+| tran_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00017181 | 0.00017595 | 0.00017479 |
+| tran_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00016975 | 0.00017513 | 0.00016607 |
+| tran_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | % | 0.0001699 | 0.00017466 | 0.00017119 |
+| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7297e-05 | 6.5847e-05 | 8.1098e-05 |
+| agree_dn_pp | Model against transistors, iout_dn error over the supply sweep | pp | 1.5843e-06 | 7.3979e-06 | 8.1382e-06 |
+| agree_5u_pp | Model against transistors, iout_5u error over the supply sweep | pp | 4.939e-06 | 5.1711e-06 | 3.9914e-05 |
+| agree_2u5_pp | Model against transistors, iout_2u5 error over the supply sweep | pp | 4.4321e-06 | 4.1062e-06 | 1.9581e-05 |
+| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039938 | 0.0002 | 0.0002 |
+| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.11843 | 0.32923 | 0.40549 |
+| model_err_5u_1v_pct | Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | % | 0.054597 | 0.049832 | 0.077312 |
+| model_err_2u5_1v_pct | Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | % | 0.054597 | 0.049832 | 0.077312 |
+| model_sigma_up_pct | Mismatch sigma of iout_up | % | 0.27938 | 0.3448 | 0.2413 |
+| model_sigma_dn_pct | Mismatch sigma of iout_dn | % | 0.15511 | 0.18884 | 0.13657 |
+| model_sigma_5u_pct | Mismatch sigma of iout_5u | % | 0.1896 | 0.23104 | 0.16677 |
+| model_sigma_2u5_pct | Mismatch sigma of iout_2u5 | % | 0.24439 | 0.29801 | 0.21478 |
+| model_noise_up_pa | Noise of iout_up at 100 kHz | pA/rtHz | 2.5036 | 2.4344 | 2.5737 |
+| model_noise_dn_pa | Noise of iout_dn at 100 kHz | pA/rtHz | 2.1588 | 2.0984 | 2.2272 |
+| model_noise_5u_pa | Noise of iout_5u at 100 kHz | pA/rtHz | 1.3217 | 1.2846 | 1.3638 |
+| model_noise_2u5_pa | Noise of iout_2u5 at 100 kHz | pA/rtHz | 0.85515 | 0.83058 | 0.88285 |
+| model_noise_up_pct | Noise of iout_up over 1 MHz, in % of its share | % | 0.024914 | 0.02425 | 0.025586 |
+| model_noise_dn_pct | Noise of iout_dn over 1 MHz, in % of its share | % | 0.021482 | 0.020903 | 0.022141 |
+| model_noise_5u_pct | Noise of iout_5u over 1 MHz, in % of its share | % | 0.026306 | 0.025592 | 0.027115 |
+| model_noise_2u5_pct | Noise of iout_2u5 over 1 MHz, in % of its share | % | 0.034039 | 0.033095 | 0.035106 |
+| model_yield_pct | Yield, all four outputs within 1.5% of their share | % | 99.999991 | 99.998513 | 100 |
+| model_fail_ppm | Parts with an output outside 1.5% of its share | ppm | 0.091035 | 14.872 | 0.00064635 |
+| model_err_up_vds_pct | Part of the error of iout_up from the VDS error | % | -0.0035582 | -0.0013959 | -0.0046862 |
+| model_err_dn_vds_pct | Part of the error of iout_dn from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
+| model_err_5u_vds_pct | Part of the error of iout_5u from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
+| model_err_2u5_vds_pct | Part of the error of iout_2u5 from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
+| model_err_up_leak_pct | Part of the error of iout_up from leakage | % | -2.0627e-05 | -5.5081e-05 | 0.0047375 |
 | model_err_dn_leak_pct | Part of the error of iout_dn from leakage | % | -1.2508e-05 | -2.2765e-05 | 0.0026911 |
 | model_err_5u_leak_pct | Part of the error of iout_5u from leakage | % | -1.2502e-05 | -2.2758e-05 | 0.0026911 |
 | model_err_2u5_leak_pct | Part of the error of iout_2u5 from leakage | % | -1.2506e-05 | -2.2763e-05 | 0.0026911 |
-| model_err_feed_pct | Error of the feed's copy into vgp | % | -0.0048709 | -0.0044854 | -0.00068927 |
+| model_err_feed_pct | Error of the feed's copy into vgp | % | -0.0033508 | -0.0033254 | 0.002024 |
 | model_err_core_pct | Error of the up core against the feed | % | -0.00022803 | 0.0018744 | -0.0019727 |
-| model_gain_feed_db | DC gain of the feed loop | dB | 43.149 | 44.727 | 39.745 |
+| model_gain_feed_db | DC gain of the feed loop | dB | 46.474 | 47.573 | 45.807 |
 | model_gain_up_db | DC gain of the up loop | dB | 46.505 | 43.729 | 45.639 |
-| model_gain_dn_db | DC gain of the down loop | dB | 42.306 | 46.518 | 33.333 |
-| model_offset_feed_uv | Systematic offset of the feed loop's amplifier | uV | 0.10345 | 0.040432 | 0.2618 |
+| model_gain_dn_db | DC gain of the down loop | dB | 47.203 | 48.834 | 45.961 |
+| model_offset_feed_uv | Systematic offset of the feed loop's amplifier | uV | 0.011269 | 0.010345 | 0.0082192 |
 | model_offset_up_uv | Systematic offset of the up loop's amplifier | uV | -0.0022815 | -0.0046139 | 0.003403 |
-| model_offset_dn_uv | Systematic offset of the down loop's amplifier | uV | 4.0238e-07 | 2.6086e-07 | -5.1492e-07 |
-| model_shift_feed_mv | Output shift of the feed loop's amplifier | mV | -39.677 | -48.144 | -27.275 |
+| model_offset_dn_uv | Systematic offset of the down loop's amplifier | uV | -4.8721e-07 | -5.7125e-07 | -1.2205e-06 |
+| model_shift_feed_mv | Output shift of the feed loop's amplifier | mV | -40.118 | -49.526 | -27.663 |
 | model_shift_up_mv | Output shift of the up loop's amplifier | mV | 1.1332 | -7.4208 | 11.343 |
-| model_shift_dn_mv | Output shift of the down loop's amplifier | mV | -5.3182 | 3.1604 | -14.536 |
-| model_vds_feed_uv | VDS error of the feed loop's mirror | uV | -276 | -279.34 | -280.63 |
+| model_shift_dn_mv | Output shift of the down loop's amplifier | mV | -5.8731 | 1.2599 | -14.923 |
+| model_vds_feed_uv | VDS error of the feed loop's mirror | uV | -190.37 | -207.09 | -141.75 |
 | model_vds_up_uv | VDS error of the up loop's mirror | uV | 5.3566 | -48.309 | 59.266 |
-| model_vds_dn_uv | VDS error of the down loop's mirror | uV | -40.783 | 14.922 | -313.16 |
-| model_offset_sigma_feed_mv | Offset sigma of the feed loop's amplifier | mV | 1.2887 | 1.2796 | 1.2943 |
+| model_vds_dn_uv | VDS error of the down loop's mirror | uV | -25.629 | 4.5567 | -75.127 |
+| model_offset_sigma_feed_mv | Offset sigma of the feed loop's amplifier | mV | 0.90417 | 0.89938 | 0.89976 |
 | model_offset_sigma_up_mv | Offset sigma of the up loop's amplifier | mV | 0.99006 | 1.0276 | 0.96828 |
-| model_offset_sigma_dn_mv | Offset sigma of the down loop's amplifier | mV | 1.4523 | 1.4438 | 1.4671 |
+| model_offset_sigma_dn_mv | Offset sigma of the down loop's amplifier | mV | 0.94271 | 0.93793 | 0.93631 |
 | model_gds_id_n | gds/ID of the NMOS unit at the regulated VDS | 1/V | 0.17751 | 0.16057 | 0.19536 |
 | model_gds_id_p | gds/ID of the PMOS unit at the regulated VDS | 1/V | 0.33397 | 0.39936 | 0.32346 |
 | model_gm_id_n | gm/ID of the NMOS unit | 1/V | 6.4982 | 7.9325 | 5.7032 |
@@ -89,22 +91,38 @@ Signed errors in %, transistors against the model, every second point of the swe
 
 | vdd (V) | up transistor | up model | dn transistor | dn model | 5u transistor | 5u model | 2u5 transistor | 2u5 model |
 |---|---|---|---|---|---|---|---|---|
-| 1.62 | -0.00636 | -0.00625 | -0.00106 | -0.00107 | -0.00107 | -0.00107 | -0.00107 | -0.00107 |
-| 1.64 | -0.00620 | -0.00610 | -0.00101 | -0.00102 | -0.00102 | -0.00102 | -0.00102 | -0.00102 |
-| 1.66 | -0.00604 | -0.00595 | -0.00097 | -0.00098 | -0.00097 | -0.00098 | -0.00097 | -0.00098 |
-| 1.68 | -0.00590 | -0.00581 | -0.00093 | -0.00094 | -0.00093 | -0.00094 | -0.00093 | -0.00094 |
-| 1.70 | -0.00577 | -0.00568 | -0.00089 | -0.00090 | -0.00090 | -0.00090 | -0.00089 | -0.00090 |
-| 1.72 | -0.00564 | -0.00555 | -0.00085 | -0.00086 | -0.00086 | -0.00086 | -0.00086 | -0.00086 |
-| 1.74 | -0.00551 | -0.00543 | -0.00082 | -0.00083 | -0.00083 | -0.00083 | -0.00083 | -0.00083 |
-| 1.76 | -0.00540 | -0.00532 | -0.00079 | -0.00079 | -0.00079 | -0.00079 | -0.00079 | -0.00079 |
-| 1.78 | -0.00528 | -0.00520 | -0.00076 | -0.00076 | -0.00077 | -0.00076 | -0.00077 | -0.00076 |
-| 1.80 | -0.00517 | -0.00510 | -0.00073 | -0.00074 | -0.00074 | -0.00074 | -0.00074 | -0.00074 |
-| 1.82 | -0.00507 | -0.00500 | -0.00071 | -0.00071 | -0.00071 | -0.00071 | -0.00071 | -0.00071 |
-| 1.84 | -0.00497 | -0.00490 | -0.00068 | -0.00069 | -0.00069 | -0.00069 | -0.00069 | -0.00069 |
-| 1.86 | -0.00488 | -0.00481 | -0.00066 | -0.00066 | -0.00067 | -0.00066 | -0.00066 | -0.00066 |
-| 1.88 | -0.00479 | -0.00472 | -0.00064 | -0.00064 | -0.00064 | -0.00064 | -0.00064 | -0.00064 |
-| 1.90 | -0.00470 | -0.00463 | -0.00062 | -0.00062 | -0.00062 | -0.00062 | -0.00062 | -0.00062 |
-| 1.92 | -0.00461 | -0.00455 | -0.00060 | -0.00060 | -0.00060 | -0.00060 | -0.00060 | -0.00060 |
-| 1.94 | -0.00453 | -0.00447 | -0.00058 | -0.00058 | -0.00059 | -0.00058 | -0.00058 | -0.00058 |
-| 1.96 | -0.00445 | -0.00439 | -0.00056 | -0.00056 | -0.00057 | -0.00056 | -0.00057 | -0.00056 |
-| 1.98 | -0.00437 | -0.00431 | -0.00054 | -0.00055 | -0.00055 | -0.00055 | -0.00055 | -0.00055 |
+| 1.62 | -0.00399 | -0.00395 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 |
+| 1.64 | -0.00394 | -0.00390 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 |
+| 1.66 | -0.00390 | -0.00385 | -0.00054 | -0.00054 | -0.00055 | -0.00054 | -0.00055 | -0.00054 |
+| 1.68 | -0.00385 | -0.00381 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 |
+| 1.70 | -0.00381 | -0.00377 | -0.00051 | -0.00052 | -0.00052 | -0.00052 | -0.00052 | -0.00052 |
+| 1.72 | -0.00377 | -0.00373 | -0.00050 | -0.00050 | -0.00051 | -0.00050 | -0.00051 | -0.00050 |
+| 1.74 | -0.00373 | -0.00369 | -0.00049 | -0.00049 | -0.00050 | -0.00049 | -0.00050 | -0.00049 |
+| 1.76 | -0.00370 | -0.00365 | -0.00048 | -0.00048 | -0.00049 | -0.00048 | -0.00049 | -0.00048 |
+| 1.78 | -0.00366 | -0.00361 | -0.00047 | -0.00048 | -0.00048 | -0.00048 | -0.00048 | -0.00048 |
+| 1.80 | -0.00362 | -0.00358 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 |
+| 1.82 | -0.00359 | -0.00354 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 |
+| 1.84 | -0.00355 | -0.00351 | -0.00045 | -0.00045 | -0.00046 | -0.00045 | -0.00046 | -0.00045 |
+| 1.86 | -0.00352 | -0.00348 | -0.00044 | -0.00045 | -0.00045 | -0.00045 | -0.00045 | -0.00045 |
+| 1.88 | -0.00349 | -0.00344 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 |
+| 1.90 | -0.00345 | -0.00341 | -0.00043 | -0.00043 | -0.00044 | -0.00043 | -0.00044 | -0.00043 |
+| 1.92 | -0.00342 | -0.00338 | -0.00042 | -0.00042 | -0.00043 | -0.00042 | -0.00043 | -0.00042 |
+| 1.94 | -0.00339 | -0.00335 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 |
+| 1.96 | -0.00336 | -0.00331 | -0.00041 | -0.00041 | -0.00042 | -0.00041 | -0.00042 | -0.00041 |
+| 1.98 | -0.00333 | -0.00328 | -0.00040 | -0.00041 | -0.00041 | -0.00041 | -0.00041 | -0.00041 |
+
+## Narrowed feed load at tt
+
+`tests/faults/up_feed_load_narrow.patch` narrows the feed amplifier's two mirror loads in `cir/up_feed.sp` from W=7 to W=5.6. The model is not tuned on it. The patched run is made on a copy of the project in a temporary folder with the patch applied, by the command below, and the unpatched column is the tt run above.
+
+`signoff sim signoff/alertbias.toml model --corner tt --samples 0 -j 2 --out build/model/narrow`
+
+| Figure | Meaning | Unit | Unpatched | Patched |
+|---|---|---|---|---|
+| model_err_up_pct | Systematic error of iout_up | % | -0.0035788 | -0.001632 |
+| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036243 | -0.0016551 |
+| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7297e-05 | 2.4184e-05 |
+| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039938 | 0.00020244 |
+| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.11843 | 0.11947 |
+
+The model's iout_up error moved by 0.00195 pp and the transistors' by 0.00197 pp, against a bound of 0.000202 pp. Both moved by more than the bound. The patched model agrees with the patched transistors within the bound (0.119 of it).
