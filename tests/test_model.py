@@ -48,6 +48,26 @@ def test_supply_spread_as_the_supply_bench():
         eq.supply_spread_pct([0.0])
 
 
+def test_agreement_bound_is_a_tenth_of_the_largest_error():
+    assert eq.agreement_bound_pp([-4e-5, 1e-5, 3e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([3e-5, 1e-5, -4e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([4e-5, -3e-5]) == pytest.approx(4e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([-3e-5, 4e-5]) == pytest.approx(4e-4, rel=1e-9)
+
+
+def test_agreement_bound_has_a_floor():
+    assert eq.agreement_bound_pp([1e-6, -1.5e-5]) == pytest.approx(2e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([0.0, 0.0]) == pytest.approx(2e-4, rel=1e-9)
+    assert eq.agreement_bound_pp([2.1e-5]) == pytest.approx(2.1e-4, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [[], [[]], ["a", "b"], [1e-5, float("nan")], [1e-5, float("inf")],
+                                    [[1e-5, 2e-5], [3e-5, 4e-5]], None])
+def test_agreement_bound_of_a_bad_sweep_fails(errors):
+    with pytest.raises(ModelError):
+        eq.agreement_bound_pp(errors)
+
+
 def test_threshold_sigma_of_a_group():
     assert eq.threshold_sigma("sky130_fd_pr__nfet_01v8", 400) == pytest.approx(0.1678e-3)
     assert eq.threshold_sigma("sky130_fd_pr__pfet_01v8_lvt", 420) == pytest.approx(0.5314e-3, rel=1e-3)
@@ -62,14 +82,15 @@ def test_sigma_sums():
 
 
 def test_noise_sums():
-    # gm v_vgn = 1.2 pA and the feed's own 1.6 pA make 2 pA, halved by the core, plus the core's 1.5 pA
-    assert eq.sourced_noise(60e-6, 20e-9, 1.6e-12, 0.5, 1.5e-12) == pytest.approx(2.5e-12)
-    assert eq.sunk_noise(1.0, 3.0, 4.0, 2.0, 6.0) == pytest.approx(13.0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.6, 4e-12) == pytest.approx(5e-12, rel=1e-9, abs=0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.3, 4e-12) == pytest.approx(4.272e-12, rel=1e-3, abs=0)
+    assert eq.sourced_noise(50e-6, 60e-9, 4e-12, 0.6, 0.0) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert eq.sunk_noise(1.0, 3.0, 4.0, 2.0, 6.0) == pytest.approx(13.0, rel=1e-9, abs=0)
 
 
 def test_noise_band():
-    assert eq.band_rms(2e-12) == pytest.approx(2e-9)
-    assert eq.band_rms(2e-12, 4e6) == pytest.approx(4e-9)
+    assert eq.band_rms(2e-12) == pytest.approx(2e-9, rel=1e-9, abs=0)
+    assert eq.band_rms(2e-12, 4e6) == pytest.approx(4e-9, rel=1e-9, abs=0)
     with pytest.raises(ModelError):
         eq.band_rms(2e-12, 0)
 
@@ -132,6 +153,7 @@ def loop_run(railed=False):
     if not railed:
         for name, value in data.items():
             data[name] = np.array([value[0], value[0]])
+    data["supply"] = np.array([1.62, 1.98])
     return data
 
 
@@ -142,7 +164,7 @@ def test_loop_parameters_known_answer():
     assert found["shift"] == pytest.approx([-30e-3, -30e-3])
     assert found["vds"] == pytest.approx([-289e-6, -289e-6])
     assert found["gds_per_id"] == pytest.approx([0.2, 0.2])
-    assert found["residual"] == pytest.approx([-1e-7, -1e-7])
+    assert found["residual"] == pytest.approx([-1e-7, -1e-7], rel=1e-6, abs=0)
     assert found["gm_per_id"] == pytest.approx([6.5, 6.5])
     # 1 nA moves the input by 50 uV, and half of 0.1 uA moves the diode by 1.25 mV
     assert found["load_to_pair"] == pytest.approx([2.0, 2.0])
@@ -155,11 +177,31 @@ def test_pmos_copy_turns_the_signs():
     assert found["gm_per_id"] == pytest.approx([-6.5, -6.5])
 
 
-def test_loop_with_no_gain_takes_its_own_closed_loop():
-    found = bench.loop_parameters("up_feed", loop_run(railed=True), +1)
-    assert list(found["valid"]) == [True, False]
-    assert found["vin"] == pytest.approx([-289e-6, -0.3])
-    assert all(math.isfinite(value) for value in found["vin"])
+def test_loop_with_no_gain_stops_the_bench():
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_feed: no loop gain at 1 of 2 supply points \(1\.98 V\)"):
+        bench.loop_parameters("up_feed", loop_run(railed=True), +1)
+
+
+def test_loop_with_no_gain_at_the_first_point_names_it():
+    data = {name: value[::-1].copy() for name, value in loop_run(railed=True).items()}
+    data["supply"] = np.array([1.62, 1.98])
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_core: no loop gain at 1 of 2 supply points \(1\.62 V\)"):
+        bench.loop_parameters("up_core", data, -1)
+
+
+def test_unreadable_points_are_joined_into_ranges():
+    supply = np.round(np.arange(37) * 0.01 + 1.62, 6)
+    bad = np.zeros(37, dtype=bool)
+    bad[[0, 1, 2, 10, 34, 35, 36]] = True
+    assert bench.point_ranges(supply, bad) == "1.62 V to 1.64 V, 1.72 V, 1.96 V to 1.98 V"
+    assert bench.point_ranges(supply, np.ones(37, dtype=bool)) == "1.62 V to 1.98 V"
+
+
+def test_loop_far_from_its_balance_point_stops_the_bench():
+    data = loop_run()
+    data["ga_bal"] = np.array([0.7001, 0.7021])
+    with pytest.raises(blocks.BlockError, match=r"cannot read up_feed: the amplifier output far from its balance point .*\(1\.98 V\)"):
+        bench.loop_parameters("up_feed", data, +1)
 
 
 def test_loop_servo_that_misses_its_target_fails():
@@ -175,6 +217,7 @@ def test_loop_servo_that_misses_its_target_fails():
 
 def down_run(gain=100.0):
     return {
+        "supply": np.array([1.8]),
         "vin_op": np.array([-50e-6]), "ga_op": np.array([0.780]),
         "ga_up": np.array([0.7850]), "ga_down": np.array([0.7650]),
         "vin_up": np.array([-60e-6]), "vin_down": np.array([-60e-6 + 0.02 / gain]),
@@ -192,8 +235,13 @@ def test_down_loop_known_answer():
 
 
 def test_down_loop_without_gain_fails():
-    with pytest.raises(blocks.BlockError, match="dn_loop"):
+    with pytest.raises(blocks.BlockError, match=r"cannot read dn_loop: no loop gain at 1 of 1 supply points \(1\.80 V\)"):
         bench.down_parameters(down_run(gain=0.5), np.array([0.780]))
+
+
+def test_down_loop_short_of_the_array_gate_fails():
+    with pytest.raises(blocks.BlockError, match="cannot read dn_loop: the amplifier short of the gate"):
+        bench.down_parameters(down_run(), np.array([0.790]))
 
 
 def test_array_parameters_known_answer():
@@ -210,10 +258,10 @@ def test_array_parameters_known_answer():
         data[f"err_{output}_gate"] = np.array([(1 + data[f"err_{output}_zero"][0]) * (1 + 6.5e-4) - 1])
     found = bench.array_parameters(data)
     assert found["dn"]["gds_per_id"] == pytest.approx([0.2])
-    assert found["5u"]["residual"] == pytest.approx([-1e-7])
+    assert found["5u"]["residual"] == pytest.approx([-1e-7], rel=1e-6, abs=0)
     assert found["2u5"]["gm_per_id"] == pytest.approx([6.5])
     assert found["5u"]["vgs_slope"] == pytest.approx([4.4e-3 / blocks.OUTPUT_STEP])
-    assert found["dn"]["vgs_slope"] == pytest.approx([0.0])
+    assert list(found["dn"]["vgs_slope"]) == [0.0]
     assert found["gate_needed"] == pytest.approx([0.77702])
 
 
@@ -291,7 +339,7 @@ def test_sweep_table_known_answer():
     assert len(table["supply"]) == 37
     assert table["supply"][18] == pytest.approx(1.8)
     assert table["vgn"][0] == pytest.approx(0.8200471231177826)
-    assert table["reference"][36] == pytest.approx(1.00579841e-05, rel=1e-8)
+    assert table["reference"][36] == pytest.approx(1.00579841e-05, rel=1e-8, abs=0)
 
 
 @pytest.mark.parametrize("case", ["ref_garbled.txt", "ref_nan.txt", "ref_short.txt"])
@@ -354,6 +402,8 @@ def test_figures_of_the_bench(tmp_path):
     (tmp_path / "command.log").write_text((CASES / "command_tt.log").read_text())
     found = record.read_figures(tmp_path)
     assert found["agree_up_pp"] == pytest.approx(0.0001020579)
+    assert found["agree_up_bound_pp"] == pytest.approx(0.00063553554)
+    assert found["agree_up_ratio"] == pytest.approx(found["agree_up_pp"] / found["agree_up_bound_pp"], rel=1e-7)
     assert found["model_noise_up_pa"] == pytest.approx(2.5065475)
 
 
@@ -373,3 +423,133 @@ def test_catalogue_names_every_figure_and_refuses_others():
     assert catalogue.describe("model_err_up_pct")[0] < catalogue.describe("model_err_dn_pct")[0]
     with pytest.raises(catalogue.UnknownFigure):
         catalogue.describe("model_err_up_1v_pct")
+
+
+# the narrowed feed load
+
+def narrow_pair(model_move=-0.002, tran_move=-0.0021, ratio=0.3):
+    base = {"model_err_up_pct": -0.0036, "tran_err_up_pct": -0.0036, "agree_up_pp": 5e-5,
+            "agree_up_bound_pp": 4e-4, "agree_up_ratio": 0.125}
+    patched = {"model_err_up_pct": -0.0036 + model_move, "tran_err_up_pct": -0.0036 + tran_move,
+               "agree_up_pp": 1.8e-4, "agree_up_bound_pp": 6e-4, "agree_up_ratio": ratio}
+    return base, patched
+
+
+def test_narrow_verdict_known_answer():
+    verdict = record.narrow_verdict(*narrow_pair())
+    assert (verdict["model_moved"], verdict["tran_moved"], verdict["agrees"]) == (True, True, True)
+    assert verdict["model_move_pp"] == pytest.approx(0.002, rel=1e-9, abs=0)
+    assert verdict["tran_move_pp"] == pytest.approx(0.0021, rel=1e-9, abs=0)
+    assert verdict["bound_pp"] == pytest.approx(6e-4, rel=1e-9, abs=0)
+
+
+def test_narrow_verdict_takes_the_move_either_way():
+    verdict = record.narrow_verdict(*narrow_pair(model_move=0.002, tran_move=0.0021))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (True, True)
+    base, patched = narrow_pair()
+    verdict = record.narrow_verdict(patched, base)
+    assert verdict["bound_pp"] == pytest.approx(4e-4, rel=1e-9, abs=0)
+    assert verdict["agrees"]
+
+
+def test_narrow_verdict_sees_a_model_that_stays():
+    verdict = record.narrow_verdict(*narrow_pair(model_move=-0.0005))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (False, True)
+    verdict = record.narrow_verdict(*narrow_pair(tran_move=0.0005))
+    assert (verdict["model_moved"], verdict["tran_moved"]) == (True, False)
+
+
+def test_narrow_section_records_a_miss():
+    lines = record.narrow_lines(*narrow_pair(ratio=2.5), record.narrow_command())
+    text = "\n".join(lines)
+    assert "misses the patched transistors by 2.5 times the bound" in text
+    assert "Both moved by more than the bound." in text
+    assert "| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.125 | 2.5 |" in text
+    assert "`signoff sim signoff/alertbias.toml model --corner tt --samples 0 -j 2 --out build/model/narrow`" in text
+
+
+def test_narrow_section_records_an_agreement_and_a_still_model():
+    text = "\n".join(record.narrow_lines(*narrow_pair(model_move=-1e-4), record.narrow_command()))
+    assert "agrees with the patched transistors within the bound (0.3 of it)" in text
+    assert "The move of the model is within the bound, so the slip does not test the model." in text
+    assert "| model_err_up_pct | Systematic error of iout_up | % | -0.0036 | -0.0037 |" in text
+
+
+def test_narrow_verdict_needs_every_figure():
+    base, patched = narrow_pair()
+    del patched["agree_up_ratio"]
+    with pytest.raises(MeasurementError, match="patched run gives no agree_up_ratio"):
+        record.narrow_verdict(base, patched)
+    base, patched = narrow_pair()
+    del base["tran_err_up_pct"]
+    with pytest.raises(MeasurementError, match="unpatched run gives no tran_err_up_pct"):
+        record.narrow_verdict(base, patched)
+    base, patched = narrow_pair()
+    patched["agree_up_bound_pp"] = 0.0
+    with pytest.raises(MeasurementError, match="bound"):
+        record.narrow_verdict(base, patched)
+
+
+def test_narrow_section_from_the_bench_logs(tmp_path):
+    for name in ("command_tt.log", "command_narrow_tt.log"):
+        (tmp_path / name[:-4]).mkdir()
+        (tmp_path / name[:-4] / "command.log").write_text((CASES / name).read_text())
+    base = record.read_figures(tmp_path / "command_tt")
+    patched = record.read_figures(tmp_path / "command_narrow_tt")
+    text = "\n".join(record.narrow_lines(base, patched, record.narrow_command()))
+    assert "| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0051746 | -0.0016551 |" in text
+    assert "| agree_up_bound_pp |" in text and "| 0.00063554 | 0.00020244 |" in text
+    assert "The model's iout_up error moved by 0.00347 pp and the transistors' by 0.00352 pp" in text
+    assert "within the bound (0.119 of it)" in text
+
+
+def test_narrow_log_without_its_bound_fails(tmp_path):
+    text = "\n".join(line for line in (CASES / "command_narrow_tt.log").read_text().splitlines()
+                     if not line.startswith("agree_up_bound_pp"))
+    (tmp_path / "command.log").write_text(text)
+    with pytest.raises(MeasurementError, match="agree_up_bound_pp"):
+        record.read_figures(tmp_path)
+
+
+def small_project(root):
+    """A project with the feed netlist, the narrowing patch and a drawn GDS."""
+    for path in ("cir/up_feed.sp", record.NARROW_PATCH):
+        (root / path).parent.mkdir(parents=True, exist_ok=True)
+        (root / path).write_text((record.ROOT / path).read_text())
+    (root / "build" / "gds").mkdir(parents=True)
+    (root / "build" / "gds" / "up_core.gds").write_bytes(b"gds")
+    (root / "build" / "other").mkdir()
+
+
+def bench_stand_in(log):
+    """A command that checks the copy and leaves a command log where the model bench would."""
+    folder = f"{record.NARROW_OUT}/spec/model/tt"
+    return ["sh", "-c", f"grep -q 'w=5.6 l=10 ad=1.624' cir/up_feed.sp && test -f build/gds/up_core.gds && "
+                        f"test ! -e build/other && mkdir -p {folder} && cp {log} {folder}/command.log"]
+
+
+def test_patched_run_reads_the_copy(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    found = record.run_patched(record.NARROW_PATCH, tmp_path / "work",
+                               bench_stand_in(CASES / "command_narrow_tt.log"))
+    assert found["agree_up_ratio"] == pytest.approx(0.11946543, rel=1e-9, abs=0)
+    assert "w=7 l=10" in (tmp_path / "root" / "cir" / "up_feed.sp").read_text()
+
+
+def test_patched_run_that_fails_stops_the_record(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    with pytest.raises(MeasurementError, match="exited with 1"):
+        record.run_patched(record.NARROW_PATCH, tmp_path / "work", ["sh", "-c", "exit 1"])
+
+
+def test_patch_that_does_not_apply_stops_the_record(tmp_path, monkeypatch):
+    small_project(tmp_path / "root")
+    (tmp_path / "root" / "cir" / "up_feed.sp").write_text("* alertbias up feed\n")
+    monkeypatch.setattr(record, "ROOT", tmp_path / "root")
+    (tmp_path / "work").mkdir()
+    with pytest.raises(MeasurementError, match="does not apply"):
+        record.run_patched(record.NARROW_PATCH, tmp_path / "work", ["true"])
