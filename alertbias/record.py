@@ -1,4 +1,4 @@
-"""Recorded runs outside CI: the crossings and the low-voltage mismatch run"""
+"""Recorded runs outside CI: the corner grid and the mismatch runs"""
 
 import argparse
 import csv
@@ -116,6 +116,25 @@ def header(title, target, command, date, source, lines):
               f"| Date | {date} |", f"| Source | {source} |", ""]
 
 
+SIGN_OFF_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def grid_text(corners):
+    """Paragraph of the corners record that describes the grid."""
+    grid = [corner for corner in corners if corner["name"] not in SIGN_OFF_CORNERS]
+    missing = [name for name in SIGN_OFF_CORNERS if name not in {corner["name"] for corner in corners}]
+    if missing:
+        raise MeasurementError(f"the configuration lacks the sign-off corners {missing}")
+    passives = [f"`{corner['name']}`" for corner in grid if "res" in corner or "cap" in corner]
+    text = (f"Every row of the specification is run at the three sign-off corners and at the {len(grid)} "
+            "corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` "
+            "with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner")
+    if passives:
+        text += (f", and {len(passives)} of its corners ({' and '.join(passives)}) set the resistors and "
+                 "capacitors against their transistors")
+    return text + "."
+
+
 def record_corners(config, output, table=None):
     command = ["signoff", "run", config, "-j", "2"]
     name = Path(config).stem
@@ -145,13 +164,10 @@ def record_corners(config, output, table=None):
 
     # write the record
     lines = []
-    header("Corners and crossings", "corners", command, date, source, lines)
+    header("Corner grid", "corners", command, date, source, lines)
+    lines += [grid_text(settings.get("corner", [])), ""]
     lines += [
-        "Every row of the specification is run at the three sign-off corners and at the five "
-        "crossings that its ranges allow. The crossings are the kit's `sf` and `fs` at -40 C and "
-        "1.62 V, `ff` at 85 C and 1.62 V, and the passives against the transistors.",
-        "",
-        f"The run ended in SIGNOFF {verdict}. A row that misses at a crossing is mended, or listed "
+        f"The run ended in SIGNOFF {verdict}. A row that misses at a grid corner is mended, or listed "
         f"in signoff/pending under `{name}:spec:ROW`.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
@@ -217,58 +233,97 @@ def record_corners(config, output, table=None):
     return verdict
 
 
-def record_mismatch(config, bench, corner, count, output, table=None):
-    out = ROOT / "build" / "mc-lowv"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(count),
-               "-j", "2", "--out", str(out.relative_to(ROOT))]
-    date = datetime.date.today().isoformat()
-    # run, then read the samples and signoff's spreads
+def sim_command(config, bench, corner, count, out):
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(count),
+            "-j", "2", "--out", out]
+
+
+def sample_run(config, bench, corner, count, out):
+    """Mismatch samples of one bench at one corner, and the same bench with mismatch off."""
+    names = [name for _, name in MISMATCH_OUTPUTS]
+
+    # run the bench once with mismatch off, for the record's nominal figures
+    nominal_out = f"{out}-nominal"
+    nominal_command = sim_command(config, bench, corner, 0, nominal_out)
+    code, _ = run(nominal_command)
+    if code != 0:
+        raise MeasurementError(f"signoff sim exited with {code} with mismatch off, so no record is written")
+    nominal = figures.require(figures.read_run(figures.bench_run(ROOT / nominal_out, bench, corner)), names,
+                              f"{nominal_out} ({bench} at {corner})")
+
+    # run the samples, then read them and signoff's spreads
+    command = sim_command(config, bench, corner, count, out)
     code, text = run(command)
     if code != 0:
         raise MeasurementError(f"signoff sim exited with {code}, so no record is written")
     spread = mismatch.spreads(text, bench, corner)
-    samples = [figures.read_run(folder) for folder in figures.sample_runs(out, bench, corner)]
-    names = [name for _, name in MISMATCH_OUTPUTS]
+    samples = [figures.read_run(folder) for folder in figures.sample_runs(ROOT / out, bench, corner)]
     stats = mismatch.statistics(samples, spread, names, count)
-    rows = figures.read_values(out)
-    source = figures.sources(rows, figures.extracted_cells(out))
+    rows = figures.read_values(ROOT / out)
+    source = figures.sources(rows, figures.extracted_cells(ROOT / out))
     verdicts = [line.strip() for line in text.splitlines() if line.startswith("row mismatch_up,")]
-    if len(verdicts) != 1:
+    return {"corner": corner, "command": command, "nominal_command": nominal_command, "nominal": nominal,
+            "samples": samples, "stats": stats, "source": source, "verdicts": verdicts}
+
+
+def nominal_text(nominal):
+    return ", ".join(f"{name}={nominal[name]!r}" for _, name in MISMATCH_OUTPUTS)
+
+
+def statistics_lines(stats, nominal):
+    lines = ["| Output | Figure | Nominal (%) | Mean (%) | Sigma (%) | 3 sigma (%) | Mean - 3 sigma (%) | "
+             "Mean + 3 sigma (%) | Least (%) | Greatest (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for pin, name in MISMATCH_OUTPUTS:
+        item = stats[name]
+        lines.append(f"| {pin} | `{name}` | {nominal[name]:+.5g} | {item['mean']:+.4f} | {item['sigma']:.4g} | "
+                     f"{item['three_sigma']:.4g} | {item['low']:+.4f} | {item['high']:+.4f} | "
+                     f"{item['least']:+.5g} | {item['greatest']:+.5g} |")
+    return lines
+
+
+def sample_lines(samples, corner=None):
+    names = [name for _, name in MISMATCH_OUTPUTS]
+    prefix = [corner] if corner else []
+    return [prefix + [index] + [repr(sample[name]) for name in names]
+            for index, sample in enumerate(samples, start=1)]
+
+
+def record_mismatch(config, bench, corner, count, output, table=None):
+    date = datetime.date.today().isoformat()
+    result = sample_run(config, bench, corner, count, "build/mc-lowv")
+    if len(result["verdicts"]) != 1:
         raise MeasurementError("signoff sim printed no single verdict of the mismatch_up row")
+    command, nominal_command = result["command"], result["nominal_command"]
 
     # write the record
     lines = []
-    header("Mismatch at low supply", "mc-lowv", command, date, source, lines)
+    header("Mismatch at low supply", "mc-lowv", command, date, result["source"], lines)
+    lines[-1:-1] = [f"| Nominal | `{' '.join(nominal_command)}` |"]
     lines += [
         f"The `{bench}` bench is run with {count} fixed-seed mismatch samples at {corner} "
-        "(1.62 V, -40 C, slow). Each figure is the signed error of an output against its share of "
-        "the current that enters `iref`. Sigma (to three significant figures), least and greatest "
-        "are printed by signoff, the mean is taken over the samples' own figures, and 3 sigma is "
-        "three times sigma.",
+        "(1.62 V, -40 C, slow), and once with mismatch off for the nominal figures. Each figure is the "
+        "signed error of an output against its share of the current that enters `iref`. Sigma (to three "
+        "significant figures), least and greatest are printed by signoff, the mean is taken over the "
+        "samples' own figures, and 3 sigma is three times sigma.",
         "",
-        "| Output | Figure | Mean (%) | Sigma (%) | 3 sigma (%) | Mean - 3 sigma (%) | "
-        "Mean + 3 sigma (%) | Least (%) | Greatest (%) |",
-        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for pin, name in MISMATCH_OUTPUTS:
-        item = stats[name]
-        lines.append(f"| {pin} | `{name}` | {item['mean']:+.4f} | {item['sigma']:.4g} | "
-                     f"{item['three_sigma']:.4g} | {item['low']:+.4f} | {item['high']:+.4f} | "
-                     f"{item['least']:+.5g} | {item['greatest']:+.5g} |")
+    lines += statistics_lines(result["stats"], result["nominal"])
     lines += ["", "The specification's limit is 1.5% on 3 sigma of `iout_up`. signoff judges it on "
-              "the larger end of mean plus or minus 3 sigma:", "", f"    {verdicts[0]}"]
+              "the larger end of mean plus or minus 3 sigma:", "", f"    {result['verdicts'][0]}"]
     write(output, lines)
 
     # write every sample beside it
     if table:
+        names = [name for _, name in MISMATCH_OUTPUTS]
         comments = ["Generated by make mc-lowv (python3 -m alertbias.record mc-lowv), do not edit.",
                     f"Command: {' '.join(command)}, run {date}.",
-                    f"Source: {source}.",
+                    f"Source: {result['source']}.",
+                    f"Nominal command: {' '.join(nominal_command)}.",
+                    f"Nominal: {nominal_text(result['nominal'])}",
                     f"One line per mismatch sample of the {bench} bench at {corner}; each figure is "
                     "the signed error of an output against its share of the current into iref, in %."]
-        values = [[index] + [repr(sample[name]) for name in names]
-                  for index, sample in enumerate(samples, start=1)]
-        write_text(table, csv_text(comments, ["sample", *names], values))
+        write_text(table, csv_text(comments, ["sample", *names], sample_lines(result["samples"])))
 
 
 def write(output, lines):

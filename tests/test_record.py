@@ -18,6 +18,18 @@ name = "tt"
 process = "tt"
 vdd = 1.8
 temp = 27
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
 [[spec]]
 name = "error_dn"
 figure = "dc.err_dn_pct"
@@ -58,7 +70,8 @@ def test_failing_run_is_recorded(tmp_path, monkeypatch):
     text = (tmp_path / "doc" / "results" / "corners.md").read_text()
     assert "`signoff run signoff/corners.toml -j 2`" in text
     assert "- spec error_dn: 0.25 % (at most 0.1) at sf_cold" in text
-    assert "| error_dn | at most 0.1 | % | 0.0009 | 0.25 | fail |" in text
+    assert "| error_dn | at most 0.1 | % | 0.0009 |  |  | 0.25 | fail |" in text
+    assert "at the three sign-off corners and at the 1 corners of the grid" in text
     assert "| Source | schematic, with up_core from its extracted layout |" in text
 
 
@@ -91,11 +104,22 @@ SPREADS = ("dc ss_cold mismatch: dev_up_pct=-0.5..0.25(sigma 0.3), dev_dn_pct=-0
            "row mismatch_up, met on the schematic: 0.9 % (at most 1.5) at ss_cold, 3sigma of 2 samples\n")
 
 
+NOMINAL = {"dev_up_pct": -0.0036243, "dev_dn_pct": 0.00046623, "dev_5u_pct": -0.00047171,
+           "dev_2u5_pct": 0.00047127}
+
+
 def mismatch_project(tmp_path, monkeypatch):
     monkeypatch.setattr(record, "ROOT", tmp_path)
+    commands = []
     samples = [(-0.5, 0.1, 0.2, -0.3), (0.25, -0.1, -0.2, 0.3)]
 
     def fake_run(command):
+        commands.append(command)
+        if command[command.index("--samples") + 1] == "0":
+            folder = tmp_path / command[-1] / "spec" / "dc" / "ss_cold"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in NOMINAL.items()))
+            return 0, ""
         out = tmp_path / "build" / "mc-lowv" / "spec"
         out.mkdir(parents=True, exist_ok=True)
         (out / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -109,6 +133,7 @@ def mismatch_project(tmp_path, monkeypatch):
         return 0, SPREADS
 
     monkeypatch.setattr(record, "run", fake_run)
+    return commands
 
 
 def test_mismatch_table_holds_every_sample(tmp_path, monkeypatch):
@@ -122,7 +147,33 @@ def test_mismatch_table_holds_every_sample(tmp_path, monkeypatch):
                                                     ["2", "0.25", "-0.1", "-0.2", "0.3"]]
     assert list(rows[0]) == ["sample", "dev_up_pct", "dev_dn_pct", "dev_5u_pct", "dev_2u5_pct"]
     text = (tmp_path / "doc" / "results" / "mc-lowv.md").read_text()
-    assert "| iout_up | `dev_up_pct` | -0.1250 | 0.3 | 0.9 |" in text
+    assert "| iout_up | `dev_up_pct` | -0.0036243 | -0.1250 | 0.3 | 0.9 |" in text
+    assert "| iout_dn | `dev_dn_pct` | +0.00046623 | +0.0000 | 0.1 |" in text
+
+
+def test_mismatch_record_holds_the_nominal_run(tmp_path, monkeypatch):
+    commands = mismatch_project(tmp_path, monkeypatch)
+    record.record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 2, "doc/results/mc-lowv.md",
+                           "doc/results/mc-lowv.csv")
+    nominal = ["signoff", "sim", "signoff/alertbias.toml", "dc", "--corner", "ss_cold", "--samples", "0",
+               "-j", "2", "--out", "build/mc-lowv-nominal"]
+    assert commands[0] == nominal
+    assert commands[1][6:8] == ["--samples", "2"]
+    comments, _ = read_table(tmp_path / "doc" / "results" / "mc-lowv.csv")
+    assert f"# Nominal command: {' '.join(nominal)}." in comments
+    assert ("# Nominal: dev_up_pct=-0.0036243, dev_dn_pct=0.00046623, dev_5u_pct=-0.00047171, "
+            "dev_2u5_pct=0.00047127") in comments
+    text = (tmp_path / "doc" / "results" / "mc-lowv.md").read_text()
+    assert f"| Nominal | `{' '.join(nominal)}` |" in text
+
+
+def test_mismatch_nominal_figure_missing_fails(tmp_path, monkeypatch):
+    mismatch_project(tmp_path, monkeypatch)
+    monkeypatch.delitem(NOMINAL, "dev_5u_pct")
+    with pytest.raises(MeasurementError, match="dev_5u_pct"):
+        record.record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 2, "doc/results/mc-lowv.md",
+                               "doc/results/mc-lowv.csv")
+    assert not (tmp_path / "doc").exists()
 
 
 def test_mismatch_sample_missing_fails(tmp_path, monkeypatch):
@@ -173,3 +224,18 @@ def test_garbled_value_fails():
 def test_missing_command_fails():
     with pytest.raises(MeasurementError, match="not installed"):
         record.run(["no-such-signoff-command"])
+
+
+def test_grid_text_of_the_real_grid():
+    corners = record.load_config("signoff/corners.toml")["corner"]
+    assert len(corners) == 17
+    text = record.grid_text(corners)
+    assert "at the three sign-off corners and at the 14 corners of the grid" in text
+    assert "2 of its corners (`ss_hot_rclow` and `ff_cold_rchigh`) set the resistors" in text
+
+
+def test_grid_text_without_a_sign_off_corner_fails():
+    corners = [corner for corner in record.load_config("signoff/corners.toml")["corner"]
+               if corner["name"] != "ff_hot"]
+    with pytest.raises(MeasurementError, match="ff_hot"):
+        record.grid_text(corners)
