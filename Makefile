@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup tables sim-typ corners mc-lowv layout extract model datasheet check test signoff
+.PHONY: setup tables sim-typ corners mc-lowv mc-grid layout extract model datasheet check test signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
@@ -22,6 +22,10 @@ corners: setup layout
 
 mc-lowv: setup layout
 	$(PYTHON) -m alertbias.record mc-lowv
+
+# mismatch at the two corners of doc/results/corners.csv with the least amplifier headroom
+mc-grid: setup layout
+	$(PYTHON) -m alertbias.record mc-grid
 
 layout: setup
 	$(PYTHON) layout/up_core.py --gds build/gds/up_core.gds --png doc/up_core_layout.png

@@ -5,6 +5,7 @@ import csv
 import datetime
 import io
 import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -326,6 +327,135 @@ def record_mismatch(config, bench, corner, count, output, table=None):
         write_text(table, csv_text(comments, ["sample", *names], sample_lines(result["samples"])))
 
 
+HEADROOM_ROWS = ("sat_up_pair", "sat_up_load", "sat_feed_pair", "sat_feed_load", "sat_dn_pair", "sat_dn_load")
+
+
+def read_record(path):
+    """Comment lines and rows of a record's CSV table."""
+    path = ROOT / path
+    if not path.is_file():
+        raise MeasurementError(f"no record at {path}")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if line.strip() and not line.startswith("#")))
+    return comments, rows
+
+
+def least_headroom(path, corners, count=2):
+    """The corners whose smallest headroom figure in the corners record is least.
+
+    Returns the chosen corners and every corner's smallest figure, least first,
+    each as (corner, row, value in mV).
+    """
+    if len(corners) < count:
+        raise MeasurementError(f"{count} corners are to be chosen from {len(corners)}")
+    _, rows = read_record(path)
+    found = {}
+    for number, row in enumerate(rows, start=2):
+        if row.get("figure") not in HEADROOM_ROWS:
+            continue
+        if row.get("corner") not in corners:
+            raise MeasurementError(f"{path}: {row['figure']} at unknown corner {row.get('corner')!r}")
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']}")
+        found.setdefault(row["corner"], []).append((row["figure"], value))
+    if not found:
+        raise MeasurementError(f"{path} holds no headroom rows ({', '.join(HEADROOM_ROWS)}), so no corner "
+                               "can be chosen; rerun make corners with a dc bench that prints them")
+
+    # every corner needs every headroom row
+    least = []
+    for corner in corners:
+        present = {name for name, _ in found.get(corner, [])}
+        missing = [name for name in HEADROOM_ROWS if name not in present]
+        if missing:
+            raise MeasurementError(f"{path} holds no {', '.join(missing)} at {corner}")
+        name, value = min(found[corner], key=lambda item: item[1])
+        least.append((corner, name, value))
+    least.sort(key=lambda item: item[2])
+
+    # a tie across the cut leaves the choice open
+    if len(least) > count and least[count - 1][2] == least[count][2]:
+        tied = [corner for corner, _, value in least if value == least[count - 1][2]]
+        raise MeasurementError(f"{path}: the corners {', '.join(tied)} tie at {least[count - 1][2]:g} mV "
+                               f"for the last of {count} places")
+    return least[:count], least
+
+
+def record_mismatch_grid(config, bench, corners_table, count, output, table=None):
+    date = datetime.date.today().isoformat()
+    settings = load_config(config)
+    names = [corner["name"] for corner in settings.get("corner", [])]
+    chosen, ranking = least_headroom(corners_table, names)
+    comments, _ = read_record(corners_table)
+    made_by = [comment for comment in comments if comment.startswith("Command:")]
+    if len(made_by) != 1:
+        raise MeasurementError(f"{corners_table} has no single '# Command:' line")
+    print("record: least headroom at " + ", ".join(f"{corner} ({name} {value:g} mV)"
+                                                   for corner, name, value in chosen), flush=True)
+    results = [sample_run(config, bench, corner, count, f"build/mc-grid/{corner}") for corner, _, _ in chosen]
+    sources = {result["source"] for result in results}
+    if len(sources) != 1:
+        raise MeasurementError(f"the runs name several sources {sorted(sources)}")
+    source = sources.pop()
+
+    # write the record
+    lines = ["# Mismatch at the corners of least headroom", "", "| Run | |", "|---|---|",
+             "| Written by | `make mc-grid` |"]
+    for result in results:
+        lines += [f"| Command, {result['corner']} | `{' '.join(result['command'])}` |",
+                  f"| Nominal, {result['corner']} | `{' '.join(result['nominal_command'])}` |"]
+    lines += [f"| Corners chosen from | `{corners_table}` ({made_by[0][len('Command:'):].strip()}) |",
+              f"| Date | {date} |", f"| Source | {source} |", ""]
+    lines += [
+        f"The `{bench}` bench is run with {count} fixed-seed mismatch samples at each of the two corners "
+        "whose smallest saturation headroom of a loop amplifier (rows "
+        + ", ".join(f"`{name}`" for name in HEADROOM_ROWS)
+        + f") is least in `{corners_table}`, and once at each with mismatch off for the nominal figures. "
+        "Each figure is the signed error of an output against its share of the current that enters `iref`. "
+        "Sigma, least and greatest are printed by signoff, the mean is taken over the samples' own figures, "
+        "and 3 sigma is three times sigma.",
+        "",
+        "| Corner | Smallest headroom | Row | Chosen |",
+        "|---|---|---|---|",
+    ]
+    picked = {corner for corner, _, _ in chosen}
+    for corner, name, value in ranking:
+        lines.append(f"| {corner} | {value:.4g} mV | `{name}` | {'yes' if corner in picked else ''} |")
+    for result in results:
+        corner = result["corner"]
+        lines += ["", f"## {corner}", ""]
+        lines += statistics_lines(result["stats"], result["nominal"])
+        lines += [""]
+        if result["verdicts"]:
+            lines += ["signoff judges the `mismatch_up` row here:", ""]
+            lines += [f"    {verdict}" for verdict in result["verdicts"]]
+        else:
+            lines.append("signoff judges the `mismatch_up` row at ss_cold only, so these figures gate nothing. "
+                         "Its limit is 1.5% on the larger end of mean plus or minus 3 sigma of `iout_up`.")
+    write(output, lines)
+
+    # write every sample beside it
+    if table:
+        output_names = [name for _, name in MISMATCH_OUTPUTS]
+        comments = ["Generated by make mc-grid (python3 -m alertbias.record mc-grid), do not edit.",
+                    f"Corners chosen from {corners_table}: "
+                    + ", ".join(f"{corner} ({name} {value!r} mV)" for corner, name, value in chosen) + "."]
+        for result in results:
+            comments += [f"Command, {result['corner']}: {' '.join(result['command'])}, run {date}.",
+                         f"Nominal command, {result['corner']}: {' '.join(result['nominal_command'])}.",
+                         f"Nominal, {result['corner']}: {nominal_text(result['nominal'])}"]
+        comments += [f"Source: {source}.",
+                     f"One line per mismatch sample of the {bench} bench at each corner; each figure is "
+                     "the signed error of an output against its share of the current into iref, in %."]
+        values = [line for result in results for line in sample_lines(result["samples"], result["corner"])]
+        write_text(table, csv_text(comments, ["corner", "sample", *output_names], values))
+
+
 def write(output, lines):
     write_text(output, "\n".join(lines) + "\n")
 
@@ -339,16 +469,19 @@ def write_text(output, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["corners", "mc-lowv"])
+    parser.add_argument("what", choices=["corners", "mc-lowv", "mc-grid"])
     args = parser.parse_args(argv)
     try:
         if args.what == "corners":
             verdict = record_corners("signoff/corners.toml", "doc/results/corners.md",
                                      "doc/results/corners.csv")
             print(f"record: corners run ended in SIGNOFF {verdict}, recorded")
-        else:
+        elif args.what == "mc-lowv":
             record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 200, "doc/results/mc-lowv.md",
                             "doc/results/mc-lowv.csv")
+        else:
+            record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 50,
+                                 "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
     except (MeasurementError, OSError, ValueError, KeyError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 import csv
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -239,3 +241,169 @@ def test_grid_text_without_a_sign_off_corner_fails():
                if corner["name"] != "ff_hot"]
     with pytest.raises(MeasurementError, match="ff_hot"):
         record.grid_text(corners)
+
+
+# choice of the mc-grid corners
+
+GRID_CASE = Path(__file__).parent / "cases" / "mc-grid" / "corners.csv"
+GRID_CORNERS = ["tt", "fs_hot", "sf_cold", "ss_hot_highv"]
+
+
+def grid_table(tmp_path, change=None, reverse=False):
+    lines = GRID_CASE.read_text().splitlines()
+    if change:
+        before, after = change
+        assert sum(line == before for line in lines) == 1, before
+        lines = [after if line == before else line for line in lines]
+        lines = [line for line in lines if line is not None]
+    if reverse:
+        head = [line for line in lines if line.startswith("#") or line.startswith("figure,")]
+        lines = head + [line for line in lines if line not in head][::-1]
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_headroom_picks_the_least_smallest_figure(tmp_path, reverse):
+    print("choosing corners from the case, rows reversed" if reverse else "choosing corners from the case")
+    chosen, ranking = record.least_headroom(grid_table(tmp_path, reverse=reverse), GRID_CORNERS)
+    assert chosen == [("fs_hot", "sat_feed_pair", 41.5), ("ss_hot_highv", "sat_dn_pair", 55.0)]
+    assert [corner for corner, _, _ in ranking] == ["fs_hot", "ss_hot_highv", "sf_cold", "tt"]
+
+
+def test_negative_headroom_is_least(tmp_path):
+    path = grid_table(tmp_path, ("sat_up_load,,tt,195.0,mV", "sat_up_load,,tt,-5.0,mV"))
+    chosen, _ = record.least_headroom(path, GRID_CORNERS)
+    assert chosen == [("tt", "sat_up_load", -5.0), ("fs_hot", "sat_feed_pair", 41.5)]
+
+
+def test_tie_for_the_first_places_is_kept(tmp_path):
+    path = grid_table(tmp_path, ("sat_dn_pair,,ss_hot_highv,55.0,mV", "sat_dn_pair,,ss_hot_highv,41.5,mV"))
+    chosen, _ = record.least_headroom(path, GRID_CORNERS)
+    assert [corner for corner, _, _ in chosen] == ["fs_hot", "ss_hot_highv"]
+
+
+def test_tie_for_the_last_place_fails(tmp_path):
+    path = grid_table(tmp_path, ("sat_up_load,,sf_cold,62.0,mV", "sat_up_load,,sf_cold,55.0,mV"))
+    with pytest.raises(MeasurementError, match="sf_cold, ss_hot_highv tie at 55 mV"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+def test_fewer_than_two_corners_fails(tmp_path):
+    lines = [line for line in GRID_CASE.read_text().splitlines()
+             if not line.split(",")[2:3] or line.split(",")[2] in ("tt", "corner")]
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="2 corners are to be chosen from 1"):
+        record.least_headroom(path, ["tt"])
+
+
+def test_missing_headroom_row_fails(tmp_path):
+    path = grid_table(tmp_path, ("sat_feed_load,,sf_cold,68.0,mV", None))
+    with pytest.raises(MeasurementError, match="no sat_feed_load at sf_cold"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+def test_corner_without_headroom_rows_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="sat_up_pair, sat_up_load.* at ff_hot"):
+        record.least_headroom(grid_table(tmp_path), GRID_CORNERS + ["ff_hot"])
+
+
+def test_record_without_headroom_rows_fails(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(line for line in GRID_CASE.read_text().splitlines()
+                              if not line.startswith("sat_")) + "\n")
+    with pytest.raises(MeasurementError, match="holds no headroom rows"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,tt,n/a,mV"), "n/a"),
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,tt,nan,mV"), "nan"),
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,ff_cold,180.0,mV"), "unknown corner 'ff_cold'"),
+])
+def test_garbled_headroom_row_fails(tmp_path, change, message):
+    with pytest.raises(MeasurementError, match=message):
+        record.least_headroom(grid_table(tmp_path, change), GRID_CORNERS)
+
+
+def test_missing_corners_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no record at"):
+        record.least_headroom(tmp_path / "nowhere.csv", GRID_CORNERS)
+
+
+GRID_CONFIG = "".join(f'[[corner]]\nname = "{corner}"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      for corner in GRID_CORNERS)
+
+
+def grid_project(tmp_path, monkeypatch, table=GRID_CASE):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "corners.toml").write_text(GRID_CONFIG)
+    (tmp_path / "doc" / "results").mkdir(parents=True)
+    shutil.copy(table, tmp_path / "doc" / "results" / "corners.csv")
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    commands = []
+    samples = {"fs_hot": [(-0.5, 0.1, 0.2, -0.3), (0.25, -0.1, -0.2, 0.3)],
+               "ss_hot_highv": [(-0.7, 0.2, 0.1, -0.1), (0.6, -0.3, -0.1, 0.2)]}
+
+    def fake_run(command):
+        commands.append(command)
+        corner, out = command[command.index("--corner") + 1], tmp_path / command[-1]
+        if command[command.index("--samples") + 1] == "0":
+            folder = out / "spec" / "dc" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text("".join(f"{name} = {value * len(corner)}\n"
+                                                    for name, value in NOMINAL.items()))
+            return 0, ""
+        (out / "spec").mkdir(parents=True, exist_ok=True)
+        (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                 f"error_up,{corner},0.003,%,schematic\n")
+        for index, sample in enumerate(samples[corner], start=1):
+            folder = out / "spec" / "dc" / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            names = ("dev_up_pct", "dev_dn_pct", "dev_5u_pct", "dev_2u5_pct")
+            (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in zip(names, sample)))
+            (folder / "cells.spice").write_text(CELLS)
+        return 0, SPREADS.replace("dc ss_cold", f"dc {corner}").splitlines()[0] + "\n"
+
+    monkeypatch.setattr(record, "run", fake_run)
+    return commands
+
+
+def test_grid_record_names_its_corners_and_commands(tmp_path, monkeypatch):
+    commands = grid_project(tmp_path, monkeypatch)
+    record.record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 2,
+                                "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
+    assert [command[command.index("--corner") + 1] for command in commands] == \
+        ["fs_hot", "fs_hot", "ss_hot_highv", "ss_hot_highv"]
+    assert commands[1] == ["signoff", "sim", "signoff/corners.toml", "dc", "--corner", "fs_hot", "--samples",
+                           "2", "-j", "2", "--out", "build/mc-grid/fs_hot"]
+    text = (tmp_path / "doc" / "results" / "mc-grid.md").read_text()
+    assert ("| Command, fs_hot | `signoff sim signoff/corners.toml dc --corner fs_hot --samples 2 -j 2 "
+            "--out build/mc-grid/fs_hot` |") in text
+    assert "| fs_hot | 41.5 mV | `sat_feed_pair` | yes |" in text
+    assert "| ss_hot_highv | 55 mV | `sat_dn_pair` | yes |" in text
+    assert "| sf_cold | 62 mV | `sat_up_load` |  |" in text
+    assert "(signoff run signoff/corners.toml -j 2, run 2026-12-25, ended in SIGNOFF PASS.)" in text
+    assert "| iout_up | `dev_up_pct` | -0.021746 | -0.1250 | 0.3 | 0.9 |" in text
+    assert "at ss_cold only, so these figures gate nothing" in text
+    comments, rows = read_table(tmp_path / "doc" / "results" / "mc-grid.csv")
+    assert comments[0].startswith("# Generated by make mc-grid")
+    assert "# Corners chosen from doc/results/corners.csv: fs_hot (sat_feed_pair 41.5 mV), " \
+           "ss_hot_highv (sat_dn_pair 55.0 mV)." in comments
+    assert [list(row.values())[:3] for row in rows] == [["fs_hot", "1", "-0.5"], ["fs_hot", "2", "0.25"],
+                                                        ["ss_hot_highv", "1", "-0.7"],
+                                                        ["ss_hot_highv", "2", "0.6"]]
+
+
+def test_grid_record_without_headroom_rows_runs_nothing(tmp_path, monkeypatch):
+    table = tmp_path / "plain.csv"
+    table.write_text("\n".join(line for line in GRID_CASE.read_text().splitlines()
+                               if not line.startswith("sat_")) + "\n")
+    commands = grid_project(tmp_path, monkeypatch, table)
+    with pytest.raises(MeasurementError, match="holds no headroom rows"):
+        record.record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 2,
+                                    "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
+    assert commands == []
+    assert not (tmp_path / "doc" / "results" / "mc-grid.md").exists()
