@@ -56,6 +56,12 @@ MACRO_ROWS = [
     ("compliance_point_dn", "Distance of iout_dn from vss at its load"),
     ("compliance_point_5u", "Distance of iout_5u from vss at its load"),
     ("compliance_point_2u5", "Distance of iout_2u5 from vss at its load"),
+    ("sat_up_pair", "Saturation headroom of the up loop amplifier's input pair"),
+    ("sat_up_load", "Saturation headroom of the up loop amplifier's load"),
+    ("sat_feed_pair", "Saturation headroom of the feed loop amplifier's input pair"),
+    ("sat_feed_load", "Saturation headroom of the feed loop amplifier's load"),
+    ("sat_dn_pair", "Saturation headroom of the down loop amplifier's input pair"),
+    ("sat_dn_load", "Saturation headroom of the down loop amplifier's load"),
     ("function", "Outputs right when awake, asleep and awake again"),
     ("model_agreement", "Model against transistors, iout_up error over the supply sweep at tt"),
 ]
@@ -72,7 +78,8 @@ SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
                    "error_dn_stretch": "error_dn", "error_5u_stretch": "error_5u",
                    "error_2u5_stretch": "error_2u5"}
 # rows that a run may lack while they stand in the pending list
-OPTIONAL_ROWS = {"model_agreement"}
+OPTIONAL_ROWS = {"model_agreement", "sat_up_pair", "sat_up_load", "sat_feed_pair", "sat_feed_load",
+                 "sat_dn_pair", "sat_dn_load"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
 
 UNITS = {"pct": "%", "pa": "pA/rtHz", "pp": "pp"}
@@ -217,8 +224,23 @@ def read_mismatch(path):
             samples[output].append(to_number(row[name], path, line_number, name))
     if len(rows) < 2:
         raise DatasheetError(f"{path} holds fewer than two samples")
-    return {"path": Path(path), "source": source,
+    nominal = read_nominal(comment_value(comments, "Nominal", path), names, path)
+    return {"path": Path(path), "source": source, "nominal": nominal,
             "samples": {output: np.array(found) for output, found in samples.items()}}
+
+
+def read_nominal(text, names, path):
+    """Figures of a record's '# Nominal:' line, such as 'dev_up_pct=-0.0036, dev_dn_pct=0.0005'."""
+    found = {}
+    for entry in text.split(","):
+        name, equals, value = entry.strip().partition("=")
+        if not equals:
+            raise DatasheetError(f"{path}: nominal entry {entry.strip()!r} not understood")
+        found[name.strip()] = to_number(value.strip(), path, "Nominal", name.strip())
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} gives no nominal {', '.join(missing)}; rerun {MISMATCH_RUN}")
+    return {name: found[name] for name in names}
 
 
 def mismatch_figures(samples):
@@ -297,6 +319,18 @@ def read_area(out):
     except (ValueError, KeyError, TypeError) as error:
         raise DatasheetError(f"{path} gives no area of up_core ({error})") from None
     return area
+
+
+DC_FIGURES = ["viref_v"] + [f"dev_{output}_pct" for output in OUTPUTS]
+
+
+def read_dc(out):
+    """Figures that the dc bench of a sign-off run prints at each corner."""
+    found = {}
+    for corner in CORNERS:
+        folder = bench_folder(out, "dc", corner)
+        found[corner] = figures.require(figures.read_run(folder), DC_FIGURES, folder / "run.log")
+    return found
 
 
 def bench_folder(out, bench, corner):
@@ -381,17 +415,95 @@ def condition_text(condition):
     return f", {condition}" if condition else ""
 
 
-def stale_rows(macro, corners_record):
-    """Rows whose typical values in the corners record differ from the sign-off run's."""
-    stale = set()
-    for key, values in macro["values"].items():
-        here = [value for corner, value in values if corner == "tt"]
-        there = [value for corner, value in corners_record["values"].get(key, []) if corner == "tt"]
-        if not here or not there:
-            continue
-        if len(here) != len(there) or not np.allclose(here, there, rtol=1e-3, atol=0):
-            stale.add(key[0] + condition_text(key[1]))
-    return sorted(stale)
+# share of the sign-off run's figure by which a record's may differ
+RECORD_TOLERANCE = 1e-3
+
+
+def agrees(recorded, signed_off):
+    return abs(recorded - signed_off) <= RECORD_TOLERANCE * abs(signed_off)
+
+
+def difference(key, label, corner, recorded, signed_off):
+    return {"key": key, "label": label, "corner": corner, "recorded": recorded, "signed_off": signed_off}
+
+
+def values_text(values):
+    return " / ".join(number(value, 5) for value in values) if values else "nothing"
+
+
+def corners_check(macro, corners_record):
+    """Differences of the corners record from the sign-off run at the sign-off corners."""
+    differences = []
+    keys = list(macro["values"]) + [key for key in corners_record["values"] if key not in macro["values"]]
+    for key in keys:
+        for corner in CORNERS:
+            here = [value for where, value in macro["values"].get(key, []) if where == corner]
+            there = [value for where, value in corners_record["values"].get(key, []) if where == corner]
+            if here and not there:
+                raise DatasheetError(f"{corners_record['path']} holds no {key[0]}{condition_text(key[1])} "
+                                     f"at {corner}; rerun {CORNERS_RUN}")
+            if len(here) != len(there) or not all(map(agrees, there, here)):
+                differences.append(difference(key, key[0] + condition_text(key[1]), corner, there, here))
+    return {"run": CORNERS_RUN, "differences": differences}
+
+
+def mismatch_check(mismatch, dc):
+    """Differences of the mismatch record's nominal figures from the sign-off run's dc bench at ss_cold."""
+    differences = []
+    for name, recorded in mismatch["nominal"].items():
+        signed_off = dc["ss_cold"][name]
+        if not agrees(recorded, signed_off):
+            differences.append(difference(name, f"nominal {name}", "ss_cold", [recorded], [signed_off]))
+    return {"run": MISMATCH_RUN, "differences": differences}
+
+
+def model_check(model, dc, path):
+    """Differences of the model record's transistor errors from the sign-off run's dc bench."""
+    differences = []
+    for corner in CORNERS:
+        for output in OUTPUTS:
+            name = f"tran_err_{output}_pct"
+            if corner not in model.get(name, {}):
+                raise DatasheetError(f"{path} gives no {name} at {corner}; rerun {MODEL_RUN}")
+            recorded, signed_off = model[name][corner], dc[corner][f"dev_{output}_pct"]
+            if not agrees(recorded, signed_off):
+                differences.append(difference(name, name, corner, [recorded], [signed_off]))
+    return {"run": MODEL_RUN, "differences": differences}
+
+
+def stale(check):
+    return bool(check["differences"])
+
+
+def record_status(check, key=None):
+    """'current', or 'stale' with the figure that differs, for a row taken from a record."""
+    if not stale(check):
+        return "current"
+    own = [item for item in check["differences"] if item["key"] == key]
+    if own:
+        return "stale: " + "; ".join(f"at {item['corner']} the record holds {values_text(item['recorded'])} "
+                                     f"and the sign-off run {values_text(item['signed_off'])}" for item in own)
+    first = check["differences"][0]
+    return (f"stale: its record holds {first['label']} {values_text(first['recorded'])} at {first['corner']} "
+            f"and the sign-off run {values_text(first['signed_off'])}")
+
+
+def run_cell(check, key=None):
+    """Run column of a row taken from a record, marked when the record is stale."""
+    cell = f"`{check['run']}`"
+    return cell if not stale(check) else f"{cell}, {record_status(check, key)}"
+
+
+def stale_note(check):
+    """Sentence under a stale record's table; nothing for a current one."""
+    if not stale(check):
+        return []
+    items = check["differences"]
+    shown = ", ".join(f"{item['label']} at {item['corner']}" for item in items[:4])
+    more = f" and {len(items) - 4} more" if len(items) > 4 else ""
+    return ["", f"Note that the record of `{check['run']}` differs from `{MACRO_RUN}` in {shown}{more}, so it "
+            f"was made from another state of the design, and its rows are marked stale. Rerun "
+            f"`{check['run']}` to bring them together."]
 
 
 def check_rows(run, catalogue, path):
@@ -442,31 +554,39 @@ def loop_lines(loops, source):
     return lines
 
 
-def model_table(model, table):
-    lines = ["| Figure | tt | ss_cold | ff_hot | Unit |", "|---|---|---|---|---|"]
+def stale_caption(check):
+    return "" if not stale(check) else f" The record is {record_status(check)}."
+
+
+def model_table(model, table, check):
+    column = stale(check)
+    lines = ["| Figure | tt | ss_cold | ff_hot | Unit |" + (" Record |" if column else ""),
+             "|---|---|---|---|---|" + ("---|" if column else "")]
     for figure in sorted(model, key=model_order):
         _, label, unit, group = model_entry(figure)
         if group != table:
             continue
         cells = [number(model[figure][corner], model_digits(figure)) if corner in model[figure] else NOT_RUN
                  for corner in CORNERS]
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |")
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} |"
+                     + (f" {record_status(check, figure)} |" if column else ""))
     return lines
 
 
-def model_rows(model, names):
+def model_rows(model, names, check):
     lines = []
     for figure in names:
         label, unit = model_label(figure)
         values = [(corner, model[figure][corner]) for corner in CORNERS if corner in model[figure]]
         low, typ, high = min_typ_max(values, model_digits(figure))
         limit = "at most 0.05" if figure == "agree_up_pp" else "not specified"
-        lines.append(f"| {label} | {low} | {typ} | {high} | {unit} | {limit} | model | `{MODEL_RUN}` |")
+        lines.append(f"| {label} | {low} | {typ} | {high} | {unit} | {limit} | model | {run_cell(check, figure)} |")
     return lines
 
 
-def crossing_lines(corners_record, catalogue, specs, macro):
+def crossing_lines(corners_record, catalogue, specs, macro, check):
     """Least and greatest of every row over the corners of the corners record."""
+    column = stale(check)
     lines = []
     for name, label in catalogue:
         keys = [key for key in macro["values"] if key[0] == name]
@@ -478,7 +598,8 @@ def crossing_lines(corners_record, catalogue, specs, macro):
             digits = 4 if name in FOUR_DIGITS else 3
             low, _, high = min_typ_max(values, digits)
             lines.append(f"| {label}{condition_text(key[1])} | {low} | {high} | {corners_record['units'][name]} | "
-                         f"{limit_text(specs[name], stretch_siblings(specs, name))} |")
+                         f"{limit_text(specs[name], stretch_siblings(specs, name))} |"
+                         + (f" {record_status(check, key)} |" if column else ""))
     return lines
 
 
@@ -675,10 +796,16 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     area = read_area(core_out)
     print("datasheet: reading the waveforms", flush=True)
     waves = read_waves(macro_out)
+    dc = read_dc(macro_out)
     print("datasheet: reading the records", flush=True)
     corners_record = read_corners(results / "corners.csv")
     mismatch = read_mismatch(results / "mc-lowv.csv")
     model = read_model(results / "model.csv")
+    checks = {"corners": corners_check(macro, corners_record), "mismatch": mismatch_check(mismatch, dc),
+              "model": model_check(model, dc, results / "model.csv")}
+    for name, check in checks.items():
+        state = f"stale in {len(check['differences'])} figures" if stale(check) else "current"
+        print(f"datasheet: the {name} record is {state}", flush=True)
     sweeps = read_model_sweep(results / "model_sweep.csv")
     if not layout_png.is_file():
         raise DatasheetError(f"no layout picture at {layout_png}")
@@ -712,7 +839,8 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     data = {"macro": macro, "core": core, "model": model, "mismatch": mismatch, "specs": specs,
             "core_specs": core_specs, "extracted": extracted, "macro_source": macro_source, "waves": waves,
             "pictures": pictures, "corners_record": corners_record, "corner_settings": corner_settings,
-            "area": area, "inputs": inputs, "layout_png": layout_png, "output": output}
+            "area": area, "inputs": inputs, "layout_png": layout_png, "output": output, "dc": dc,
+            "checks": checks}
     text = document(data)
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(text)
@@ -724,8 +852,11 @@ def document(data):
     macro, core, model, mismatch = data["macro"], data["core"], data["model"], data["mismatch"]
     specs, core_specs = data["specs"], data["core_specs"]
     macro_source, waves, pictures = data["macro_source"], data["waves"], data["pictures"]
-    corners_record = data["corners_record"]
+    corners_record, checks, dc = data["corners_record"], data["checks"], data["dc"]
     value = lambda name, corner: dict(macro["values"][name, ""])[corner]
+    viref = " to ".join(f"{number(level)} V ({corner})"
+                        for corner, level in spread([(corner, dc[corner]["viref_v"]) for corner in CORNERS]))
+    grid_count = len(corners_record["corners"])
     lowv = {output: mismatch_figures(mismatch["samples"][output]) for output in OUTPUTS}
     wake_shown, wake_slowest = slowest_pair(waves["wake"])
     ramp_shown, ramp_slowest = slowest_pair(waves["ramp"])
@@ -771,7 +902,8 @@ def document(data):
         "|---|---|---|",
         "| vdd | supply | 1.62 V to 1.98 V |",
         "| vss | supply | 0 V |",
-        "| iref | input | 10 uA sourced into the pin, which sits at 0.80 V to 0.86 V |",
+        f"| iref | input | 10 uA sourced into the pin, which sits at {viref} "
+        f"(`viref_v` of the `dc` bench of `{MACRO_RUN}`, {macro_source}) |",
         "| pd | input | 1.8 V CMOS, high puts the macro to sleep |",
         "| iout_up | output | 10 uA sourced, held 0.45 V or more below vdd |",
         "| iout_dn | output | 10 uA sunk, held 0.45 V or more above vss |",
@@ -802,6 +934,14 @@ def document(data):
         "its schematic but up_core, which is simulated from its extracted layout. signoff's own tables "
         "label such figures \"schematic\".",
         "",
+        f"The rows taken from the records of `{MISMATCH_RUN}`, `{CORNERS_RUN}` and `{MODEL_RUN}` are checked "
+        f"against `{MACRO_RUN}`. Every figure that a record holds at a sign-off corner must lie within "
+        f"{number(100 * RECORD_TOLERANCE)}% of the sign-off run's own figure, the same row at the same corner "
+        f"for `{CORNERS_RUN}`, the nominal errors of the `dc` bench at ss_cold with mismatch off for "
+        f"`{MISMATCH_RUN}`, and its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` "
+        f"bench for `{MODEL_RUN}`. Otherwise the record was made from another state of the design, and each "
+        "row taken from it is marked stale with a figure that differs.",
+        "",
         "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",
         "|---|---|---|---|---|---|---|---|",
     ]
@@ -809,22 +949,23 @@ def document(data):
     up = lowv["up"]
     lines.append(f"| Error of iout_up, mean -/+ 3 sigma, {samples} mismatch samples | {number(up['low'])} "
                  f"(ss_cold) | {NOT_RUN} | {number(up['high'])} (ss_cold) | % | "
-                 f"{limit_text(specs['mismatch_up'])} | {mismatch['source']} | `{MISMATCH_RUN}` |")
+                 f"{limit_text(specs['mismatch_up'])} | {mismatch['source']} | {run_cell(checks['mismatch'], 'dev_up_pct')} |")
     lines += signoff_lines(macro, MACRO_ROWS[9:12], specs, data["extracted"], MACRO_RUN)
     lines += loop_lines(waves["loops"], macro_source)
     lines += signoff_lines(macro, MACRO_ROWS[12:], specs, data["extracted"], MACRO_RUN)
     lines += signoff_lines(core, CORE_ROWS, core_specs, data["extracted"], CORE_RUN)
-    lines += model_rows(model, ["model_yield_pct", "agree_up_pp"])
+    lines += model_rows(model, ["model_yield_pct", "agree_up_pp"], checks["model"])
     lines += [
         "",
         "The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows on source "
         "wiring come from the drawn geometry of up_core and the kit's sheet and via resistances, "
         "because a capacitance extraction has no wire resistance.",
         "",
-        "### Over the crossings",
+        "### Over the corner grid",
         "",
-        f"`{CORNERS_RUN}` runs every row at the three sign-off corners and at the five crossings that the "
-        "ranges allow. The table gives the least and greatest value over those eight corners "
+        f"`{CORNERS_RUN}` runs `signoff run signoff/corners.toml`. "
+        + record.grid_text(data["corner_settings"])
+        + f" The table gives the least and greatest value over those {grid_count} corners "
         f"(source: {corners_record['source']}). The supply rows are run at the temperature that the row "
         "names, so their corner gives the process, supply range and passives only.",
         "",
@@ -834,14 +975,13 @@ def document(data):
     for corner in data["corner_settings"]:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | {corner['temp']:g} | "
                      f"{corner.get('res', 'typical')} |")
-    lines += ["", "| Figure | Min | Max | Unit | Limit |", "|---|---|---|---|---|"]
-    stale = stale_rows(macro, corners_record)
-    if stale:
-        lines += ["", f"Note that at tt the record of `{CORNERS_RUN}` differs from `{MACRO_RUN}` in "
-                  + ", ".join(f"`{name}`" for name in stale)
-                  + ", so it was made from another state of the design. Rerun it to bring them together."]
-    lines += crossing_lines(corners_record, [row for row in MACRO_ROWS if row[0] not in OPTIONAL_ROWS]
-                            + OPEN_ROWS, specs, macro)
+    record_column = stale(checks["corners"])
+    lines += ["", "| Figure | Min | Max | Unit | Limit |" + (" Record |" if record_column else ""),
+              "|---|---|---|---|---|" + ("---|" if record_column else "")]
+    # the model bench runs at tt alone, so its row has no spread over the grid
+    lines += crossing_lines(corners_record, [row for row in MACRO_ROWS if row[0] != "model_agreement"]
+                            + OPEN_ROWS, specs, macro, checks["corners"])
+    lines += stale_note(checks["corners"])
 
     # power-down and wake-up
     wake = {corner: number(waves["wake"][corner][2] * 1e6) for corner in CORNERS}
@@ -877,7 +1017,7 @@ def document(data):
         "cascode gate to the top of its range, and the divided pair runs high. This case is outside the "
         "rated use and gates nothing:",
         "",
-        "| Figure | tt | ss_cold | ff_hot | Eight corners | Unit | Source | Run |",
+        f"| Figure | tt | ss_cold | ff_hot | {grid_count} corners | Unit | Source | Run |",
         "|---|---|---|---|---|---|---|---|",
     ]
     for name, label in OPEN_ROWS:
@@ -885,7 +1025,7 @@ def document(data):
         low, _, high = min_typ_max(corners_record["values"][name, ""], 3)
         lines.append(f"| {label} | " + " | ".join(number(values[corner]) for corner in CORNERS)
                      + f" | {low} to {high} | % | {macro_source} | "
-                     f"`{MACRO_RUN}`, `{CORNERS_RUN}` |")
+                     f"`{MACRO_RUN}`, {run_cell(checks['corners'], (name, ''))} |")
 
     # layout
     lines += [
@@ -909,13 +1049,14 @@ def document(data):
         "with parameters taken from block runs at the same corner. Its figures by corner:",
         "",
     ]
-    lines += model_table(model, "prediction")
+    lines += model_table(model, "prediction", checks["model"])
     lines += [
         "",
         "The parameters that it takes from the block runs, and the parts of each error:",
         "",
     ]
-    lines += model_table(model, "parameter")
+    lines += model_table(model, "parameter", checks["model"])
+    lines += stale_note(checks["model"])
 
     # plots
     lines += [
@@ -923,7 +1064,7 @@ def document(data):
         "## Plots",
         "",
         "Each output's error against supply at the three sign-off corners, from `make model`. Markers are "
-        "the transistor runs that it compares with, and lines the model.",
+        "the transistor runs that it compares with, and lines the model." + stale_caption(checks["model"]),
         "",
         f"![Error against supply]({pictures['model_sweep']})",
         "",
@@ -943,7 +1084,8 @@ def document(data):
         f"![Supply ramp]({pictures['ramp']})",
         "",
         f"Error of `iout_up` over {samples} mismatch samples at ss_cold (`{MISMATCH_RUN}`, "
-        f"{mismatch['source']}). The mean is {number(up['mean'])}% and sigma {number(up['sigma'])}%.",
+        f"{mismatch['source']}). The mean is {number(up['mean'])}% and sigma {number(up['sigma'])}%."
+        + stale_caption(checks["mismatch"]),
         "",
         f"![Mismatch of iout_up]({pictures['mismatch']})",
         "",

@@ -146,14 +146,15 @@ def test_record_source():
 def test_corners_reader():
     record = datasheet.read_corners(CASE / "results" / "corners.csv")
     assert record["source"] == "schematic, up_core extracted"
-    assert len(record["corners"]) == 8
+    assert len(record["corners"]) == 17
     assert dict(record["values"]["supply_dn", "temp=85"])["ff_hot"] == pytest.approx(0.0064)
     assert record["values"]["mismatch_up", "3sigma of 50 samples"] == [("ss_cold", -0.99), ("ss_cold", 0.97)]
 
 
 def test_mismatch_reader_known_answer(tmp_path):
     path = tmp_path / "mc-lowv.csv"
-    path.write_text("# Source: schematic\nsample,dev_up_pct,dev_dn_pct,dev_5u_pct,dev_2u5_pct\n"
+    path.write_text("# Source: schematic\n# Nominal: dev_up_pct=0.5, dev_dn_pct=0, dev_5u_pct=0, dev_2u5_pct=0\n"
+                    "sample,dev_up_pct,dev_dn_pct,dev_5u_pct,dev_2u5_pct\n"
                     "1,1.0,0,0,0\n2,2.0,0,0,0\n3,4.5,0,0,0\n")
     record = datasheet.read_mismatch(path)
     stats = datasheet.mismatch_figures(record["samples"]["up"])
@@ -162,6 +163,7 @@ def test_mismatch_reader_known_answer(tmp_path):
     assert stats["sigma"] == pytest.approx(np.sqrt(3.25))
     assert stats["low"] == pytest.approx(2.5 - 3 * np.sqrt(3.25))
     assert stats["high"] == pytest.approx(2.5 + 3 * np.sqrt(3.25))
+    assert record["nominal"] == {"dev_up_pct": 0.5, "dev_dn_pct": 0.0, "dev_5u_pct": 0.0, "dev_2u5_pct": 0.0}
 
 
 def test_mismatch_reader_of_the_case():
@@ -363,20 +365,6 @@ def test_garbled_waveform_fails(tmp_path):
         generate(folder, tmp_path)
 
 
-def test_stale_corners_record_is_named(tmp_path):
-    folder = case(tmp_path)
-    path = folder / "results" / "corners.csv"
-    text = path.read_text()
-    assert "\nwake_pd,,tt,2.11,us\n" in text
-    path.write_text(text.replace("\nwake_pd,,tt,2.11,us\n", "\nwake_pd,,tt,2.31,us\n"))
-    text = generate(folder, tmp_path).read_text()
-    assert "differs from `signoff run signoff/alertbias.toml` in `wake_pd`, so it" in text
-
-
-def test_fresh_corners_record_has_no_note(tmp_path):
-    assert "differs from" not in generate(case(tmp_path), tmp_path).read_text()
-
-
 def test_corners_record_of_other_corners_fails(tmp_path):
     folder = case(tmp_path)
     path = folder / "results" / "corners.csv"
@@ -397,8 +385,9 @@ def test_model_labels_name_each_output_and_loop():
 def test_model_tables_keep_predictions_apart_from_parameters():
     model = {"model_gain_up_db": {"tt": 40.0}, "model_err_up_pct": {"tt": 0.001, "ss_cold": 0.002},
              "agree_up_pp": {"tt": 0.0001}, "model_gds_id_n": {"tt": 0.2}}
-    prediction = "\n".join(datasheet.model_table(model, "prediction"))
-    parameter = "\n".join(datasheet.model_table(model, "parameter"))
+    current = {"run": "make model", "differences": []}
+    prediction = "\n".join(datasheet.model_table(model, "prediction", current))
+    parameter = "\n".join(datasheet.model_table(model, "parameter", current))
     assert "Systematic error of iout_up | 0.001 | 0.002 | not run | %" in prediction
     assert prediction.index("Systematic error of iout_up") < prediction.index("Model against transistors")
     assert "DC gain" not in prediction and "gds/ID of the NMOS unit" in parameter
@@ -415,3 +404,196 @@ def test_agreement_row_names_the_model_as_its_source():
     lines = datasheet.signoff_lines(run, catalogue, specs, ["up_core"], "signoff run x")
     assert "| schematic, up_core extracted |" in lines[0]
     assert "| model against schematic, up_core extracted |" in lines[1]
+
+
+# the iref pin voltage from the dc runs
+
+def test_iref_pin_voltage_comes_from_the_dc_runs(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    assert ("| iref | input | 10 uA sourced into the pin, which sits at 0.798 V (ff_hot) to 0.844 V (ss_cold) "
+            f"(`viref_v` of the `dc` bench of {MACRO}, schematic, up_core extracted) |") in text
+
+
+@pytest.mark.parametrize("before, after, message", [
+    ("viref_v = 0.8444\n", "", "printed no viref_v"),
+    ("viref_v = 0.8444\n", "viref_v = 0.84 V\n", "viref_v is not a number"),
+    ("dev_dn_pct = 0.0002\n", "", "printed no dev_dn_pct"),
+])
+def test_dc_run_without_its_figure_fails(tmp_path, before, after, message):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "dc" / "ss_cold" / "run.log"
+    text = path.read_text()
+    assert before in text
+    path.write_text(text.replace(before, after))
+    with pytest.raises(MeasurementError, match=message):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+def test_dc_run_missing_fails(tmp_path):
+    folder = case(tmp_path)
+    shutil.rmtree(folder / "runs" / "alertbias" / "spec" / "dc" / "ff_hot")
+    with pytest.raises(MeasurementError, match="dc/ff_hot"):
+        generate(folder, tmp_path)
+
+
+# records against the sign-off run
+
+@pytest.mark.parametrize("recorded, signed_off, expected", [
+    (0.0036243, 0.0036243, True),
+    (0.0036261, 0.0036243, True),
+    (0.0036225, 0.0036243, True),
+    (0.0036300, 0.0036243, False),
+    (0.0036180, 0.0036243, False),
+    (-0.0036243, 0.0036243, False),
+    (0.0072486, 0.0036243, False),
+    (1e-9, 0.0, False),
+    (0.0, 0.0, True),
+])
+def test_record_tolerance_is_relative(recorded, signed_off, expected):
+    assert datasheet.agrees(recorded, signed_off) is expected
+
+
+def edit(folder, name, before, after):
+    path = folder / "results" / name
+    text = path.read_text()
+    assert text.count(before) == 1, before
+    path.write_text(text.replace(before, after))
+
+
+def data_rows(text):
+    return [line for line in text.splitlines() if line.startswith("| ")]
+
+
+def test_current_records_are_not_marked(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    assert "stale:" not in text and "differs from" not in text and "| Record |" not in text
+    assert "must lie within 0.1% of the sign-off run's own figure" in text
+    assert any(line.endswith("| schematic, up_core extracted | `make mc-lowv` |") for line in data_rows(text))
+
+
+@pytest.mark.parametrize("after", ["\nwake_pd,,tt,2.12,us\n", "\nwake_pd,,tt,2.10,us\n"])
+def test_stale_corners_record_is_marked_by_row(tmp_path, after):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nwake_pd,,tt,2.11,us\n", after)
+    text = generate(folder, tmp_path).read_text()
+    recorded = datasheet.number(float(after.split(",")[3]), 5)
+    rows = data_rows(text)
+    assert (f"| Wake-up time after pd falls, last output within 0.5% | 2.04 (ss_cold) | 3.59 (ff_cold_rchigh) | us | "
+            f"at most 3 | stale: at tt the record holds {recorded} and the sign-off run 2.11 |") in rows
+    assert any(line.startswith("| Systematic error of iout_up | 0.0027 (ss_cold) | 0.00884 (ff_cold_rchigh) |")
+               and line.endswith("| stale: its record holds wake_pd "
+                                 f"{recorded} at tt and the sign-off run 2.11 |") for line in rows)
+    assert "Note that the record of `make corners` differs from `signoff run signoff/alertbias.toml` in wake_pd " \
+           "at tt, so it was made from another state of the design" in text
+    # the open-output table takes its spread from the same record
+    assert any(line.startswith("| Error of iout_5u at 1 V with iout_dn open |")
+               and "`make corners`, stale: its record holds wake_pd" in line for line in rows)
+    # the other records stay current
+    assert "`make model`, stale" not in text and "`make mc-lowv`, stale" not in text
+
+
+def test_stale_corners_record_at_ff_hot_is_marked(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nerror_dn,,ff_hot,0.0033,%\n", "\nerror_dn,,ff_hot,0.0034,%\n")
+    text = generate(folder, tmp_path).read_text()
+    assert "stale: at ff_hot the record holds 0.0034 and the sign-off run 0.0033 |" in text
+
+
+def test_corners_record_with_a_row_of_its_own_is_stale(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nwake_pd,,tt,2.11,us\n", "\nwake_pd,,tt,2.11,us\nsat_dn_pair,,tt,95.2,mV\n")
+    text = generate(folder, tmp_path).read_text()
+    assert "stale: its record holds sat_dn_pair 95.2 at tt and the sign-off run nothing |" in text
+
+
+def test_corners_record_missing_a_figure_fails(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nerror_5u,,ss_cold,0.0003,%\n", "\n")
+    with pytest.raises(MeasurementError, match="holds no error_5u at ss_cold; rerun make corners"):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("before, after", [
+    ("dev_up_pct=-0.0027,", "dev_up_pct=-0.0028,"),
+    ("dev_up_pct=-0.0027,", "dev_up_pct=-0.0026,"),
+    ("dev_up_pct=-0.0027,", "dev_up_pct=0.0027,"),
+])
+def test_stale_mismatch_record_is_marked(tmp_path, before, after):
+    folder = case(tmp_path)
+    edit(folder, "mc-lowv.csv", before, after)
+    text = generate(folder, tmp_path).read_text()
+    recorded = after.split("=")[1].rstrip(",")
+    mark = f"`make mc-lowv`, stale: at ss_cold the record holds {recorded} and the sign-off run -0.0027 |"
+    assert any(line.startswith("| Error of iout_up, mean -/+ 3 sigma, 40 mismatch samples") and line.endswith(mark)
+               for line in data_rows(text))
+    assert f"The record is stale: at ss_cold the record holds {recorded}" not in text
+    assert f"The record is stale: its record holds nominal dev_up_pct {recorded} at ss_cold" in text
+
+
+def test_stale_mismatch_record_on_another_output_marks_the_row(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "mc-lowv.csv", "dev_2u5_pct=0.0004", "dev_2u5_pct=0.0008")
+    text = generate(folder, tmp_path).read_text()
+    assert ("`make mc-lowv`, stale: its record holds nominal dev_2u5_pct 0.0008 at ss_cold and the sign-off "
+            "run 0.0004 |") in text
+
+
+@pytest.mark.parametrize("before, after, message", [
+    ("# Nominal: dev_up_pct=-0.0027, dev_dn_pct=0.0002, dev_5u_pct=0.0003, dev_2u5_pct=0.0004\n", "",
+     "no single '# Nominal:' line"),
+    (", dev_5u_pct=0.0003", "", "gives no nominal dev_5u_pct"),
+    ("dev_dn_pct=0.0002", "dev_dn_pct=0.0002 %", "dev_dn_pct is not a number"),
+    ("dev_dn_pct=0.0002", "dev_dn_pct 0.0002", "not understood"),
+])
+def test_mismatch_record_without_its_nominal_figure_fails(tmp_path, before, after, message):
+    folder = case(tmp_path)
+    edit(folder, "mc-lowv.csv", before, after)
+    with pytest.raises(MeasurementError, match=message):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+@pytest.mark.parametrize("after", ["tt,tran_err_up_pct,-0.0053\n", "tt,tran_err_up_pct,-0.0051\n",
+                                   "tt,tran_err_up_pct,0.0052\n"])
+def test_stale_model_record_is_marked(tmp_path, after):
+    folder = case(tmp_path)
+    edit(folder, "model.csv", "tt,tran_err_up_pct,-0.0052\n", after)
+    text = generate(folder, tmp_path).read_text()
+    recorded = after.strip().split(",")[2]
+    rows = data_rows(text)
+    other = f"stale: its record holds tran_err_up_pct {recorded} at tt and the sign-off run -0.0052"
+    assert any(line.startswith("| Yield, all four outputs within 1.5% of their share |")
+               and line.endswith(f"| model | `make model`, {other} |") for line in rows)
+    assert any(line.startswith("| Systematic error of iout_up, transistors")
+               and line.endswith(f"| % | stale: at tt the record holds {recorded} and the sign-off run -0.0052 |")
+               for line in rows)
+    assert any(line.startswith("| Systematic error of iout_dn, transistors") and line.endswith(f"| % | {other} |")
+               for line in rows)
+    assert "Note that the record of `make model` differs from" in text
+    assert "lines the model. The record is stale: its record holds tran_err_up_pct" in text
+
+
+def test_stale_model_record_at_ss_cold_is_marked(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "model.csv", "ss_cold,tran_err_dn_pct,0.0002\n", "ss_cold,tran_err_dn_pct,0.00025\n")
+    text = generate(folder, tmp_path).read_text()
+    assert "stale: at ss_cold the record holds 0.00025 and the sign-off run 0.0002 |" in text
+
+
+def test_model_record_missing_a_transistor_error_fails(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "model.csv", "ff_hot,tran_err_5u_pct,-0.0034\n", "")
+    with pytest.raises(MeasurementError, match="gives no tran_err_5u_pct at ff_hot; rerun make model"):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+def test_grid_section_describes_the_grid(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    assert "### Over the corner grid" in text
+    assert "at the three sign-off corners and at the 14 corners of the grid" in text
+    assert "least and greatest value over those 17 corners" in text
+    assert "| Figure | tt | ss_cold | ff_hot | 17 corners | Unit | Source | Run |" in text
+    assert "crossing" not in text and "eight corners" not in text.lower()
