@@ -1,4 +1,4 @@
-# Corners and crossings
+# Corner grid
 
 | Run | |
 |---|---|
@@ -7,20 +7,29 @@
 | Date | 2026-12-25 |
 | Source | schematic, with up_core from its extracted layout |
 
-Every row of the specification is run at the three sign-off corners and at the five crossings that its ranges allow. The crossings are the kit's `sf` and `fs` at -40 C and 1.62 V, `ff` at 85 C and 1.62 V, and the passives against the transistors.
+Every row of the specification is run at the three sign-off corners and at the 14 corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner, and 2 of its corners (`ss_hot_rclow` and `ff_cold_rchigh`) set the resistors and capacitors against their transistors.
 
-The run ended in SIGNOFF PASS. A row that misses at a crossing is mended, or listed in signoff/pending under `corners:spec:ROW`.
+The run ended in SIGNOFF FAIL. A row that misses at a grid corner is mended, or listed in signoff/pending under `corners:spec:ROW`.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
 | tt | tt | 1.8 | 27 | typical |
 | ss_cold | ss | 1.62 | -40 | high |
 | ff_hot | ff | 1.98 | 85 | low |
-| sf_cold | sf | 1.62 | -40 | typical |
-| fs_cold | fs | 1.62 | -40 | typical |
-| ff_hot_lowv | ff | 1.62 | 85 | typical |
+| ss_cold_highv | ss | 1.98 | -40 | typical |
 | ss_hot_rclow | ss | 1.62 | 85 | low |
+| ss_hot_highv | ss | 1.98 | 85 | typical |
+| ff_cold_lowv | ff | 1.62 | -40 | typical |
 | ff_cold_rchigh | ff | 1.98 | -40 | high |
+| ff_hot_lowv | ff | 1.62 | 85 | typical |
+| sf_cold | sf | 1.62 | -40 | typical |
+| sf_cold_highv | sf | 1.98 | -40 | typical |
+| sf_hot | sf | 1.62 | 85 | typical |
+| sf_hot_highv | sf | 1.98 | 85 | typical |
+| fs_cold | fs | 1.62 | -40 | typical |
+| fs_cold_highv | fs | 1.98 | -40 | typical |
+| fs_hot | fs | 1.62 | 85 | typical |
+| fs_hot_highv | fs | 1.98 | 85 | typical |
 
 ## Checks
 
@@ -31,61 +40,62 @@ The run ended in SIGNOFF PASS. A row that misses at a crossing is mended, or lis
 | liberty | n/a | 0 |
 | arcs | n/a | 0 |
 | reference | n/a | 0 |
-| spec | pass | 0 |
+| spec | fail | 1 |
 | rebuilt | n/a | 0 |
 | goals | n/a | 0 |
 | faults | pass | 0 |
 
 ## Misses
 
-- stretch row open_dn_5u, missed on the schematic: 1.76221 % (at most 0.1) at sf_cold; 8 values from 1.1478 to 1.7622, 8 outside (gates nothing)
-- stretch row open_dn_2u5, missed on the schematic: 1.76221 % (at most 0.1) at sf_cold; 8 values from 1.1478 to 1.7622, 8 outside (gates nothing)
+- spec function: 3 outputs (at least 4) at fs_hot; 17 values from 3 to 4, 2 outside
+- stretch row open_dn_5u, missed on the schematic: 2.09914 % (at most 0.1) at sf_cold_highv; 17 values from 1.6878 to 2.0991, 17 outside (gates nothing)
+- stretch row open_dn_2u5, missed on the schematic: 2.09914 % (at most 0.1) at sf_cold_highv; 17 values from 1.6878 to 2.0991, 17 outside (gates nothing)
 
 ## Planted faults
 
-- dn_loop_swapped_inputs, pass: caught by spec:error_dn: 100 % (at most 0.1) at fs_cold; 8 values from 0.00025806 to 100, 7 outside
-- up_feed_sense_on_cascode_drain, pass: caught by spec:error_up: 99.9999 % (at most 0.1) at ss_cold; 8 values from 99.751 to 100, 8 outside
-- up_feed_sense_on_cascode_drain_model, pass: caught by spec:model_agreement: 94.18873 pp (at most 0.05) at tt
+- up_feed_sense_on_cascode_drain, pass: caught by spec:error_up: 99.9999 % (at most 0.1) at ss_cold; 17 values from 99.713 to 100, 17 outside
+- dn_loop_swapped_inputs, pass: caught by spec:error_dn: 100 % (at most 0.1) at ss_cold; 17 values from 99.966 to 100, 17 outside
+- up_feed_sense_on_cascode_drain_model, pass: caught by spec:model_agreement: 94.18872 pp (at most 0.05) at tt
 
 ## Figures by corner
 
-| Row | Limit | Unit | tt | ss_cold | ff_hot | sf_cold | fs_cold | ff_hot_lowv | ss_hot_rclow | ff_cold_rchigh | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_typ | at least 4 | outputs | 4 |  |  |  |  |  |  |  | pass |
-| function | at least 4 | outputs | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | pass |
-| error_up | at most 0.1 | % | 0.0051746 | 0.0026969 | 0.0027478 | 0.0042167 | 0.01039 | 0.0091707 | 0.0075898 | 0.00041483 | pass |
-| error_dn | at most 0.1 | % | 0.00073277 | 0.00022382 | 0.0033219 | 0.00026944 | 0.002603 | 0.014436 | 1.1269e-05 | 5.6349e-05 | pass |
-| error_5u | at most 0.1 | % | 0.00073825 | 0.00022205 | 0.0033493 | 0.00027083 | 0.0026004 | 0.014454 | 2.6993e-06 | 5.9387e-05 | pass |
-| error_2u5 | at most 0.1 | % | 0.00073782 | 0.00022106 | 0.0033332 | 0.00027191 | 0.0026008 | 0.014444 | 4.4277e-07 | 5.9111e-05 | pass |
-| error_up_stretch | at most 0.05 | % | 0.0051746 | 0.0026969 | 0.0027478 | 0.0042167 | 0.01039 | 0.0091707 | 0.0075898 | 0.00041483 | stretch |
-| error_dn_stretch | at most 0.05 | % | 0.00073277 | 0.00022382 | 0.0033219 | 0.00026944 | 0.002603 | 0.014436 | 1.1269e-05 | 5.6349e-05 | stretch |
-| error_5u_stretch | at most 0.05 | % | 0.00073825 | 0.00022205 | 0.0033493 | 0.00027083 | 0.0026004 | 0.014454 | 2.6993e-06 | 5.9387e-05 | stretch |
-| error_2u5_stretch | at most 0.05 | % | 0.00073782 | 0.00022106 | 0.0033332 | 0.00027191 | 0.0026008 | 0.014444 | 4.4277e-07 | 5.9111e-05 | stretch |
-| supply_up (temp=-40) | at most 0.2 | % | 0.00095546 | 0.00071395 | 0.0012411 | 0.0023729 | 0.00611 | 0.0012411 | 0.00071395 | 0.0012411 | pass |
-| supply_up (temp=85) | at most 0.2 | % | 0.0039218 | 0.0028905 | 0.0064232 | 0.0015007 | 0.059171 | 0.0064232 | 0.0028905 | 0.0064232 | pass |
-| supply_dn (temp=-40) | at most 0.2 | % | 7.7847e-05 | 7.5265e-05 | 0.00014705 | 0.00010677 | 0.0012977 | 0.00014705 | 7.5265e-05 | 0.00014705 | pass |
-| supply_dn (temp=85) | at most 0.2 | % | 0.0034889 | 0.0012625 | 0.011115 | 0.0005511 | 0.028436 | 0.011115 | 0.0012625 | 0.011115 | pass |
-| supply_5u (temp=-40) | at most 0.2 | % | 7.6976e-05 | 7.4436e-05 | 0.00014612 | 0.00010616 | 0.001299 | 0.00014612 | 7.4436e-05 | 0.00014612 | pass |
-| supply_5u (temp=85) | at most 0.2 | % | 0.003481 | 0.0012554 | 0.011106 | 0.00054574 | 0.028424 | 0.011106 | 0.0012554 | 0.011106 | pass |
-| supply_2u5 (temp=-40) | at most 0.2 | % | 7.6774e-05 | 7.3962e-05 | 0.0001462 | 0.00010567 | 0.0012988 | 0.0001462 | 7.3962e-05 | 0.0001462 | pass |
-| supply_2u5 (temp=85) | at most 0.2 | % | 0.0034843 | 0.0012573 | 0.011111 | 0.00054742 | 0.02843 | 0.011111 | 0.0012573 | 0.011111 | pass |
-| mismatch_up (3sigma of 50 samples) | at most 1.5 | % |  | -0.99517 / 0.97796 |  |  |  |  |  |  | pass |
-| phase_margin_up | at least 50 | deg | 64.91 | 66.53 | 64.96 | 66.04 | 63.87 | 66.05 | 64.57 | 65.22 | pass |
-| phase_margin_feed | at least 50 | deg | 64.9 | 66.48 | 63.72 | 65.96 | 65.65 | 66.1 | 63.34 | 66.5 | pass |
-| phase_margin_dn | at least 50 | deg | 84.97 | 82.96 | 89.83 | 83.43 | 84.56 | 92.77 | 87.93 | 83.42 | pass |
-| wake_pd | at most 3 | us | 2.1129 | 2.0429 | 2.0919 | 1.9781 | 2.073 | 2.155 | 2.2581 | 1.9604 | pass |
-| wake_ramp | at most 3 | us | 0.7084 | 0.7998 | 0.8341 | 0.72 | 0.8696 | 0.9187 | 1.0438 | 0.6309 | pass |
-| sleep_current | at most 0.5 | uA |  |  | 0.20737 |  |  |  |  |  | pass |
-| active_current | at most 120 | uA | 37.764 |  |  |  |  |  |  |  | pass |
-| noise_up | at most 5 | pA/rtHz | 2.5235 | 2.4484 | 2.6007 | 2.469 | 2.4094 | 2.6 | 2.6086 | 2.4396 | stretch |
-| model_agreement | at most 0.05 | pp | 0.00010206 |  |  |  |  |  |  |  | pass |
-| compliance_up | at most 0.1 | % | 0.00517 | 0.00836 | 0.01013 | 0.02138 | 0.01038 | 0.00915 | 0.00758 | 0.00825 | pass |
-| compliance_dn | at most 0.1 | % | 0.00073 | 0.00052 | 0.0033 | 0.00027 | 0.00421 | 0.01441 | 0.00121 | 0.00025 | pass |
-| compliance_5u | at most 0.1 | % | 0.05684 | 0.05091 | 0.07785 | 0.04589 | 0.04935 | 0.08553 | 0.0853 | 0.04379 | pass |
-| compliance_2u5 | at most 0.1 | % | 0.05684 | 0.05091 | 0.07785 | 0.04589 | 0.04935 | 0.08553 | 0.0853 | 0.04379 | pass |
-| compliance_point_up | at least 0.445, at most 0.455 | V | 0.44972 | 0.44981 | 0.44962 | 0.44979 | 0.44981 | 0.44974 | 0.44975 | 0.44971 | pass |
-| compliance_point_dn | at least 0.445, at most 0.455 | V | 0.44949 | 0.44967 | 0.4493 | 0.44966 | 0.44963 | 0.44953 | 0.44956 | 0.44946 | pass |
-| compliance_point_5u | at least 0.445, at most 0.455 | V | 0.44947 | 0.44966 | 0.44927 | 0.44965 | 0.44961 | 0.4495 | 0.44954 | 0.44944 | pass |
-| compliance_point_2u5 | at least 0.445, at most 0.455 | V | 0.44947 | 0.44965 | 0.44929 | 0.44964 | 0.44961 | 0.44952 | 0.44954 | 0.44944 | pass |
-| open_dn_5u | at most 0.1 | % | 1.4886 | 1.6464 | 1.4288 | 1.7622 | 1.1478 | 1.3097 | 1.706 | 1.432 | stretch |
-| open_dn_2u5 | at most 0.1 | % | 1.4886 | 1.6464 | 1.4288 | 1.7622 | 1.1478 | 1.3097 | 1.706 | 1.432 | stretch |
+| Row | Limit | Unit | tt | ss_cold | ff_hot | ss_cold_highv | ss_hot_rclow | ss_hot_highv | ff_cold_lowv | ff_cold_rchigh | ff_hot_lowv | sf_cold | sf_cold_highv | sf_hot | sf_hot_highv | fs_cold | fs_cold_highv | fs_hot | fs_hot_highv | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| function_typ | at least 4 | outputs | 4 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | pass |
+| function | at least 4 | outputs | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 3 | 3 | fail |
+| error_up | at most 0.1 | % | 0.0036243 | 0.0015169 | 8.7092e-06 | 0.001157 | 0.0046293 | 0.0035833 | 0.00086457 | 0.0013003 | 0.00073025 | 0.0048714 | 0.0024022 | 0.0017981 | 0.00076271 | 0.0014906 | 0.00096133 | 0.0050615 | 0.0041662 | pass |
+| error_dn | at most 0.1 | % | 0.00046623 | 5.7335e-05 | 0.0012151 | 0.00023329 | 0.001428 | 0.0016555 | 0.00022296 | 7.7389e-05 | 0.0010403 | 0.0003569 | 0.00016268 | 0.00093011 | 0.0011292 | 0.00019589 | 0.00033625 | 0.0015833 | 0.0017936 | pass |
+| error_5u | at most 0.1 | % | 0.00047171 | 5.5564e-05 | 0.0011874 | 0.00023069 | 0.0014139 | 0.0016348 | 0.00022506 | 8.0439e-05 | 0.0010213 | 0.00035828 | 0.00016468 | 0.0009183 | 0.001112 | 0.00019322 | 0.00033231 | 0.0015624 | 0.0017626 | pass |
+| error_2u5 | at most 0.1 | % | 0.00047127 | 5.456e-05 | 0.0012036 | 0.00022922 | 0.0014171 | 0.0016395 | 0.00022487 | 8.0164e-05 | 0.0010324 | 0.00035937 | 0.00016625 | 0.00092201 | 0.0011174 | 0.00019365 | 0.00033295 | 0.0015727 | 0.0017779 | pass |
+| error_up_stretch | at most 0.05 | % | 0.0036243 | 0.0015169 | 8.7092e-06 | 0.001157 | 0.0046293 | 0.0035833 | 0.00086457 | 0.0013003 | 0.00073025 | 0.0048714 | 0.0024022 | 0.0017981 | 0.00076271 | 0.0014906 | 0.00096133 | 0.0050615 | 0.0041662 | stretch |
+| error_dn_stretch | at most 0.05 | % | 0.00046623 | 5.7335e-05 | 0.0012151 | 0.00023329 | 0.001428 | 0.0016555 | 0.00022296 | 7.7389e-05 | 0.0010403 | 0.0003569 | 0.00016268 | 0.00093011 | 0.0011292 | 0.00019589 | 0.00033625 | 0.0015833 | 0.0017936 | stretch |
+| error_5u_stretch | at most 0.05 | % | 0.00047171 | 5.5564e-05 | 0.0011874 | 0.00023069 | 0.0014139 | 0.0016348 | 0.00022506 | 8.0439e-05 | 0.0010213 | 0.00035828 | 0.00016468 | 0.0009183 | 0.001112 | 0.00019322 | 0.00033231 | 0.0015624 | 0.0017626 | stretch |
+| error_2u5_stretch | at most 0.05 | % | 0.00047127 | 5.456e-05 | 0.0012036 | 0.00022922 | 0.0014171 | 0.0016395 | 0.00022487 | 8.0164e-05 | 0.0010324 | 0.00035937 | 0.00016625 | 0.00092201 | 0.0011174 | 0.00019365 | 0.00033295 | 0.0015727 | 0.0017779 | stretch |
+| supply_up (temp=-40) | at most 0.2 | % | 0.00041827 | 0.00035993 | 0.00043574 | 0.00035993 | 0.00035993 | 0.00035993 | 0.00043574 | 0.00043574 | 0.00043574 | 0.002469 | 0.002469 | 0.002469 | 0.002469 | 0.00052924 | 0.00052924 | 0.00052924 | 0.00052924 | pass |
+| supply_up (temp=85) | at most 0.2 | % | 0.00084779 | 0.001046 | 0.00073898 | 0.001046 | 0.001046 | 0.001046 | 0.00073898 | 0.00073898 | 0.00073898 | 0.0010355 | 0.0010355 | 0.0010355 | 0.0010355 | 0.00089527 | 0.00089527 | 0.00089527 | 0.00089527 | pass |
+| supply_dn (temp=-40) | at most 0.2 | % | 0.0001591 | 0.00017595 | 0.00014557 | 0.00017595 | 0.00017595 | 0.00017595 | 0.00014557 | 0.00014557 | 0.00014557 | 0.00019422 | 0.00019422 | 0.00019422 | 0.00019422 | 0.00014036 | 0.00014036 | 0.00014036 | 0.00014036 | pass |
+| supply_dn (temp=85) | at most 0.2 | % | 0.00019897 | 0.00022755 | 0.00017479 | 0.00022755 | 0.00022755 | 0.00022755 | 0.00017479 | 0.00017479 | 0.00017479 | 0.00019906 | 0.00019906 | 0.00019906 | 0.00019906 | 0.00021031 | 0.00021031 | 0.00021031 | 0.00021031 | pass |
+| supply_5u (temp=-40) | at most 0.2 | % | 0.00015822 | 0.00017513 | 0.00014462 | 0.00017513 | 0.00017513 | 0.00017513 | 0.00014462 | 0.00014462 | 0.00014462 | 0.0001936 | 0.0001936 | 0.0001936 | 0.0001936 | 0.00013909 | 0.00013909 | 0.00013909 | 0.00013909 | pass |
+| supply_5u (temp=85) | at most 0.2 | % | 0.00019133 | 0.00022088 | 0.00016607 | 0.00022088 | 0.00022088 | 0.00022088 | 0.00016607 | 0.00016607 | 0.00016607 | 0.00019372 | 0.00019372 | 0.00019372 | 0.00019372 | 0.0002002 | 0.0002002 | 0.0002002 | 0.0002002 | pass |
+| supply_2u5 (temp=-40) | at most 0.2 | % | 0.00015804 | 0.00017466 | 0.00014471 | 0.00017466 | 0.00017466 | 0.00017466 | 0.00014471 | 0.00014471 | 0.00014471 | 0.00019312 | 0.00019312 | 0.00019312 | 0.00019312 | 0.0001393 | 0.0001393 | 0.0001393 | 0.0001393 | pass |
+| supply_2u5 (temp=85) | at most 0.2 | % | 0.0001947 | 0.00022237 | 0.00017119 | 0.00022237 | 0.00022237 | 0.00022237 | 0.00017119 | 0.00017119 | 0.00017119 | 0.0001954 | 0.0001954 | 0.0001954 | 0.0001954 | 0.0002052 | 0.0002052 | 0.0002052 | 0.0002052 | pass |
+| mismatch_up (3sigma of 50 samples) | at most 1.5 | % |  | -0.78087 / 0.6731 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | pass |
+| phase_margin_up | at least 50 | deg | 64.91 | 66.53 | 64.95 | 65.3 | 64.56 | 65.53 | 64.29 | 65.22 | 66.05 | 66.04 | 65.73 | 65.84 | 65.75 | 63.87 | 63.79 | 66.21 | 66.1 | pass |
+| phase_margin_feed | at least 50 | deg | 64.67 | 64.46 | 63.86 | 62.75 | 63.27 | 64.08 | 64.19 | 64.73 | 65.2 | 64.53 | 63.73 | 65.39 | 65.05 | 63.11 | 62.66 | 64.2 | 63.96 | pass |
+| phase_margin_dn | at least 50 | deg | 84.6 | 81.54 | 90.03 | 81.35 | 88.36 | 88.41 | 82.3 | 82.22 | 89.94 | 82.21 | 82.04 | 89.39 | 89.46 | 81.6 | 81.5 | 88.9 | 88.97 | pass |
+| wake_pd | at most 3 | us | 2.0426 | 2.0154 | 1.9545 | 1.9837 | 2.1586 | 2.1316 | 1.9616 | 1.9399 | 1.9875 | 1.9582 | 1.9321 | 2.1323 | 2.1062 | 2.0092 | 1.9824 | 2.0567 | 2.0323 | pass |
+| wake_ramp | at most 3 | us | 0.6462 | 0.8587 | 0.7621 | 0.5382 | 0.9867 | 0.7203 | 0.8001 | 0.5803 | 0.6536 | 0.7693 | 0.5179 | 0.8641 | 0.6992 | 0.8795 | 0.6131 | 0.7635 | 0.7932 | pass |
+| sleep_current | at most 0.5 | uA |  |  | 0.20729 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | pass |
+| active_current | at most 120 | uA | 37.722 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | pass |
+| noise_up | at most 5 | pA/rtHz | 2.519 | 2.4458 | 2.5937 | 2.4472 | 2.5995 | 2.6009 | 2.4361 | 2.4375 | 2.5925 | 2.467 | 2.4689 | 2.6248 | 2.6262 | 2.4065 | 2.4079 | 2.5614 | 2.5627 | stretch |
+| model_agreement | at most 0.05 | pp | 4.7297e-05 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | pass |
+| compliance_up | at most 0.1 | % | 0.00523 | 0.00954 | 0.01289 | 0.00877 | 0.00626 | 0.00702 | 0.0088 | 0.00913 | 0.01215 | 0.02204 | 0.01445 | 0.00958 | 0.00984 | 0.00662 | 0.00712 | 0.01192 | 0.0129 | pass |
+| compliance_dn | at most 0.1 | % | 0.00047 | 0.00029 | 0.0017 | 0.00047 | 0.00197 | 0.0022 | 0.00022 | 0.00013 | 0.00153 | 0.00036 | 0.00016 | 0.00139 | 0.00159 | 0.00044 | 0.00058 | 0.00217 | 0.00238 | pass |
+| compliance_5u | at most 0.1 | % | 0.05679 | 0.05115 | 0.07547 | 0.05098 | 0.08484 | 0.08523 | 0.04406 | 0.04392 | 0.07511 | 0.04602 | 0.04582 | 0.0776 | 0.07781 | 0.04887 | 0.04874 | 0.08214 | 0.08251 | pass |
+| compliance_2u5 | at most 0.1 | % | 0.05679 | 0.05115 | 0.07547 | 0.05098 | 0.08484 | 0.08523 | 0.04406 | 0.04392 | 0.07511 | 0.04602 | 0.04582 | 0.0776 | 0.07781 | 0.04887 | 0.04874 | 0.08214 | 0.08251 | pass |
+| compliance_point_up | at least 0.445, at most 0.455 | V | 0.44972 | 0.44981 | 0.44962 | 0.44971 | 0.44975 | 0.44963 | 0.4498 | 0.44971 | 0.44973 | 0.44979 | 0.4497 | 0.44973 | 0.44961 | 0.44981 | 0.44972 | 0.44975 | 0.44964 | pass |
+| compliance_point_dn | at least 0.445, at most 0.455 | V | 0.44949 | 0.44967 | 0.44929 | 0.44952 | 0.44955 | 0.44935 | 0.44963 | 0.44946 | 0.44951 | 0.44966 | 0.44951 | 0.44954 | 0.44934 | 0.44963 | 0.44946 | 0.44952 | 0.4493 | pass |
+| compliance_point_5u | at least 0.445, at most 0.455 | V | 0.44947 | 0.44966 | 0.44926 | 0.4495 | 0.44954 | 0.44933 | 0.44961 | 0.44944 | 0.44949 | 0.44965 | 0.44949 | 0.44953 | 0.44932 | 0.44961 | 0.44943 | 0.44949 | 0.44926 | pass |
+| compliance_point_2u5 | at least 0.445, at most 0.455 | V | 0.44947 | 0.44965 | 0.44928 | 0.44948 | 0.44954 | 0.44933 | 0.44961 | 0.44944 | 0.4495 | 0.44964 | 0.44948 | 0.44953 | 0.44933 | 0.44961 | 0.44943 | 0.4495 | 0.44928 | pass |
+| open_dn_5u | at most 0.1 | % | 1.7704 | 2.0161 | 1.6895 | 2.0185 | 1.8674 | 1.8693 | 1.9346 | 1.9368 | 1.6878 | 2.0961 | 2.0991 | 1.8378 | 1.8396 | 1.8485 | 1.8504 | 1.7014 | 1.7033 | stretch |
+| open_dn_2u5 | at most 0.1 | % | 1.7704 | 2.0161 | 1.6895 | 2.0185 | 1.8674 | 1.8693 | 1.9346 | 1.9368 | 1.6878 | 2.0961 | 2.0991 | 1.8378 | 1.8396 | 1.8485 | 1.8504 | 1.7014 | 1.7033 | stretch |
