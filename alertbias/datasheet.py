@@ -934,13 +934,13 @@ def document(data):
         "its schematic but up_core, which is simulated from its extracted layout. signoff's own tables "
         "label such figures \"schematic\".",
         "",
-        f"The rows taken from the records of `{MISMATCH_RUN}`, `{CORNERS_RUN}` and `{MODEL_RUN}` are checked "
-        f"against `{MACRO_RUN}`. Every figure that a record holds at a sign-off corner must lie within "
-        f"{number(100 * RECORD_TOLERANCE)}% of the sign-off run's own figure, the same row at the same corner "
-        f"for `{CORNERS_RUN}`, the nominal errors of the `dc` bench at ss_cold with mismatch off for "
-        f"`{MISMATCH_RUN}`, and its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` "
-        f"bench for `{MODEL_RUN}`. Otherwise the record was made from another state of the design, and each "
-        "row taken from it is marked stale with a figure that differs.",
+        f"The rows taken from the records of `{CORNERS_RUN}`, `{MISMATCH_RUN}` and `{MODEL_RUN}` are checked "
+        f"against `{MACRO_RUN}`. The corners record is compared row by row at the three sign-off corners, the "
+        "mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its "
+        "transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off "
+        f"corner. A figure agrees when it lies within {number(100 * RECORD_TOLERANCE)}% of the sign-off run's "
+        "own figure. A record with a figure that does not agree was made from another state of the design, "
+        "and each row taken from it is marked stale with a figure that differs.",
         "",
         "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",
         "|---|---|---|---|---|---|---|---|",

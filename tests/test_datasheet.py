@@ -468,7 +468,7 @@ def data_rows(text):
 def test_current_records_are_not_marked(tmp_path):
     text = generate(case(tmp_path), tmp_path).read_text()
     assert "stale:" not in text and "differs from" not in text and "| Record |" not in text
-    assert "must lie within 0.1% of the sign-off run's own figure" in text
+    assert "A figure agrees when it lies within 0.1% of the sign-off run's own figure" in text
     assert any(line.endswith("| schematic, up_core extracted | `make mc-lowv` |") for line in data_rows(text))
 
 
