@@ -398,6 +398,10 @@ def record_mismatch_grid(config, bench, corners_table, count, output, table=None
     print("record: least headroom at " + ", ".join(f"{corner} ({name} {value:g} mV)"
                                                    for corner, name, value in chosen), flush=True)
     results = [sample_run(config, bench, corner, count, f"build/mc-grid/{corner}") for corner, _, _ in chosen]
+    for result in results:
+        if len(result["verdicts"]) != 1:
+            raise MeasurementError(f"signoff sim printed no single verdict of the mismatch_up row at "
+                                   f"{result['corner']}")
     sources = {result["source"] for result in results}
     if len(sources) != 1:
         raise MeasurementError(f"the runs name several sources {sorted(sources)}")
@@ -409,7 +413,7 @@ def record_mismatch_grid(config, bench, corners_table, count, output, table=None
     for result in results:
         lines += [f"| Command, {result['corner']} | `{' '.join(result['command'])}` |",
                   f"| Nominal, {result['corner']} | `{' '.join(result['nominal_command'])}` |"]
-    lines += [f"| Corners chosen from | `{corners_table}` ({made_by[0][len('Command:'):].strip()}) |",
+    lines += [f"| Corners chosen from | `{corners_table}` ({made_by[0][len('Command:'):].strip().rstrip('.')}) |",
               f"| Date | {date} |", f"| Source | {source} |", ""]
     lines += [
         f"The `{bench}` bench is run with {count} fixed-seed mismatch samples at each of the two corners "
@@ -419,6 +423,10 @@ def record_mismatch_grid(config, bench, corners_table, count, output, table=None
         "Each figure is the signed error of an output against its share of the current that enters `iref`. "
         "Sigma, least and greatest are printed by signoff, the mean is taken over the samples' own figures, "
         "and 3 sigma is three times sigma.",
+        "",
+        "The specification's limit is 1.5% on 3 sigma of `iout_up`, which `signoff sim` judges on the larger "
+        "end of mean plus or minus 3 sigma at each corner below. The sign-off run judges that row at ss_cold "
+        "only, so these verdicts gate nothing.",
         "",
         "| Corner | Smallest headroom | Row | Chosen |",
         "|---|---|---|---|",
@@ -430,13 +438,7 @@ def record_mismatch_grid(config, bench, corners_table, count, output, table=None
         corner = result["corner"]
         lines += ["", f"## {corner}", ""]
         lines += statistics_lines(result["stats"], result["nominal"])
-        lines += [""]
-        if result["verdicts"]:
-            lines += ["signoff judges the `mismatch_up` row here:", ""]
-            lines += [f"    {verdict}" for verdict in result["verdicts"]]
-        else:
-            lines.append("signoff judges the `mismatch_up` row at ss_cold only, so these figures gate nothing. "
-                         "Its limit is 1.5% on the larger end of mean plus or minus 3 sigma of `iout_up`.")
+        lines += ["", f"    {result['verdicts'][0]}"]
     write(output, lines)
 
     # write every sample beside it
