@@ -584,7 +584,7 @@ def model_rows(model, names, check):
     return lines
 
 
-def crossing_lines(corners_record, catalogue, specs, macro, check):
+def grid_lines(corners_record, catalogue, specs, macro, check):
     """Least and greatest of every row over the corners of the corners record."""
     column = stale(check)
     lines = []
@@ -979,7 +979,7 @@ def document(data):
     lines += ["", "| Figure | Min | Max | Unit | Limit |" + (" Record |" if record_column else ""),
               "|---|---|---|---|---|" + ("---|" if record_column else "")]
     # the model bench runs at tt alone, so its row has no spread over the grid
-    lines += crossing_lines(corners_record, [row for row in MACRO_ROWS if row[0] != "model_agreement"]
+    lines += grid_lines(corners_record, [row for row in MACRO_ROWS if row[0] != "model_agreement"]
                             + OPEN_ROWS, specs, macro, checks["corners"])
     lines += stale_note(checks["corners"])
 
