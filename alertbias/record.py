@@ -1,10 +1,11 @@
-"""Recorded runs outside CI: the crossings and the low-voltage mismatch run"""
+"""Recorded runs outside CI: the corner grid and the mismatch runs"""
 
 import argparse
 import csv
 import datetime
 import io
 import json
+import math
 import subprocess
 import sys
 import tomllib
@@ -116,6 +117,25 @@ def header(title, target, command, date, source, lines):
               f"| Date | {date} |", f"| Source | {source} |", ""]
 
 
+SIGN_OFF_CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def grid_text(corners):
+    """Paragraph of the corners record that describes the grid."""
+    grid = [corner for corner in corners if corner["name"] not in SIGN_OFF_CORNERS]
+    missing = [name for name in SIGN_OFF_CORNERS if name not in {corner["name"] for corner in corners}]
+    if missing:
+        raise MeasurementError(f"the configuration lacks the sign-off corners {missing}")
+    passives = [f"`{corner['name']}`" for corner in grid if "res" in corner or "cap" in corner]
+    text = (f"Every row of the specification is run at the three sign-off corners and at the {len(grid)} "
+            "corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` "
+            "with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner")
+    if passives:
+        text += (f", and {len(passives)} of its corners ({' and '.join(passives)}) set the resistors and "
+                 "capacitors against their transistors")
+    return text + "."
+
+
 def record_corners(config, output, table=None):
     command = ["signoff", "run", config, "-j", "2"]
     name = Path(config).stem
@@ -145,13 +165,10 @@ def record_corners(config, output, table=None):
 
     # write the record
     lines = []
-    header("Corners and crossings", "corners", command, date, source, lines)
+    header("Corner grid", "corners", command, date, source, lines)
+    lines += [grid_text(settings.get("corner", [])), ""]
     lines += [
-        "Every row of the specification is run at the three sign-off corners and at the five "
-        "crossings that its ranges allow. The crossings are the kit's `sf` and `fs` at -40 C and "
-        "1.62 V, `ff` at 85 C and 1.62 V, and the passives against the transistors.",
-        "",
-        f"The run ended in SIGNOFF {verdict}. A row that misses at a crossing is mended, or listed "
+        f"The run ended in SIGNOFF {verdict}. A row that misses at a grid corner is mended, or listed "
         f"in signoff/pending under `{name}:spec:ROW`.",
         "",
         "| Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |",
@@ -217,58 +234,228 @@ def record_corners(config, output, table=None):
     return verdict
 
 
-def record_mismatch(config, bench, corner, count, output, table=None):
-    out = ROOT / "build" / "mc-lowv"
-    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(count),
-               "-j", "2", "--out", str(out.relative_to(ROOT))]
-    date = datetime.date.today().isoformat()
-    # run, then read the samples and signoff's spreads
+def sim_command(config, bench, corner, count, out):
+    return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(count),
+            "-j", "2", "--out", out]
+
+
+def sample_run(config, bench, corner, count, out):
+    """Mismatch samples of one bench at one corner, and the same bench with mismatch off."""
+    names = [name for _, name in MISMATCH_OUTPUTS]
+
+    # run the bench once with mismatch off, for the record's nominal figures
+    nominal_out = f"{out}-nominal"
+    nominal_command = sim_command(config, bench, corner, 0, nominal_out)
+    code, _ = run(nominal_command)
+    if code != 0:
+        raise MeasurementError(f"signoff sim exited with {code} with mismatch off, so no record is written")
+    nominal = figures.require(figures.read_run(figures.bench_run(ROOT / nominal_out, bench, corner)), names,
+                              f"{nominal_out} ({bench} at {corner})")
+
+    # run the samples, then read them and signoff's spreads
+    command = sim_command(config, bench, corner, count, out)
     code, text = run(command)
     if code != 0:
         raise MeasurementError(f"signoff sim exited with {code}, so no record is written")
     spread = mismatch.spreads(text, bench, corner)
-    samples = [figures.read_run(folder) for folder in figures.sample_runs(out, bench, corner)]
-    names = [name for _, name in MISMATCH_OUTPUTS]
+    samples = [figures.read_run(folder) for folder in figures.sample_runs(ROOT / out, bench, corner)]
     stats = mismatch.statistics(samples, spread, names, count)
-    rows = figures.read_values(out)
-    source = figures.sources(rows, figures.extracted_cells(out))
+    rows = figures.read_values(ROOT / out)
+    source = figures.sources(rows, figures.extracted_cells(ROOT / out))
     verdicts = [line.strip() for line in text.splitlines() if line.startswith("row mismatch_up,")]
-    if len(verdicts) != 1:
+    return {"corner": corner, "command": command, "nominal_command": nominal_command, "nominal": nominal,
+            "samples": samples, "stats": stats, "source": source, "verdicts": verdicts}
+
+
+def nominal_text(nominal):
+    return ", ".join(f"{name}={nominal[name]!r}" for _, name in MISMATCH_OUTPUTS)
+
+
+def statistics_lines(stats, nominal):
+    lines = ["| Output | Figure | Nominal (%) | Mean (%) | Sigma (%) | 3 sigma (%) | Mean - 3 sigma (%) | "
+             "Mean + 3 sigma (%) | Least (%) | Greatest (%) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for pin, name in MISMATCH_OUTPUTS:
+        item = stats[name]
+        lines.append(f"| {pin} | `{name}` | {nominal[name]:+.5g} | {item['mean']:+.4f} | {item['sigma']:.4g} | "
+                     f"{item['three_sigma']:.4g} | {item['low']:+.4f} | {item['high']:+.4f} | "
+                     f"{item['least']:+.5g} | {item['greatest']:+.5g} |")
+    return lines
+
+
+def sample_lines(samples, corner=None):
+    names = [name for _, name in MISMATCH_OUTPUTS]
+    prefix = [corner] if corner else []
+    return [prefix + [index] + [repr(sample[name]) for name in names]
+            for index, sample in enumerate(samples, start=1)]
+
+
+def record_mismatch(config, bench, corner, count, output, table=None):
+    date = datetime.date.today().isoformat()
+    result = sample_run(config, bench, corner, count, "build/mc-lowv")
+    if len(result["verdicts"]) != 1:
         raise MeasurementError("signoff sim printed no single verdict of the mismatch_up row")
+    command, nominal_command = result["command"], result["nominal_command"]
 
     # write the record
     lines = []
-    header("Mismatch at low supply", "mc-lowv", command, date, source, lines)
+    header("Mismatch at low supply", "mc-lowv", command, date, result["source"], lines)
+    lines[-1:-1] = [f"| Nominal | `{' '.join(nominal_command)}` |"]
     lines += [
         f"The `{bench}` bench is run with {count} fixed-seed mismatch samples at {corner} "
-        "(1.62 V, -40 C, slow). Each figure is the signed error of an output against its share of "
-        "the current that enters `iref`. Sigma (to three significant figures), least and greatest "
-        "are printed by signoff, the mean is taken over the samples' own figures, and 3 sigma is "
-        "three times sigma.",
+        "(1.62 V, -40 C, slow), and once with mismatch off for the nominal figures. Each figure is the "
+        "signed error of an output against its share of the current that enters `iref`. Sigma (to three "
+        "significant figures), least and greatest are printed by signoff, the mean is taken over the "
+        "samples' own figures, and 3 sigma is three times sigma.",
         "",
-        "| Output | Figure | Mean (%) | Sigma (%) | 3 sigma (%) | Mean - 3 sigma (%) | "
-        "Mean + 3 sigma (%) | Least (%) | Greatest (%) |",
-        "|---|---|---|---|---|---|---|---|---|",
     ]
-    for pin, name in MISMATCH_OUTPUTS:
-        item = stats[name]
-        lines.append(f"| {pin} | `{name}` | {item['mean']:+.4f} | {item['sigma']:.4g} | "
-                     f"{item['three_sigma']:.4g} | {item['low']:+.4f} | {item['high']:+.4f} | "
-                     f"{item['least']:+.5g} | {item['greatest']:+.5g} |")
+    lines += statistics_lines(result["stats"], result["nominal"])
     lines += ["", "The specification's limit is 1.5% on 3 sigma of `iout_up`. signoff judges it on "
-              "the larger end of mean plus or minus 3 sigma:", "", f"    {verdicts[0]}"]
+              "the larger end of mean plus or minus 3 sigma:", "", f"    {result['verdicts'][0]}"]
     write(output, lines)
 
     # write every sample beside it
     if table:
+        names = [name for _, name in MISMATCH_OUTPUTS]
         comments = ["Generated by make mc-lowv (python3 -m alertbias.record mc-lowv), do not edit.",
                     f"Command: {' '.join(command)}, run {date}.",
-                    f"Source: {source}.",
+                    f"Source: {result['source']}.",
+                    f"Nominal command: {' '.join(nominal_command)}.",
+                    f"Nominal: {nominal_text(result['nominal'])}",
                     f"One line per mismatch sample of the {bench} bench at {corner}; each figure is "
                     "the signed error of an output against its share of the current into iref, in %."]
-        values = [[index] + [repr(sample[name]) for name in names]
-                  for index, sample in enumerate(samples, start=1)]
-        write_text(table, csv_text(comments, ["sample", *names], values))
+        write_text(table, csv_text(comments, ["sample", *names], sample_lines(result["samples"])))
+
+
+HEADROOM_ROWS = ("sat_up_pair", "sat_up_load", "sat_feed_pair", "sat_feed_load", "sat_dn_pair", "sat_dn_load")
+
+
+def read_record(path):
+    """Comment lines and rows of a record's CSV table."""
+    path = ROOT / path
+    if not path.is_file():
+        raise MeasurementError(f"no record at {path}")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.DictReader(line for line in lines if line.strip() and not line.startswith("#")))
+    return comments, rows
+
+
+def least_headroom(path, corners, count=2):
+    """The corners whose smallest headroom figure in the corners record is least.
+
+    Returns the chosen corners and every corner's smallest figure, least first,
+    each as (corner, row, value in mV).
+    """
+    if len(corners) < count:
+        raise MeasurementError(f"{count} corners are to be chosen from {len(corners)}")
+    _, rows = read_record(path)
+    found = {}
+    for number, row in enumerate(rows, start=2):
+        if row.get("figure") not in HEADROOM_ROWS:
+            continue
+        if row.get("corner") not in corners:
+            raise MeasurementError(f"{path}: {row['figure']} at unknown corner {row.get('corner')!r}")
+        try:
+            value = float(row["value"])
+        except (TypeError, ValueError):
+            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']!r}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']}")
+        found.setdefault(row["corner"], []).append((row["figure"], value))
+    if not found:
+        raise MeasurementError(f"{path} holds no headroom rows ({', '.join(HEADROOM_ROWS)}), so no corner "
+                               "can be chosen; rerun make corners with a dc bench that prints them")
+
+    # every corner needs every headroom row
+    least = []
+    for corner in corners:
+        present = {name for name, _ in found.get(corner, [])}
+        missing = [name for name in HEADROOM_ROWS if name not in present]
+        if missing:
+            raise MeasurementError(f"{path} holds no {', '.join(missing)} at {corner}")
+        name, value = min(found[corner], key=lambda item: item[1])
+        least.append((corner, name, value))
+    least.sort(key=lambda item: item[2])
+
+    # a tie across the cut leaves the choice open
+    if len(least) > count and least[count - 1][2] == least[count][2]:
+        tied = [corner for corner, _, value in least if value == least[count - 1][2]]
+        raise MeasurementError(f"{path}: the corners {', '.join(tied)} tie at {least[count - 1][2]:g} mV "
+                               f"for the last of {count} places")
+    return least[:count], least
+
+
+def record_mismatch_grid(config, bench, corners_table, count, output, table=None):
+    date = datetime.date.today().isoformat()
+    settings = load_config(config)
+    names = [corner["name"] for corner in settings.get("corner", [])]
+    chosen, ranking = least_headroom(corners_table, names)
+    comments, _ = read_record(corners_table)
+    made_by = [comment for comment in comments if comment.startswith("Command:")]
+    if len(made_by) != 1:
+        raise MeasurementError(f"{corners_table} has no single '# Command:' line")
+    print("record: least headroom at " + ", ".join(f"{corner} ({name} {value:g} mV)"
+                                                   for corner, name, value in chosen), flush=True)
+    results = [sample_run(config, bench, corner, count, f"build/mc-grid/{corner}") for corner, _, _ in chosen]
+    for result in results:
+        if len(result["verdicts"]) != 1:
+            raise MeasurementError(f"signoff sim printed no single verdict of the mismatch_up row at "
+                                   f"{result['corner']}")
+    sources = {result["source"] for result in results}
+    if len(sources) != 1:
+        raise MeasurementError(f"the runs name several sources {sorted(sources)}")
+    source = sources.pop()
+
+    # write the record
+    lines = ["# Mismatch at the corners of least headroom", "", "| Run | |", "|---|---|",
+             "| Written by | `make mc-grid` |"]
+    for result in results:
+        lines += [f"| Command, {result['corner']} | `{' '.join(result['command'])}` |",
+                  f"| Nominal, {result['corner']} | `{' '.join(result['nominal_command'])}` |"]
+    lines += [f"| Corners chosen from | `{corners_table}` ({made_by[0][len('Command:'):].strip().rstrip('.')}) |",
+              f"| Date | {date} |", f"| Source | {source} |", ""]
+    lines += [
+        f"The `{bench}` bench is run with {count} fixed-seed mismatch samples at each of the two corners "
+        "whose smallest saturation headroom of a loop amplifier (rows "
+        + ", ".join(f"`{name}`" for name in HEADROOM_ROWS)
+        + f") is least in `{corners_table}`, and once at each with mismatch off for the nominal figures. "
+        "Each figure is the signed error of an output against its share of the current that enters `iref`. "
+        "Sigma, least and greatest are printed by signoff, the mean is taken over the samples' own figures, "
+        "and 3 sigma is three times sigma.",
+        "",
+        "The specification's limit is 1.5% on 3 sigma of `iout_up`, which `signoff sim` judges on the larger "
+        "end of mean plus or minus 3 sigma at each corner below. The sign-off run judges that row at ss_cold "
+        "only, so these verdicts gate nothing.",
+        "",
+        "| Corner | Smallest headroom | Row | Chosen |",
+        "|---|---|---|---|",
+    ]
+    picked = {corner for corner, _, _ in chosen}
+    for corner, name, value in ranking:
+        lines.append(f"| {corner} | {value:.4g} mV | `{name}` | {'yes' if corner in picked else ''} |")
+    for result in results:
+        corner = result["corner"]
+        lines += ["", f"## {corner}", ""]
+        lines += statistics_lines(result["stats"], result["nominal"])
+        lines += ["", f"    {result['verdicts'][0]}"]
+    write(output, lines)
+
+    # write every sample beside it
+    if table:
+        output_names = [name for _, name in MISMATCH_OUTPUTS]
+        comments = ["Generated by make mc-grid (python3 -m alertbias.record mc-grid), do not edit.",
+                    f"Corners chosen from {corners_table}: "
+                    + ", ".join(f"{corner} ({name} {value!r} mV)" for corner, name, value in chosen) + "."]
+        for result in results:
+            comments += [f"Command, {result['corner']}: {' '.join(result['command'])}, run {date}.",
+                         f"Nominal command, {result['corner']}: {' '.join(result['nominal_command'])}.",
+                         f"Nominal, {result['corner']}: {nominal_text(result['nominal'])}"]
+        comments += [f"Source: {source}.",
+                     f"One line per mismatch sample of the {bench} bench at each corner; each figure is "
+                     "the signed error of an output against its share of the current into iref, in %."]
+        values = [line for result in results for line in sample_lines(result["samples"], result["corner"])]
+        write_text(table, csv_text(comments, ["corner", "sample", *output_names], values))
 
 
 def write(output, lines):
@@ -284,16 +471,19 @@ def write_text(output, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["corners", "mc-lowv"])
+    parser.add_argument("what", choices=["corners", "mc-lowv", "mc-grid"])
     args = parser.parse_args(argv)
     try:
         if args.what == "corners":
             verdict = record_corners("signoff/corners.toml", "doc/results/corners.md",
                                      "doc/results/corners.csv")
             print(f"record: corners run ended in SIGNOFF {verdict}, recorded")
-        else:
+        elif args.what == "mc-lowv":
             record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 200, "doc/results/mc-lowv.md",
                             "doc/results/mc-lowv.csv")
+        else:
+            record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 50,
+                                 "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
     except (MeasurementError, OSError, ValueError, KeyError) as error:
         print(f"record: {error}", file=sys.stderr)
         return 1

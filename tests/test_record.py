@@ -1,5 +1,7 @@
 import csv
 import json
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -18,6 +20,18 @@ name = "tt"
 process = "tt"
 vdd = 1.8
 temp = 27
+[[corner]]
+name = "ss_cold"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "high"
+cap = "high"
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 1.98
+temp = 85
 [[spec]]
 name = "error_dn"
 figure = "dc.err_dn_pct"
@@ -58,7 +72,8 @@ def test_failing_run_is_recorded(tmp_path, monkeypatch):
     text = (tmp_path / "doc" / "results" / "corners.md").read_text()
     assert "`signoff run signoff/corners.toml -j 2`" in text
     assert "- spec error_dn: 0.25 % (at most 0.1) at sf_cold" in text
-    assert "| error_dn | at most 0.1 | % | 0.0009 | 0.25 | fail |" in text
+    assert "| error_dn | at most 0.1 | % | 0.0009 |  |  | 0.25 | fail |" in text
+    assert "at the three sign-off corners and at the 1 corners of the grid" in text
     assert "| Source | schematic, with up_core from its extracted layout |" in text
 
 
@@ -91,11 +106,22 @@ SPREADS = ("dc ss_cold mismatch: dev_up_pct=-0.5..0.25(sigma 0.3), dev_dn_pct=-0
            "row mismatch_up, met on the schematic: 0.9 % (at most 1.5) at ss_cold, 3sigma of 2 samples\n")
 
 
+NOMINAL = {"dev_up_pct": -0.0036243, "dev_dn_pct": 0.00046623, "dev_5u_pct": -0.00047171,
+           "dev_2u5_pct": 0.00047127}
+
+
 def mismatch_project(tmp_path, monkeypatch):
     monkeypatch.setattr(record, "ROOT", tmp_path)
+    commands = []
     samples = [(-0.5, 0.1, 0.2, -0.3), (0.25, -0.1, -0.2, 0.3)]
 
     def fake_run(command):
+        commands.append(command)
+        if command[command.index("--samples") + 1] == "0":
+            folder = tmp_path / command[-1] / "spec" / "dc" / "ss_cold"
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in NOMINAL.items()))
+            return 0, ""
         out = tmp_path / "build" / "mc-lowv" / "spec"
         out.mkdir(parents=True, exist_ok=True)
         (out / "values.csv").write_text("row,where,value,unit,netlist\n"
@@ -109,6 +135,7 @@ def mismatch_project(tmp_path, monkeypatch):
         return 0, SPREADS
 
     monkeypatch.setattr(record, "run", fake_run)
+    return commands
 
 
 def test_mismatch_table_holds_every_sample(tmp_path, monkeypatch):
@@ -122,7 +149,33 @@ def test_mismatch_table_holds_every_sample(tmp_path, monkeypatch):
                                                     ["2", "0.25", "-0.1", "-0.2", "0.3"]]
     assert list(rows[0]) == ["sample", "dev_up_pct", "dev_dn_pct", "dev_5u_pct", "dev_2u5_pct"]
     text = (tmp_path / "doc" / "results" / "mc-lowv.md").read_text()
-    assert "| iout_up | `dev_up_pct` | -0.1250 | 0.3 | 0.9 |" in text
+    assert "| iout_up | `dev_up_pct` | -0.0036243 | -0.1250 | 0.3 | 0.9 |" in text
+    assert "| iout_dn | `dev_dn_pct` | +0.00046623 | +0.0000 | 0.1 |" in text
+
+
+def test_mismatch_record_holds_the_nominal_run(tmp_path, monkeypatch):
+    commands = mismatch_project(tmp_path, monkeypatch)
+    record.record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 2, "doc/results/mc-lowv.md",
+                           "doc/results/mc-lowv.csv")
+    nominal = ["signoff", "sim", "signoff/alertbias.toml", "dc", "--corner", "ss_cold", "--samples", "0",
+               "-j", "2", "--out", "build/mc-lowv-nominal"]
+    assert commands[0] == nominal
+    assert commands[1][6:8] == ["--samples", "2"]
+    comments, _ = read_table(tmp_path / "doc" / "results" / "mc-lowv.csv")
+    assert f"# Nominal command: {' '.join(nominal)}." in comments
+    assert ("# Nominal: dev_up_pct=-0.0036243, dev_dn_pct=0.00046623, dev_5u_pct=-0.00047171, "
+            "dev_2u5_pct=0.00047127") in comments
+    text = (tmp_path / "doc" / "results" / "mc-lowv.md").read_text()
+    assert f"| Nominal | `{' '.join(nominal)}` |" in text
+
+
+def test_mismatch_nominal_figure_missing_fails(tmp_path, monkeypatch):
+    mismatch_project(tmp_path, monkeypatch)
+    monkeypatch.delitem(NOMINAL, "dev_5u_pct")
+    with pytest.raises(MeasurementError, match="dev_5u_pct"):
+        record.record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 2, "doc/results/mc-lowv.md",
+                               "doc/results/mc-lowv.csv")
+    assert not (tmp_path / "doc").exists()
 
 
 def test_mismatch_sample_missing_fails(tmp_path, monkeypatch):
@@ -173,3 +226,195 @@ def test_garbled_value_fails():
 def test_missing_command_fails():
     with pytest.raises(MeasurementError, match="not installed"):
         record.run(["no-such-signoff-command"])
+
+
+def test_grid_text_of_the_real_grid():
+    corners = record.load_config("signoff/corners.toml")["corner"]
+    assert len(corners) == 17
+    text = record.grid_text(corners)
+    assert "at the three sign-off corners and at the 14 corners of the grid" in text
+    assert "2 of its corners (`ss_hot_rclow` and `ff_cold_rchigh`) set the resistors" in text
+
+
+def test_grid_text_without_a_sign_off_corner_fails():
+    corners = [corner for corner in record.load_config("signoff/corners.toml")["corner"]
+               if corner["name"] != "ff_hot"]
+    with pytest.raises(MeasurementError, match="ff_hot"):
+        record.grid_text(corners)
+
+
+# choice of the mc-grid corners
+
+GRID_CASE = Path(__file__).parent / "cases" / "mc-grid" / "corners.csv"
+GRID_CORNERS = ["tt", "fs_hot", "sf_cold", "ss_hot_highv"]
+
+
+def grid_table(tmp_path, change=None, reverse=False):
+    lines = GRID_CASE.read_text().splitlines()
+    if change:
+        before, after = change
+        assert sum(line == before for line in lines) == 1, before
+        lines = [after if line == before else line for line in lines]
+        lines = [line for line in lines if line is not None]
+    if reverse:
+        head = [line for line in lines if line.startswith("#") or line.startswith("figure,")]
+        lines = head + [line for line in lines if line not in head][::-1]
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_least_headroom_picks_the_least_smallest_figure(tmp_path, reverse):
+    print("choosing corners from the case, rows reversed" if reverse else "choosing corners from the case")
+    chosen, ranking = record.least_headroom(grid_table(tmp_path, reverse=reverse), GRID_CORNERS)
+    assert chosen == [("fs_hot", "sat_feed_pair", 41.5), ("ss_hot_highv", "sat_dn_pair", 55.0)]
+    assert [corner for corner, _, _ in ranking] == ["fs_hot", "ss_hot_highv", "sf_cold", "tt"]
+
+
+def test_negative_headroom_is_least(tmp_path):
+    path = grid_table(tmp_path, ("sat_up_load,,tt,195.0,mV", "sat_up_load,,tt,-5.0,mV"))
+    chosen, _ = record.least_headroom(path, GRID_CORNERS)
+    assert chosen == [("tt", "sat_up_load", -5.0), ("fs_hot", "sat_feed_pair", 41.5)]
+
+
+def test_tie_for_the_first_places_is_kept(tmp_path):
+    path = grid_table(tmp_path, ("sat_dn_pair,,ss_hot_highv,55.0,mV", "sat_dn_pair,,ss_hot_highv,41.5,mV"))
+    chosen, _ = record.least_headroom(path, GRID_CORNERS)
+    assert [corner for corner, _, _ in chosen] == ["fs_hot", "ss_hot_highv"]
+
+
+def test_tie_for_the_last_place_fails(tmp_path):
+    path = grid_table(tmp_path, ("sat_up_load,,sf_cold,62.0,mV", "sat_up_load,,sf_cold,55.0,mV"))
+    with pytest.raises(MeasurementError, match="sf_cold, ss_hot_highv tie at 55 mV"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+def test_fewer_than_two_corners_fails(tmp_path):
+    lines = [line for line in GRID_CASE.read_text().splitlines()
+             if not line.split(",")[2:3] or line.split(",")[2] in ("tt", "corner")]
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError, match="2 corners are to be chosen from 1"):
+        record.least_headroom(path, ["tt"])
+
+
+def test_missing_headroom_row_fails(tmp_path):
+    path = grid_table(tmp_path, ("sat_feed_load,,sf_cold,68.0,mV", None))
+    with pytest.raises(MeasurementError, match="no sat_feed_load at sf_cold"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+def test_corner_without_headroom_rows_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="sat_up_pair, sat_up_load.* at ff_hot"):
+        record.least_headroom(grid_table(tmp_path), GRID_CORNERS + ["ff_hot"])
+
+
+def test_record_without_headroom_rows_fails(tmp_path):
+    path = tmp_path / "corners.csv"
+    path.write_text("\n".join(line for line in GRID_CASE.read_text().splitlines()
+                              if not line.startswith("sat_")) + "\n")
+    with pytest.raises(MeasurementError, match="holds no headroom rows"):
+        record.least_headroom(path, GRID_CORNERS)
+
+
+@pytest.mark.parametrize("change, message", [
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,tt,n/a,mV"), "n/a"),
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,tt,nan,mV"), "nan"),
+    (("sat_dn_load,,tt,180.0,mV", "sat_dn_load,,ff_cold,180.0,mV"), "unknown corner 'ff_cold'"),
+])
+def test_garbled_headroom_row_fails(tmp_path, change, message):
+    with pytest.raises(MeasurementError, match=message):
+        record.least_headroom(grid_table(tmp_path, change), GRID_CORNERS)
+
+
+def test_missing_corners_record_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no record at"):
+        record.least_headroom(tmp_path / "nowhere.csv", GRID_CORNERS)
+
+
+GRID_CONFIG = "".join(f'[[corner]]\nname = "{corner}"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+                      for corner in GRID_CORNERS)
+
+
+def grid_project(tmp_path, monkeypatch, table=GRID_CASE, silent=()):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "corners.toml").write_text(GRID_CONFIG)
+    (tmp_path / "doc" / "results").mkdir(parents=True)
+    shutil.copy(table, tmp_path / "doc" / "results" / "corners.csv")
+    monkeypatch.setattr(record, "ROOT", tmp_path)
+    commands = []
+    samples = {"fs_hot": [(-0.5, 0.1, 0.2, -0.3), (0.25, -0.1, -0.2, 0.3)],
+               "ss_hot_highv": [(-0.7, 0.2, 0.1, -0.1), (0.6, -0.3, -0.1, 0.2)]}
+
+    def fake_run(command):
+        commands.append(command)
+        corner, out = command[command.index("--corner") + 1], tmp_path / command[-1]
+        if command[command.index("--samples") + 1] == "0":
+            folder = out / "spec" / "dc" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "run.log").write_text("".join(f"{name} = {value * len(corner)}\n"
+                                                    for name, value in NOMINAL.items()))
+            return 0, ""
+        (out / "spec").mkdir(parents=True, exist_ok=True)
+        (out / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                 f"error_up,{corner},0.003,%,schematic\n")
+        for index, sample in enumerate(samples[corner], start=1):
+            folder = out / "spec" / "dc" / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True, exist_ok=True)
+            names = ("dev_up_pct", "dev_dn_pct", "dev_5u_pct", "dev_2u5_pct")
+            (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in zip(names, sample)))
+            (folder / "cells.spice").write_text(CELLS)
+        verdict = "" if corner in silent else (f"row mismatch_up, met on the schematic: 0.9 % (at most 1.5) "
+                                                f"at {corner}, 3sigma of 2 samples\n")
+        return 0, SPREADS.replace("dc ss_cold", f"dc {corner}").splitlines()[0] + "\n" + verdict
+
+    monkeypatch.setattr(record, "run", fake_run)
+    return commands
+
+
+def test_grid_record_names_its_corners_and_commands(tmp_path, monkeypatch):
+    commands = grid_project(tmp_path, monkeypatch)
+    record.record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 2,
+                                "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
+    assert [command[command.index("--corner") + 1] for command in commands] == \
+        ["fs_hot", "fs_hot", "ss_hot_highv", "ss_hot_highv"]
+    assert commands[1] == ["signoff", "sim", "signoff/corners.toml", "dc", "--corner", "fs_hot", "--samples",
+                           "2", "-j", "2", "--out", "build/mc-grid/fs_hot"]
+    text = (tmp_path / "doc" / "results" / "mc-grid.md").read_text()
+    assert ("| Command, fs_hot | `signoff sim signoff/corners.toml dc --corner fs_hot --samples 2 -j 2 "
+            "--out build/mc-grid/fs_hot` |") in text
+    assert "| fs_hot | 41.5 mV | `sat_feed_pair` | yes |" in text
+    assert "| ss_hot_highv | 55 mV | `sat_dn_pair` | yes |" in text
+    assert "| sf_cold | 62 mV | `sat_up_load` |  |" in text
+    assert "(signoff run signoff/corners.toml -j 2, run 2026-12-25, ended in SIGNOFF PASS) |" in text
+    assert "| iout_up | `dev_up_pct` | -0.021746 | -0.1250 | 0.3 | 0.9 |" in text
+    assert "judges that row at ss_cold only, so these verdicts gate nothing" in text
+    assert "    row mismatch_up, met on the schematic: 0.9 % (at most 1.5) at ss_hot_highv, 3sigma of 2 samples" in text
+    comments, rows = read_table(tmp_path / "doc" / "results" / "mc-grid.csv")
+    assert comments[0].startswith("# Generated by make mc-grid")
+    assert "# Corners chosen from doc/results/corners.csv: fs_hot (sat_feed_pair 41.5 mV), " \
+           "ss_hot_highv (sat_dn_pair 55.0 mV)." in comments
+    assert [list(row.values())[:3] for row in rows] == [["fs_hot", "1", "-0.5"], ["fs_hot", "2", "0.25"],
+                                                        ["ss_hot_highv", "1", "-0.7"],
+                                                        ["ss_hot_highv", "2", "0.6"]]
+
+
+def test_grid_record_without_headroom_rows_runs_nothing(tmp_path, monkeypatch):
+    table = tmp_path / "plain.csv"
+    table.write_text("\n".join(line for line in GRID_CASE.read_text().splitlines()
+                               if not line.startswith("sat_")) + "\n")
+    commands = grid_project(tmp_path, monkeypatch, table)
+    with pytest.raises(MeasurementError, match="holds no headroom rows"):
+        record.record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 2,
+                                    "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
+    assert commands == []
+    assert not (tmp_path / "doc" / "results" / "mc-grid.md").exists()
+
+
+def test_grid_record_without_a_verdict_fails(tmp_path, monkeypatch):
+    grid_project(tmp_path, monkeypatch, silent=("ss_hot_highv",))
+    with pytest.raises(MeasurementError, match="no single verdict of the mismatch_up row at ss_hot_highv"):
+        record.record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 2,
+                                    "doc/results/mc-grid.md", "doc/results/mc-grid.csv")
+    assert not (tmp_path / "doc" / "results" / "mc-grid.md").exists()
