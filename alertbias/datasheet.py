@@ -43,9 +43,16 @@ MACRO_ROWS = [
     ("phase_margin_up", "Phase margin of the up loop"),
     ("phase_margin_feed", "Phase margin of the feed loop"),
     ("phase_margin_dn", "Phase margin of the down loop"),
+    ("loop_gain_up", "DC loop gain of the up loop"),
+    ("loop_gain_feed", "DC loop gain of the feed loop"),
+    ("loop_gain_dn", "DC loop gain of the down loop"),
     ("wake_pd", "Wake-up time after pd falls, last output within 0.5%"),
     ("wake_ramp", "Start-up time after a 10 us supply ramp ends, last output within 0.5%"),
     ("sleep_current", "Supply current asleep, reference excluded"),
+    ("leak_up", "Current of iout_up asleep"),
+    ("leak_dn", "Current of iout_dn asleep"),
+    ("leak_5u", "Current of iout_5u asleep"),
+    ("leak_2u5", "Current of iout_2u5 asleep"),
     ("active_current", "Supply current awake with the outputs loaded, reference excluded"),
     ("noise_up", "Noise of iout_up at 100 kHz, from .noise"),
     ("compliance_up", "Error of iout_up from 0.45 V to 1 V below vdd"),
@@ -64,6 +71,7 @@ MACRO_ROWS = [
     ("sat_dn_load", "Saturation headroom of the down loop amplifier's load"),
     ("function", "Outputs right when awake, asleep and awake again"),
     ("model_agreement", "Model against transistors, iout_up error over the supply sweep at tt"),
+    ("model_tracking", "Model against transistors, iout_up error over the supply sweep, share of its own bound"),
 ]
 CORE_ROWS = [
     ("error_up_extracted", "Systematic error of iout_up, up path with the extracted up_core"),
@@ -78,8 +86,8 @@ SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
                    "error_dn_stretch": "error_dn", "error_5u_stretch": "error_5u",
                    "error_2u5_stretch": "error_2u5"}
 # rows that a run may lack while they stand in the pending list
-OPTIONAL_ROWS = {"model_agreement", "sat_up_pair", "sat_up_load", "sat_feed_pair", "sat_feed_load",
-                 "sat_dn_pair", "sat_dn_load"}
+OPTIONAL_ROWS = {"model_agreement"}
+MODEL_ROWS = {"model_agreement", "model_tracking"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
 
 UNITS = {"pct": "%", "pa": "pA/rtHz", "pp": "pp"}
@@ -535,7 +543,7 @@ def signoff_lines(run, catalogue, specs, extracted, command):
                 source = "drawn layout"
 
             # the model bench compares the model with the transistors that it runs itself
-            if name == "model_agreement":
+            if name in MODEL_ROWS:
                 source = f"model against {source}"
             lines.append(f"| {label}{condition_text(key[1])} | {low} | {typ} | {high} | "
                          f"{run['units'][name]} | {limit} | {source} | `{command}` |")
@@ -545,12 +553,10 @@ def signoff_lines(run, catalogue, specs, extracted, command):
 def loop_lines(loops, source):
     lines = []
     for loop in post.LOOPS:
-        for kind, unit, label in (("loop_gain", "db", "DC loop gain"), ("f_unity", "mhz", "Unity-gain frequency")):
-            values = [(corner, loops[corner][f"{kind}_{loop}_{unit}"]) for corner in CORNERS]
-            low, typ, high = min_typ_max(values, 3)
-            shown = "dB" if unit == "db" else "MHz"
-            lines.append(f"| {label} of the {LOOP_NAMES[loop]} | {low} | {typ} | {high} | {shown} | "
-                         f"not specified | {source} | `{MACRO_RUN}` |")
+        values = [(corner, loops[corner][f"f_unity_{loop}_mhz"]) for corner in CORNERS]
+        low, typ, high = min_typ_max(values, 3)
+        lines.append(f"| Unity-gain frequency of the {LOOP_NAMES[loop]} | {low} | {typ} | {high} | MHz | "
+                     f"not specified | {source} | `{MACRO_RUN}` |")
     return lines
 
 
@@ -978,8 +984,8 @@ def document(data):
     record_column = stale(checks["corners"])
     lines += ["", "| Figure | Min | Max | Unit | Limit |" + (" Record |" if record_column else ""),
               "|---|---|---|---|---|" + ("---|" if record_column else "")]
-    # the model bench runs at tt alone, so its row has no spread over the grid
-    lines += grid_lines(corners_record, [row for row in MACRO_ROWS if row[0] != "model_agreement"]
+    # the model bench runs at the sign-off corners alone, so its rows have no spread over the grid
+    lines += grid_lines(corners_record, [row for row in MACRO_ROWS if row[0] not in MODEL_ROWS]
                             + OPEN_ROWS, specs, macro, checks["corners"])
     lines += stale_note(checks["corners"])
 

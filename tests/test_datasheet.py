@@ -260,7 +260,7 @@ def test_generation_from_the_case(tmp_path):
         f"at most 0.2 | schematic, up_core extracted | {MACRO} |",
         "| Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.99 (ss_cold) | not run | 0.97 (ss_cold) | % | "
         f"at most 1.5 | schematic, up_core extracted | {MACRO} |",
-        "| DC loop gain of the feed loop | 35.4 (ff_hot) | 41.1 | 41.7 (ss_cold) | dB | not specified | "
+        "| DC loop gain of the feed loop | 35.4 (ff_hot) | 41.1 | 41.7 (ss_cold) | dB | at least 26 | "
         f"schematic, up_core extracted | {MACRO} |",
         f"| Supply current asleep, reference excluded | 0.207 (ff_hot) | not run | 0.207 (ff_hot) | uA | at most 0.5 | "
         f"schematic, up_core extracted | {MACRO} |",
@@ -502,9 +502,9 @@ def test_stale_corners_record_at_ff_hot_is_marked(tmp_path):
 
 def test_corners_record_with_a_row_of_its_own_is_stale(tmp_path):
     folder = case(tmp_path)
-    edit(folder, "corners.csv", "\nwake_pd,,tt,2.11,us\n", "\nwake_pd,,tt,2.11,us\nsat_dn_pair,,tt,95.2,mV\n")
+    edit(folder, "corners.csv", "\nwake_pd,,tt,2.11,us\n", "\nwake_pd,,tt,2.11,us\nmodel_agreement,,tt,0.0001,pp\n")
     text = generate(folder, tmp_path).read_text()
-    assert "stale: its record holds sat_dn_pair 95.2 at tt and the sign-off run nothing |" in text
+    assert "its record holds model_agreement 0.0001 at tt and the sign-off run nothing" in text
 
 
 def test_corners_record_missing_a_figure_fails(tmp_path):
