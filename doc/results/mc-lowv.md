@@ -12,11 +12,11 @@ The `dc` bench is run with 200 fixed-seed mismatch samples at ss_cold (1.62 V, -
 
 | Output | Figure | Nominal (%) | Mean (%) | Sigma (%) | 3 sigma (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) | Least (%) | Greatest (%) |
 |---|---|---|---|---|---|---|---|---|---|
-| iout_up | `dev_up_pct` | -0.0015169 | +0.0234 | 0.288 | 0.864 | -0.8406 | +0.8874 | -0.71074 | +0.77083 |
-| iout_dn | `dev_dn_pct` | +5.7335e-05 | -0.0082 | 0.198 | 0.594 | -0.6022 | +0.5858 | -0.42227 | +0.55228 |
-| iout_5u | `dev_5u_pct` | +5.5564e-05 | +0.0125 | 0.245 | 0.735 | -0.7225 | +0.7475 | -0.64199 | +0.88777 |
-| iout_2u5 | `dev_2u5_pct` | +5.456e-05 | +0.0168 | 0.304 | 0.912 | -0.8952 | +0.9288 | -0.9122 | +0.79665 |
+| iout_up | `dev_up_pct` | -0.0015075 | +0.0235 | 0.288 | 0.864 | -0.8405 | +0.8875 | -0.71073 | +0.77084 |
+| iout_dn | `dev_dn_pct` | +5.7337e-05 | -0.0082 | 0.198 | 0.594 | -0.6022 | +0.5858 | -0.42227 | +0.55228 |
+| iout_5u | `dev_5u_pct` | +5.5561e-05 | +0.0125 | 0.245 | 0.735 | -0.7225 | +0.7475 | -0.64199 | +0.88777 |
+| iout_2u5 | `dev_2u5_pct` | +5.4561e-05 | +0.0168 | 0.304 | 0.912 | -0.8952 | +0.9288 | -0.9122 | +0.79665 |
 
 The specification's limit is 1.5% on 3 sigma of `iout_up`. signoff judges it on the larger end of mean plus or minus 3 sigma:
 
-    row mismatch_up, met on the schematic: 0.8878276 % (at most 1.5) at ss_cold, 3sigma of 200 samples; 2 values from -0.84093 to 0.88783
+    row mismatch_up, met on the schematic: 0.887837 % (at most 1.5) at ss_cold, 3sigma of 200 samples; 2 values from -0.84092 to 0.88784

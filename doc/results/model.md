@@ -17,28 +17,28 @@ The model in the `model` package predicts each output's error from block runs at
 
 | Figure | Meaning | Unit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| model_err_up_pct | Systematic error of iout_up | % | -0.0035788 | -0.0014511 | 5.1275e-05 |
+| model_err_up_pct | Systematic error of iout_up | % | -0.003571 | -0.0014416 | 6.2129e-05 |
 | model_err_dn_pct | Systematic error of iout_dn | % | -0.00046767 | 5.0467e-05 | 0.0012232 |
 | model_err_5u_pct | Systematic error of iout_5u | % | -0.00046767 | 5.0473e-05 | 0.0012232 |
 | model_err_2u5_pct | Systematic error of iout_2u5 | % | -0.00046767 | 5.0468e-05 | 0.0012232 |
-| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036243 | -0.0015169 | 8.7208e-06 |
-| tran_err_dn_pct | Systematic error of iout_dn, transistors in the same bench | % | -0.00046622 | 5.7335e-05 | 0.0012151 |
-| tran_err_5u_pct | Systematic error of iout_5u, transistors in the same bench | % | -0.00047171 | 5.5564e-05 | 0.0011874 |
-| tran_err_2u5_pct | Systematic error of iout_2u5, transistors in the same bench | % | -0.00047127 | 5.456e-05 | 0.0012036 |
-| model_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V | % | 0.00066407 | 0.00035244 | 0.00074031 |
+| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036164 | -0.0015075 | 1.9666e-05 |
+| tran_err_dn_pct | Systematic error of iout_dn, transistors in the same bench | % | -0.00046622 | 5.7337e-05 | 0.0012151 |
+| tran_err_5u_pct | Systematic error of iout_5u, transistors in the same bench | % | -0.0004717 | 5.5561e-05 | 0.0011874 |
+| tran_err_2u5_pct | Systematic error of iout_2u5, transistors in the same bench | % | -0.00047128 | 5.4561e-05 | 0.0012036 |
+| model_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V | % | 0.00066404 | 0.0003524 | 0.00074028 |
 | model_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V | % | 0.0001718 | 0.00017542 | 0.00017521 |
 | model_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V | % | 0.00017179 | 0.00017542 | 0.00017519 |
 | model_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V | % | 0.00017179 | 0.00017542 | 0.0001752 |
-| tran_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00066677 | 0.00035993 | 0.00073898 |
-| tran_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00017181 | 0.00017595 | 0.00017479 |
-| tran_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00016975 | 0.00017513 | 0.00016607 |
-| tran_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | % | 0.0001699 | 0.00017466 | 0.00017119 |
-| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7297e-05 | 6.5847e-05 | 8.1098e-05 |
-| agree_dn_pp | Model against transistors, iout_dn error over the supply sweep | pp | 1.5843e-06 | 7.3979e-06 | 8.1382e-06 |
-| agree_5u_pp | Model against transistors, iout_5u error over the supply sweep | pp | 4.939e-06 | 5.1711e-06 | 3.9914e-05 |
-| agree_2u5_pp | Model against transistors, iout_2u5 error over the supply sweep | pp | 4.4321e-06 | 4.1062e-06 | 1.9581e-05 |
-| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039938 | 0.0002 | 0.0002 |
-| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.11843 | 0.32923 | 0.40549 |
+| tran_dvdd_up_pct | Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00066675 | 0.00035991 | 0.00073909 |
+| tran_dvdd_dn_pct | Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | % | 0.0001718 | 0.00017595 | 0.00017478 |
+| tran_dvdd_5u_pct | Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00016976 | 0.00017512 | 0.00016608 |
+| tran_dvdd_2u5_pct | Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | % | 0.00016991 | 0.00017466 | 0.00017119 |
+| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7309e-05 | 6.5888e-05 | 4.251e-05 |
+| agree_dn_pp | Model against transistors, iout_dn error over the supply sweep | pp | 1.5851e-06 | 7.3979e-06 | 8.141e-06 |
+| agree_5u_pp | Model against transistors, iout_5u error over the supply sweep | pp | 4.9338e-06 | 5.1689e-06 | 3.5814e-05 |
+| agree_2u5_pp | Model against transistors, iout_2u5 error over the supply sweep | pp | 4.4312e-06 | 4.1094e-06 | 1.9584e-05 |
+| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039858 | 0.0002 | 0.0002 |
+| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.1187 | 0.32944 | 0.21255 |
 | model_err_5u_1v_pct | Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | % | 0.054597 | 0.049832 | 0.077312 |
 | model_err_2u5_1v_pct | Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | % | 0.054597 | 0.049832 | 0.077312 |
 | model_sigma_up_pct | Mismatch sigma of iout_up | % | 0.27938 | 0.3448 | 0.2413 |
@@ -54,33 +54,33 @@ The model in the `model` package predicts each output's error from block runs at
 | model_noise_5u_pct | Noise of iout_5u over 1 MHz, in % of its share | % | 0.026306 | 0.025592 | 0.027115 |
 | model_noise_2u5_pct | Noise of iout_2u5 over 1 MHz, in % of its share | % | 0.034039 | 0.033095 | 0.035106 |
 | model_yield_pct | Yield, all four outputs within 1.5% of their share | % | 99.999991 | 99.998513 | 100 |
-| model_fail_ppm | Parts with an output outside 1.5% of its share | ppm | 0.091035 | 14.872 | 0.00064635 |
-| model_err_up_vds_pct | Part of the error of iout_up from the VDS error | % | -0.0035582 | -0.0013959 | -0.0046862 |
+| model_fail_ppm | Parts with an output outside 1.5% of its share | ppm | 0.091034 | 14.872 | 0.00064635 |
+| model_err_up_vds_pct | Part of the error of iout_up from the VDS error | % | -0.0035583 | -0.0013959 | -0.0046862 |
 | model_err_dn_vds_pct | Part of the error of iout_dn from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
 | model_err_5u_vds_pct | Part of the error of iout_5u from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
 | model_err_2u5_vds_pct | Part of the error of iout_2u5 from the VDS error | % | -0.00045517 | 7.3231e-05 | -0.0014679 |
-| model_err_up_leak_pct | Part of the error of iout_up from leakage | % | -2.0627e-05 | -5.5081e-05 | 0.0047375 |
+| model_err_up_leak_pct | Part of the error of iout_up from leakage | % | -1.2694e-05 | -4.5637e-05 | 0.0047484 |
 | model_err_dn_leak_pct | Part of the error of iout_dn from leakage | % | -1.2508e-05 | -2.2765e-05 | 0.0026911 |
 | model_err_5u_leak_pct | Part of the error of iout_5u from leakage | % | -1.2502e-05 | -2.2758e-05 | 0.0026911 |
 | model_err_2u5_leak_pct | Part of the error of iout_2u5 from leakage | % | -1.2506e-05 | -2.2763e-05 | 0.0026911 |
 | model_err_feed_pct | Error of the feed's copy into vgp | % | -0.0033508 | -0.0033254 | 0.002024 |
-| model_err_core_pct | Error of the up core against the feed | % | -0.00022803 | 0.0018744 | -0.0019727 |
+| model_err_core_pct | Error of the up core against the feed | % | -0.00022013 | 0.0018839 | -0.0019618 |
 | model_gain_feed_db | DC gain of the feed loop | dB | 46.474 | 47.573 | 45.807 |
 | model_gain_up_db | DC gain of the up loop | dB | 46.505 | 43.729 | 45.639 |
 | model_gain_dn_db | DC gain of the down loop | dB | 47.203 | 48.834 | 45.961 |
-| model_offset_feed_uv | Systematic offset of the feed loop's amplifier | uV | 0.011269 | 0.010345 | 0.0082192 |
-| model_offset_up_uv | Systematic offset of the up loop's amplifier | uV | -0.0022815 | -0.0046139 | 0.003403 |
+| model_offset_feed_uv | Systematic offset of the feed loop's amplifier | uV | 0.011267 | 0.010344 | 0.0082173 |
+| model_offset_up_uv | Systematic offset of the up loop's amplifier | uV | -3.3283e-05 | -0.0046147 | 0.0034043 |
 | model_offset_dn_uv | Systematic offset of the down loop's amplifier | uV | -4.8721e-07 | -5.7125e-07 | -1.2205e-06 |
 | model_shift_feed_mv | Output shift of the feed loop's amplifier | mV | -40.118 | -49.526 | -27.663 |
 | model_shift_up_mv | Output shift of the up loop's amplifier | mV | 1.1332 | -7.4208 | 11.343 |
 | model_shift_dn_mv | Output shift of the down loop's amplifier | mV | -5.8731 | 1.2599 | -14.923 |
 | model_vds_feed_uv | VDS error of the feed loop's mirror | uV | -190.37 | -207.09 | -141.75 |
-| model_vds_up_uv | VDS error of the up loop's mirror | uV | 5.3566 | -48.309 | 59.266 |
+| model_vds_up_uv | VDS error of the up loop's mirror | uV | 5.359 | -48.309 | 59.266 |
 | model_vds_dn_uv | VDS error of the down loop's mirror | uV | -25.629 | 4.5567 | -75.127 |
 | model_offset_sigma_feed_mv | Offset sigma of the feed loop's amplifier | mV | 0.90417 | 0.89938 | 0.89976 |
 | model_offset_sigma_up_mv | Offset sigma of the up loop's amplifier | mV | 0.99006 | 1.0276 | 0.96828 |
 | model_offset_sigma_dn_mv | Offset sigma of the down loop's amplifier | mV | 0.94271 | 0.93793 | 0.93631 |
-| model_gds_id_n | gds/ID of the NMOS unit at the regulated VDS | 1/V | 0.17751 | 0.16057 | 0.19536 |
+| model_gds_id_n | gds/ID of the NMOS unit at the regulated VDS | 1/V | 0.17751 | 0.16056 | 0.19536 |
 | model_gds_id_p | gds/ID of the PMOS unit at the regulated VDS | 1/V | 0.33397 | 0.39936 | 0.32346 |
 | model_gm_id_n | gm/ID of the NMOS unit | 1/V | 6.4982 | 7.9325 | 5.7032 |
 | model_gm_id_p | gm/ID of the PMOS unit | 1/V | 6.1225 | 7.6006 | 5.2302 |
@@ -91,25 +91,25 @@ Signed errors in %, transistors against the model, every second point of the swe
 
 | vdd (V) | up transistor | up model | dn transistor | dn model | 5u transistor | 5u model | 2u5 transistor | 2u5 model |
 |---|---|---|---|---|---|---|---|---|
-| 1.62 | -0.00399 | -0.00395 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 |
-| 1.64 | -0.00394 | -0.00390 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 |
-| 1.66 | -0.00390 | -0.00385 | -0.00054 | -0.00054 | -0.00055 | -0.00054 | -0.00055 | -0.00054 |
-| 1.68 | -0.00385 | -0.00381 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 |
-| 1.70 | -0.00381 | -0.00377 | -0.00051 | -0.00052 | -0.00052 | -0.00052 | -0.00052 | -0.00052 |
-| 1.72 | -0.00377 | -0.00373 | -0.00050 | -0.00050 | -0.00051 | -0.00050 | -0.00051 | -0.00050 |
-| 1.74 | -0.00373 | -0.00369 | -0.00049 | -0.00049 | -0.00050 | -0.00049 | -0.00050 | -0.00049 |
-| 1.76 | -0.00370 | -0.00365 | -0.00048 | -0.00048 | -0.00049 | -0.00048 | -0.00049 | -0.00048 |
-| 1.78 | -0.00366 | -0.00361 | -0.00047 | -0.00048 | -0.00048 | -0.00048 | -0.00048 | -0.00048 |
-| 1.80 | -0.00362 | -0.00358 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 |
-| 1.82 | -0.00359 | -0.00354 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 |
-| 1.84 | -0.00355 | -0.00351 | -0.00045 | -0.00045 | -0.00046 | -0.00045 | -0.00046 | -0.00045 |
-| 1.86 | -0.00352 | -0.00348 | -0.00044 | -0.00045 | -0.00045 | -0.00045 | -0.00045 | -0.00045 |
-| 1.88 | -0.00349 | -0.00344 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 |
-| 1.90 | -0.00345 | -0.00341 | -0.00043 | -0.00043 | -0.00044 | -0.00043 | -0.00044 | -0.00043 |
-| 1.92 | -0.00342 | -0.00338 | -0.00042 | -0.00042 | -0.00043 | -0.00042 | -0.00043 | -0.00042 |
-| 1.94 | -0.00339 | -0.00335 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 |
-| 1.96 | -0.00336 | -0.00331 | -0.00041 | -0.00041 | -0.00042 | -0.00041 | -0.00042 | -0.00041 |
-| 1.98 | -0.00333 | -0.00328 | -0.00040 | -0.00041 | -0.00041 | -0.00041 | -0.00041 | -0.00041 |
+| 1.62 | -0.00399 | -0.00394 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 | -0.00058 |
+| 1.64 | -0.00394 | -0.00389 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 | -0.00056 |
+| 1.66 | -0.00389 | -0.00384 | -0.00054 | -0.00054 | -0.00055 | -0.00054 | -0.00055 | -0.00054 |
+| 1.68 | -0.00385 | -0.00380 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 | -0.00053 |
+| 1.70 | -0.00381 | -0.00376 | -0.00051 | -0.00052 | -0.00052 | -0.00052 | -0.00052 | -0.00052 |
+| 1.72 | -0.00377 | -0.00372 | -0.00050 | -0.00050 | -0.00051 | -0.00050 | -0.00051 | -0.00050 |
+| 1.74 | -0.00373 | -0.00368 | -0.00049 | -0.00049 | -0.00050 | -0.00049 | -0.00050 | -0.00049 |
+| 1.76 | -0.00369 | -0.00364 | -0.00048 | -0.00048 | -0.00049 | -0.00048 | -0.00049 | -0.00048 |
+| 1.78 | -0.00365 | -0.00361 | -0.00047 | -0.00048 | -0.00048 | -0.00048 | -0.00048 | -0.00048 |
+| 1.80 | -0.00362 | -0.00357 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 | -0.00047 |
+| 1.82 | -0.00358 | -0.00354 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 | -0.00046 |
+| 1.84 | -0.00355 | -0.00350 | -0.00045 | -0.00045 | -0.00046 | -0.00045 | -0.00046 | -0.00045 |
+| 1.86 | -0.00351 | -0.00347 | -0.00044 | -0.00045 | -0.00045 | -0.00045 | -0.00045 | -0.00045 |
+| 1.88 | -0.00348 | -0.00343 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 | -0.00044 |
+| 1.90 | -0.00345 | -0.00340 | -0.00043 | -0.00043 | -0.00044 | -0.00043 | -0.00044 | -0.00043 |
+| 1.92 | -0.00341 | -0.00337 | -0.00042 | -0.00042 | -0.00043 | -0.00042 | -0.00043 | -0.00042 |
+| 1.94 | -0.00338 | -0.00334 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 | -0.00042 |
+| 1.96 | -0.00335 | -0.00331 | -0.00041 | -0.00041 | -0.00042 | -0.00041 | -0.00042 | -0.00041 |
+| 1.98 | -0.00332 | -0.00327 | -0.00040 | -0.00041 | -0.00041 | -0.00041 | -0.00041 | -0.00041 |
 
 ## Narrowed feed load at tt
 
@@ -119,10 +119,10 @@ Signed errors in %, transistors against the model, every second point of the swe
 
 | Figure | Meaning | Unit | Unpatched | Patched |
 |---|---|---|---|---|
-| model_err_up_pct | Systematic error of iout_up | % | -0.0035788 | -0.001632 |
-| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036243 | -0.0016551 |
-| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7297e-05 | 2.4184e-05 |
-| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039938 | 0.00020244 |
-| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.11843 | 0.11947 |
+| model_err_up_pct | Systematic error of iout_up | % | -0.003571 | -0.0016241 |
+| tran_err_up_pct | Systematic error of iout_up, transistors in the same bench | % | -0.0036164 | -0.0016472 |
+| agree_up_pp | Model against transistors, iout_up error over the supply sweep | pp | 4.7309e-05 | 2.4121e-05 |
+| agree_up_bound_pp | Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | pp | 0.00039858 | 0.00020164 |
+| agree_up_ratio | Model against transistors, iout_up error, over its bound | of bound | 0.1187 | 0.11962 |
 
-The model's iout_up error moved by 0.00195 pp and the transistors' by 0.00197 pp, against a bound of 0.000202 pp. Both moved by more than the bound. The patched model agrees with the patched transistors within the bound (0.119 of it).
+The model's iout_up error moved by 0.00195 pp and the transistors' by 0.00197 pp, against a bound of 0.000202 pp. Both moved by more than the bound. The patched model agrees with the patched transistors within the bound (0.12 of it).
