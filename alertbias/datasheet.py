@@ -426,9 +426,13 @@ def condition_text(condition):
 # share of the sign-off run's figure by which a record's may differ
 RECORD_TOLERANCE = 1e-3
 
+# The model bench takes its transistor errors from a supply sweep, the dc bench from an
+# operating point, and the two solutions of an error near zero differ by about 3e-8 %.
+MODEL_FLOOR_PCT = 1e-6
 
-def agrees(recorded, signed_off):
-    return abs(recorded - signed_off) <= RECORD_TOLERANCE * abs(signed_off)
+
+def agrees(recorded, signed_off, floor=0.0):
+    return abs(recorded - signed_off) <= max(RECORD_TOLERANCE * abs(signed_off), floor)
 
 
 def difference(key, label, corner, recorded, signed_off):
@@ -474,7 +478,7 @@ def model_check(model, dc, path):
             if corner not in model.get(name, {}):
                 raise DatasheetError(f"{path} gives no {name} at {corner}; rerun {MODEL_RUN}")
             recorded, signed_off = model[name][corner], dc[corner][f"dev_{output}_pct"]
-            if not agrees(recorded, signed_off):
+            if not agrees(recorded, signed_off, MODEL_FLOOR_PCT):
                 differences.append(difference(name, name, corner, [recorded], [signed_off]))
     return {"run": MODEL_RUN, "differences": differences}
 
@@ -945,7 +949,9 @@ def document(data):
         "mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its "
         "transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off "
         f"corner. A figure agrees when it lies within {number(100 * RECORD_TOLERANCE)}% of the sign-off run's "
-        "own figure. A record with a figure that does not agree was made from another state of the design, "
+        f"own figure, and a transistor error of the model record also when it lies within "
+        f"{MODEL_FLOOR_PCT:g} percentage points, because the model bench solves a supply sweep where the "
+        "`dc` bench solves an operating point. A record with a figure that does not agree was made from another state of the design, "
         "and each row taken from it is marked stale with a figure that differs.",
         "",
         "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",

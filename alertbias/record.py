@@ -131,8 +131,8 @@ def grid_text(corners):
             "corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` "
             "with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner")
     if passives:
-        text += (f", and {len(passives)} of its corners ({' and '.join(passives)}) set the resistors and "
-                 "capacitors against their transistors")
+        text += (f", and {', '.join(passives[:-1]) + ' and ' if len(passives) > 1 else ''}{passives[-1]} "
+                 "set the resistors and capacitors against their transistors")
     return text + "."
 
 

@@ -4,7 +4,8 @@ Design review
 The plan of alertbias was reviewed by reading, before any design work, and again
 later on a second reading of the plan and the specification. The first cut was
 then read as netlists, benches and waveforms and run at the sign-off corners and
-the crossings (rows 11 to 13). Each finding that held is kept here with its
+the crossings (rows 11 to 13). The landed design was later run at skewed process
+at 85 C, and its model and datasheet code were read (rows 14 to 19). Each finding that held is kept here with its
 failing case, its severity, the fix and the test or run that covers it. A covering item that does not exist yet is listed in
 ``signoff/pending`` with its reason.
 
@@ -173,3 +174,96 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
      - the project's rows compliance_5u and compliance_2u5 at every corner and
        crossing (0.078% at ``ff_hot``, 0.086% at worst, ``make corners``); the
        attempts are recorded in ``doc/notes/div_array-cascode.md``.
+   * - 14
+     - With ``fs`` at 85 C and 1.62 V the down amplifier's sense device sat
+       66 mV inside triode and the feed pair's output device 11 mV, so the
+       down loop kept 6 dB and the feed loop 15 dB of gain, and ``iout_up``
+       read 0.0865% against the 0.05% stretch row. The sign-off corners and
+       crossings did not hold that corner.
+     - high
+     - The corners are the full grid of 17, run whole in CI. Both
+       PMOS-input pairs are ``pfet_01v8`` W=100 L=1 with their n-well on their
+       own tail, whose higher threshold in weak inversion leaves the sense
+       device far above saturation (``doc/notes/skewed-hot-headroom.md``).
+     - ``signoff/corners.toml``; the ``dc`` bench prints ``sat_*_mv`` and the
+       project's rows sat_up_pair to sat_dn_load hold them to 50 mV, and
+       loop_gain_up, loop_gain_feed and loop_gain_dn to 26 dB, at every
+       corner. Worst over the grid: 84.7 mV (up pair, sf, -40 C, 1.62 V),
+       270 mV (down pair) and 324 mV (feed pair); loop gains 36.7 dB to
+       47.6 dB; ``iout_up`` 0.0051% and the sunk outputs 0.0018% at worst
+       (``signoff run signoff/corners.toml``, schematic with the extracted
+       ``up_core``).
+   * - 14b
+     - At the same corner the divided pair's compliance rows read 0.1013%
+       against 0.1%.
+     - medium
+     - The same repair. The down loop regulates again there, and the
+       divided pair follows its drain.
+     - the project's rows compliance_5u and compliance_2u5 at all 17 corners:
+       0.082% at fs, 85 C, 1.62 V and 0.085% at worst (ss, 85 C, 1.98 V).
+   * - 15
+     - Asleep after a real ``pd`` edge, ``iout_up`` sourced 77 nA at
+       ``ff_hot`` and 0.30 uA at fs, 85 C, because the sleep tie held
+       ``vd_up`` only 0.21 V below ``vdd`` and the lvt output cascodes still
+       conduct there. The function row passed at ``ff_hot`` only through its
+       1% asleep bound and failed at fs, 85 C.
+     - medium
+     - The sleep tie joins ``vd_up`` to the top of the start-up leg
+       (``leg_top``), which holds it 0.48 V to 0.69 V below ``vdd``, so every
+       cascode is cut and the sleep current does not rise
+       (``doc/notes/sleep-leak.md``). The ``macro`` bench's asleep bound is
+       0.1% of each output's full scale.
+     - the ``sleep`` bench releases ``pd`` from an awake start and prints
+       ``leak_*_na``, and the project's rows leak_up, leak_dn, leak_5u and
+       leak_2u5 hold each output under 10 nA at every corner: 0.049 nA at
+       worst on ``iout_up`` and 3.44 nA on ``iout_dn`` (sf, 85 C, 1.62 V).
+       Row sleep_current reads 0.131 uA at ``ff_hot``.
+   * - 16
+     - The locked model agreement bound of 0.05 pp is eight times the
+       transistors' own largest ``iout_up`` error at tt, so a model that
+       prints zero or a sign-flipped one passes it.
+     - high
+     - The model bench prints its difference over a bound of a tenth of the
+       transistors' largest error magnitude, with a floor of 0.0002 pp, and
+       the project's row model_tracking holds it to 1 at each sign-off
+       corner. A planted slip in the model's code flips the sign of the
+       feed's gds/ID term.
+     - row model_tracking (0.119, 0.329 and 0.213 of the bound at tt,
+       ``ss_cold`` and ``ff_hot``, ``make model``); the fault
+       model_feed_gds_sign fails it at all three (18.6, 33.6 and 34.2),
+       while the locked row still reads 0.0074 pp. The model and the
+       transistors both move with a narrowed feed load, which the model is
+       not tuned on, and agree within the bound (``doc/results/model.md``).
+   * - 17
+     - On the sense-node fault the model bench found no loop gain, put the
+       closed loop's VDS in its place, and printed a feed gain of -165 dB and
+       an offset of -1.09 V with exit 0.
+     - medium
+     - A block run that the model cannot read stops the bench with an error
+       that names the block and the supply points, and no figure is printed.
+     - the model's tests of the refusal; the sense-node fault is refused with
+       "the model cannot read up_feed: no loop gain at 37 of 37 supply
+       points" and caught by error_up at all 17 corners. A refusal is no catch
+       for signoff, so the model's entry of that fault was removed, and a
+       wide feed unit is planted instead, whose error the model predicts
+       (1.386% on both at tt) and error_up catches.
+   * - 18
+     - The noise known-answer test expected 2.5e-12 where the function
+       returns 1.803e-12, and passed through pytest.approx's default 1e-12
+       absolute tolerance.
+     - medium
+     - Inputs where every term changes the answer, a relative tolerance and
+       an absolute tolerance of zero.
+     - the noise tests in ``tests/test_model.py``; every approx on a quantity
+       below 1e-6 in ``tests/`` was given ``rel`` with ``abs=0``.
+   * - 19
+     - The datasheet's iref pin voltage was typed into its generator, and its
+       model, corners and Monte Carlo records were printed without a check
+       that they belong to the current design.
+     - medium
+     - The pin voltage comes from the ``dc`` bench's ``viref_v`` of the
+       sign-off run, with the run named. Each record is compared with the
+       sign-off run, and a record whose figures differ by more than 0.1%
+       marks every row taken from it as stale.
+     - the datasheet's tests with a current record, a stale record in both
+       directions and a record that lacks a figure.

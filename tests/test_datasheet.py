@@ -454,6 +454,18 @@ def test_record_tolerance_is_relative(recorded, signed_off, expected):
     assert datasheet.agrees(recorded, signed_off) is expected
 
 
+@pytest.mark.parametrize("recorded, signed_off, expected", [
+    (0.000019666, 0.000019639, True),
+    (0.000019639, 0.000019666, True),
+    (0.000029639, 0.000019639, False),
+    (-0.000019639, 0.000019639, False),
+    (0.0036261, 0.0036243, True),
+    (0.0036300, 0.0036243, False),
+])
+def test_model_record_has_a_floor_near_zero(recorded, signed_off, expected):
+    assert datasheet.agrees(recorded, signed_off, datasheet.MODEL_FLOOR_PCT) is expected
+
+
 def edit(folder, name, before, after):
     path = folder / "results" / name
     text = path.read_text()

@@ -233,7 +233,7 @@ def test_grid_text_of_the_real_grid():
     assert len(corners) == 17
     text = record.grid_text(corners)
     assert "at the three sign-off corners and at the 14 corners of the grid" in text
-    assert "2 of its corners (`ss_hot_rclow` and `ff_cold_rchigh`) set the resistors" in text
+    assert ", and `ss_hot_rclow` and `ff_cold_rchigh` set the resistors" in text
 
 
 def test_grid_text_without_a_sign_off_corner_fails():

@@ -50,39 +50,43 @@ Every figure below is taken with these loads and with the reference's source imp
 
 Min and max are taken over the sign-off corners that the row is run at, with the corner in parentheses, and typical is tt. A row that its run does not make at tt reads "not run" there. "schematic, up_core extracted" means that every block is simulated from its schematic but up_core, which is simulated from its extracted layout. signoff's own tables label such figures "schematic".
 
-The rows taken from the records of `make corners`, `make mc-lowv` and `make model` are checked against `signoff run signoff/alertbias.toml`. The corners record is compared row by row at the three sign-off corners, the mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off corner. A figure agrees when it lies within 0.1% of the sign-off run's own figure. A record with a figure that does not agree was made from another state of the design, and each row taken from it is marked stale with a figure that differs.
+The rows taken from the records of `make corners`, `make mc-lowv` and `make model` are checked against `signoff run signoff/alertbias.toml`. The corners record is compared row by row at the three sign-off corners, the mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off corner. A figure agrees when it lies within 0.1% of the sign-off run's own figure, and a transistor error of the model record also when it lies within 1e-06 percentage points, because the model bench solves a supply sweep where the `dc` bench solves an operating point. A record with a figure that does not agree was made from another state of the design, and each row taken from it is marked stale with a figure that differs.
 
 | Figure | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Systematic error of iout_up | 0.00000871 (ff_hot) | 0.00362 | 0.00362 (tt) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Systematic error of iout_up | 0.0000196 (ff_hot) | 0.00362 | 0.00362 (tt) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Systematic error of iout_dn | 0.0000573 (ss_cold) | 0.000466 | 0.00122 (ff_hot) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Systematic error of iout_5u | 0.0000556 (ss_cold) | 0.000472 | 0.00119 (ff_hot) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Systematic error of iout_2u5 | 0.0000546 (ss_cold) | 0.000471 | 0.0012 (ff_hot) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_up from 1.62 V to 1.98 V, at -40 C | 0.00036 (ss_cold) | 0.000418 | 0.000436 (ff_hot) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.000848 | 0.00105 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.000848 | 0.00123 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_dn from 1.62 V to 1.98 V, at -40 C | 0.000146 (ff_hot) | 0.000159 | 0.000176 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.000175 (ff_hot) | 0.000199 | 0.000228 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_5u from 1.62 V to 1.98 V, at -40 C | 0.000145 (ff_hot) | 0.000158 | 0.000175 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_5u from 1.62 V to 1.98 V, at 85 C | 0.000166 (ff_hot) | 0.000191 | 0.000221 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_2u5 from 1.62 V to 1.98 V, at -40 C | 0.000145 (ff_hot) | 0.000158 | 0.000175 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Change of iout_2u5 from 1.62 V to 1.98 V, at 85 C | 0.000171 (ff_hot) | 0.000195 | 0.000222 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_2u5 from 1.62 V to 1.98 V, at 85 C | 0.000171 (ff_hot) | 0.000194 | 0.000222 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.781 (ss_cold) | not run | 0.673 (ss_cold) | % | at most 1.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_up, mean -/+ 3 sigma, 200 mismatch samples | -0.841 (ss_cold) | not run | 0.888 (ss_cold) | % | at most 1.5 | schematic, up_core extracted | `make mc-lowv` |
 | Phase margin of the up loop | 64.9 (tt) | 64.9 | 66.5 (ss_cold) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Phase margin of the feed loop | 63.9 (ff_hot) | 64.7 | 64.7 (tt) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Phase margin of the down loop | 81.5 (ss_cold) | 84.6 | 90 (ff_hot) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| DC loop gain of the up loop | 42.5 (ss_cold) | 44.6 | 44.6 (tt) | dB | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Unity-gain frequency of the up loop | 1.61 (ff_hot) | 1.91 | 2.23 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| DC loop gain of the feed loop | 44.2 (ff_hot) | 44.9 | 46 (ss_cold) | dB | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Unity-gain frequency of the feed loop | 3.8 (ff_hot) | 3.88 | 4.33 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| DC loop gain of the down loop | 44 (ff_hot) | 45.6 | 47.3 (ss_cold) | dB | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Unity-gain frequency of the down loop | 0.75 (ff_hot) | 1.07 | 1.45 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Wake-up time after pd falls, last output within 0.5% | 1.95 (ff_hot) | 2.04 | 2.04 (tt) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.646 (tt) | 0.646 | 0.859 (ss_cold) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Supply current asleep, reference excluded | 0.207 (ff_hot) | not run | 0.207 (ff_hot) | uA | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DC loop gain of the up loop | 42.5 (ss_cold) | 44.6 | 44.6 (tt) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DC loop gain of the feed loop | 44.2 (ff_hot) | 44.9 | 46 (ss_cold) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DC loop gain of the down loop | 44 (ff_hot) | 45.6 | 47.3 (ss_cold) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Wake-up time after pd falls, last output within 0.5% | 1.84 (ff_hot) | 2.02 | 2.02 (tt) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.641 (tt) | 0.641 | 0.853 (ss_cold) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Supply current asleep, reference excluded | 0.131 (ff_hot) | not run | 0.131 (ff_hot) | uA | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_up asleep | 0.0252 (ss_cold) | 0.0341 | 0.0442 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_dn asleep | 0.203 (ss_cold) | 0.286 | 2.74 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_5u asleep | 0.104 (ss_cold) | 0.147 | 1.39 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_2u5 asleep | 0.0576 (ss_cold) | 0.0804 | 0.703 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Supply current awake with the outputs loaded, reference excluded | 37.7 (tt) | 37.7 | 37.7 (tt) | uA | at most 120 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Noise of iout_up at 100 kHz, from .noise | 2.45 (ss_cold) | 2.52 | 2.59 (ff_hot) | pA/rtHz | at most 5 (stretch) | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Error of iout_up from 0.45 V to 1 V below vdd | 0.00523 (tt) | 0.00523 | 0.0129 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.00524 | 0.0129 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_dn, any output from 0.45 V to 1 V from its rail | 0.00029 (ss_cold) | 0.00047 | 0.0017 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_5u, any output from 0.45 V to 1 V from its rail | 0.0512 (ss_cold) | 0.0568 | 0.0755 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_2u5, any output from 0.45 V to 1 V from its rail | 0.0512 (ss_cold) | 0.0568 | 0.0755 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
@@ -90,18 +94,25 @@ The rows taken from the records of `make corners`, `make mc-lowv` and `make mode
 | Distance of iout_dn from vss at its load | 0.4493 (ff_hot) | 0.4495 | 0.4497 (ss_cold) | V | 0.445 to 0.455 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Distance of iout_5u from vss at its load | 0.4493 (ff_hot) | 0.4495 | 0.4497 (ss_cold) | V | 0.445 to 0.455 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Distance of iout_2u5 from vss at its load | 0.4493 (ff_hot) | 0.4495 | 0.4496 (ss_cold) | V | 0.445 to 0.455 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the up loop amplifier's input pair | 175 (ss_cold) | 366 | 532 (ff_hot) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the up loop amplifier's load | 273 (ff_hot) | 471 | 681 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the feed loop amplifier's input pair | 415 (ff_hot) | 466 | 533 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the feed loop amplifier's load | 473 (ff_hot) | 537 | 612 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the down loop amplifier's input pair | 345 (ff_hot) | 424 | 515 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the down loop amplifier's load | 495 (ff_hot) | 561 | 636 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Outputs right when awake, asleep and awake again | 4 (every corner) | 4 | 4 (every corner) | outputs | at least 4 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Model against transistors, iout_up error over the supply sweep at tt | 0.0000473 (tt) | 0.0000473 | 0.0000473 (tt) | pp | at most 0.05 | model against schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Systematic error of iout_up, up path with the extracted up_core | 0.00000871 (ff_hot) | 0.00362 | 0.00362 (tt) | % | at most 0.1 | extracted layout | `signoff run signoff/up_core.toml` |
+| Model against transistors, iout_up error over the supply sweep, share of its own bound | 0.119 (tt) | 0.119 | 0.329 (ss_cold) | of bound | at most 1 | model against schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Systematic error of iout_up, up path with the extracted up_core | 0.0000196 (ff_hot) | 0.00362 | 0.00362 (tt) | % | at most 0.1 | extracted layout | `signoff run signoff/up_core.toml` |
 | Error of iout_up from unequal source wiring of up_core | 0 (every corner) | 0 | 0 (every corner) | % | at most 0.01 | drawn layout | `signoff run signoff/up_core.toml` |
-| Yield, all four outputs within 1.5% of their share | 99.998 (ss_cold) | 100 | 100 (ff_hot) | % | not specified | model | `make model`, stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Model against transistors, iout_up error over the supply sweep | 0.0000857 (ss_cold) | 0.000102 | 0.000243 (ff_hot) | pp | at most 0.05 | model | `make model`, stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
+| Yield, all four outputs within 1.5% of their share | 99.999 (ss_cold) | 100 | 100 (ff_hot) | % | not specified | model | `make model` |
+| Model against transistors, iout_up error over the supply sweep | 0.0000425 (ff_hot) | 0.0000473 | 0.0000659 (ss_cold) | pp | at most 0.05 | model | `make model` |
 
 The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows on source wiring come from the drawn geometry of up_core and the kit's sheet and via resistances, because a capacitance extraction has no wire resistance.
 
 ### Over the corner grid
 
-`make corners` runs `signoff run signoff/corners.toml`. Every row of the specification is run at the three sign-off corners and at the 14 corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner, and 2 of its corners (`ss_hot_rclow` and `ff_cold_rchigh`) set the resistors and capacitors against their transistors. The table gives the least and greatest value over those 17 corners (source: schematic, up_core extracted). The supply rows are run at the temperature that the row names, so their corner gives the process, supply range and passives only.
+`make corners` runs `signoff run signoff/corners.toml`. Every row of the specification is run at the three sign-off corners and at the 14 corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner, and `ss_hot_rclow` and `ff_cold_rchigh` set the resistors and capacitors against their transistors. The table gives the least and greatest value over those 17 corners (source: schematic, up_core extracted). The supply rows are run at the temperature that the row names, so their corner gives the process, supply range and passives only.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -125,12 +136,12 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 
 | Figure | Min | Max | Unit | Limit |
 |---|---|---|---|---|
-| Systematic error of iout_up | 0.00000871 (ff_hot) | 0.00506 (fs_hot) | % | at most 0.1, stretch at most 0.05 |
+| Systematic error of iout_up | 0.0000196 (ff_hot) | 0.00505 (fs_hot) | % | at most 0.1, stretch at most 0.05 |
 | Systematic error of iout_dn | 0.0000573 (ss_cold) | 0.00179 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
 | Systematic error of iout_5u | 0.0000556 (ss_cold) | 0.00176 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
 | Systematic error of iout_2u5 | 0.0000546 (ss_cold) | 0.00178 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
 | Change of iout_up from 1.62 V to 1.98 V, at -40 C | 0.00036 (ss_cold) | 0.00247 (sf_cold) | % | at most 0.2 |
-| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.00105 (ss_cold) | % | at most 0.2 |
+| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.00123 (ss_cold) | % | at most 0.2 |
 | Change of iout_dn from 1.62 V to 1.98 V, at -40 C | 0.00014 (fs_cold) | 0.000194 (sf_cold) | % | at most 0.2 |
 | Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.000175 (ff_hot) | 0.000228 (ss_cold) | % | at most 0.2 |
 | Change of iout_5u from 1.62 V to 1.98 V, at -40 C | 0.000139 (fs_cold) | 0.000194 (sf_cold) | % | at most 0.2 |
@@ -140,13 +151,20 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 | Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.781 (ss_cold) | 0.673 (ss_cold) | % | at most 1.5 |
 | Phase margin of the up loop | 63.8 (fs_cold_highv) | 66.5 (ss_cold) | deg | at least 50 |
 | Phase margin of the feed loop | 62.7 (fs_cold_highv) | 65.4 (sf_hot) | deg | at least 50 |
-| Phase margin of the down loop | 81.3 (ss_cold_highv) | 90 (ff_hot) | deg | at least 50 |
-| Wake-up time after pd falls, last output within 0.5% | 1.93 (sf_cold_highv) | 2.16 (ss_hot_rclow) | us | at most 3 |
-| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.518 (sf_cold_highv) | 0.987 (ss_hot_rclow) | us | at most 3 |
-| Supply current asleep, reference excluded | 0.207 (ff_hot) | 0.207 (ff_hot) | uA | at most 0.5 |
+| Phase margin of the down loop | 81.4 (ss_cold_highv) | 90 (ff_hot) | deg | at least 50 |
+| DC loop gain of the up loop | 36.7 (sf_cold) | 45.2 (fs_cold_highv) | dB | at least 26 |
+| DC loop gain of the feed loop | 43.4 (fs_hot) | 46.4 (sf_cold_highv) | dB | at least 26 |
+| DC loop gain of the down loop | 43 (fs_hot) | 47.6 (sf_cold_highv) | dB | at least 26 |
+| Wake-up time after pd falls, last output within 0.5% | 1.76 (fs_hot_highv) | 2.14 (ss_hot_rclow) | us | at most 3 |
+| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.516 (sf_cold_highv) | 0.99 (ss_hot_rclow) | us | at most 3 |
+| Supply current asleep, reference excluded | 0.131 (ff_hot) | 0.131 (ff_hot) | uA | at most 0.5 |
+| Current of iout_up asleep | 0.0237 (ff_cold_rchigh) | 0.049 (ff_hot_lowv) | nA | at most 10 |
+| Current of iout_dn asleep | 0.162 (sf_cold_highv) | 3.44 (sf_hot) | nA | at most 10 |
+| Current of iout_5u asleep | 0.083 (sf_cold_highv) | 1.74 (sf_hot) | nA | at most 10 |
+| Current of iout_2u5 asleep | 0.0461 (sf_cold_highv) | 0.884 (sf_hot) | nA | at most 10 |
 | Supply current awake with the outputs loaded, reference excluded | 37.7 (tt) | 37.7 (tt) | uA | at most 120 |
 | Noise of iout_up at 100 kHz, from .noise | 2.41 (fs_cold) | 2.63 (sf_hot_highv) | pA/rtHz | at most 5 (stretch) |
-| Error of iout_up from 0.45 V to 1 V below vdd | 0.00523 (tt) | 0.022 (sf_cold) | % | at most 0.1 |
+| Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.0221 (sf_cold) | % | at most 0.1 |
 | Error of iout_dn, any output from 0.45 V to 1 V from its rail | 0.00013 (ff_cold_rchigh) | 0.00238 (fs_hot_highv) | % | at most 0.1 |
 | Error of iout_5u, any output from 0.45 V to 1 V from its rail | 0.0439 (ff_cold_rchigh) | 0.0852 (ss_hot_highv) | % | at most 0.1 |
 | Error of iout_2u5, any output from 0.45 V to 1 V from its rail | 0.0439 (ff_cold_rchigh) | 0.0852 (ss_hot_highv) | % | at most 0.1 |
@@ -154,15 +172,21 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 | Distance of iout_dn from vss at its load | 0.4493 (ff_hot) | 0.4497 (ss_cold) | V | 0.445 to 0.455 |
 | Distance of iout_5u from vss at its load | 0.4493 (fs_hot_highv) | 0.4497 (ss_cold) | V | 0.445 to 0.455 |
 | Distance of iout_2u5 from vss at its load | 0.4493 (fs_hot_highv) | 0.4496 (ss_cold) | V | 0.445 to 0.455 |
-| Outputs right when awake, asleep and awake again | 3 (fs_hot) | 4 (tt) | outputs | at least 4 |
+| Saturation headroom of the up loop amplifier's input pair | 84.7 (sf_cold) | 617 (fs_hot_highv) | mV | at least 50 |
+| Saturation headroom of the up loop amplifier's load | 212 (fs_hot) | 730 (sf_cold) | mV | at least 50 |
+| Saturation headroom of the feed loop amplifier's input pair | 324 (fs_hot) | 625 (sf_cold_highv) | mV | at least 50 |
+| Saturation headroom of the feed loop amplifier's load | 461 (sf_hot) | 625 (fs_cold_highv) | mV | at least 50 |
+| Saturation headroom of the down loop amplifier's input pair | 270 (fs_hot) | 592 (sf_cold_highv) | mV | at least 50 |
+| Saturation headroom of the down loop amplifier's load | 483 (sf_hot) | 646 (fs_cold) | mV | at least 50 |
+| Outputs right when awake, asleep and awake again | 4 (every corner) | 4 (every corner) | outputs | at least 4 |
 | Error of iout_5u at 1 V with iout_dn open | 1.69 (ff_hot_lowv) | 2.1 (sf_cold_highv) | % | at most 0.1 (stretch) |
 | Error of iout_2u5 at 1 V with iout_dn open | 1.69 (ff_hot_lowv) | 2.1 (sf_cold_highv) | % | at most 0.1 (stretch) |
 
 ## Power-down and wake-up
 
-While `pd` is high the loop gates and the bias line are shunted to their rails, the amplifier tails are switched off and every output carries less than 1% of its share. A keep-alive leg holds `vgp` near its operating point, so the sourced path does not start from the rail. The macro then draws 0.207 uA at ff_hot, reference excluded.
+While `pd` is high the loop gates and the bias line are shunted to their rails, the amplifier tails are switched off and every output carries less than 1% of its share. A keep-alive leg holds `vgp` near its operating point, so the sourced path does not start from the rail. The macro then draws 0.131 uA at ff_hot, reference excluded.
 
-When `pd` falls, the last output is within 0.5% of its final value after 2.04 us at tt, 2.02 us at ss_cold and 1.95 us at ff_hot (`signoff run signoff/alertbias.toml`, schematic, up_core extracted). After a 10 us supply ramp with `pd` low, with the reference rising from 1.2 V to 1.5 V of supply, the last output settles 0.646 us, 0.859 us and 0.762 us after the ramp ends.
+When `pd` falls, the last output is within 0.5% of its final value after 2.02 us at tt, 2 us at ss_cold and 1.84 us at ff_hot (`signoff run signoff/alertbias.toml`, schematic, up_core extracted). After a 10 us supply ramp with `pd` low, with the reference rising from 1.2 V to 1.5 V of supply, the last output settles 0.641 us, 0.853 us and 0.758 us after the ramp ends.
 
 ## Compliance and the load of iout_dn
 
@@ -177,7 +201,7 @@ You must load `iout_dn` and hold it 0.45 V or more above vss whenever you use `i
 
 ## Layout
 
-up_core, the PMOS reference and mirror with their cascode, amplifier and compensation capacitor, is drawn by `layout/up_core.py` (`make layout`) and covers 13689 um2 (`signoff run signoff/up_core.toml`). The reference units (A) and mirror units (B) are placed common-centroid in two rows, `D A B B A D` over `D B A A B D`, with dummies (D) at the ends and the vdd bus between the rows. Every unit's source reaches the bus through the same strap, and each column holds one reference and one mirror unit on the same point of the bus, so both groups see the same source resistance. The other blocks are not drawn yet and are simulated from their schematics with junction areas and estimated wire loads.
+up_core, the PMOS reference and mirror with their cascode, amplifier and compensation capacitor, is drawn by `layout/up_core.py` (`make layout`) and covers 13902 um2 (`signoff run signoff/up_core.toml`). The reference units (A) and mirror units (B) are placed common-centroid in two rows, `D A B B A D` over `D B A A B D`, with dummies (D) at the ends and the vdd bus between the rows. Every unit's source reaches the bus through the same strap, and each column holds one reference and one mirror unit on the same point of the bus, so both groups see the same source resistance. The other blocks are not drawn yet and are simulated from their schematics with junction areas and estimated wire loads.
 
 ![up_core layout](up_core_layout.png)
 
@@ -185,84 +209,84 @@ up_core, the PMOS reference and mirror with their cascode, amplifier and compens
 
 The model (`make model`) computes each mirror's error from its VDS error, gds/ID and leakage, with parameters taken from block runs at the same corner. Its figures by corner:
 
-| Figure | tt | ss_cold | ff_hot | Unit | Record |
-|---|---|---|---|---|---|
-| Systematic error of iout_up | -0.0051 | -0.00261 | -0.00266 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic error of iout_dn | -0.000737 | 0.000217 | -0.00343 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic error of iout_5u | -0.000737 | 0.000217 | -0.00343 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic error of iout_2u5 | -0.000737 | 0.000217 | -0.00343 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic error of iout_up, transistors in the same bench | -0.00517 | -0.0027 | -0.00275 | % | stale: at tt the record holds -0.0051746 and the sign-off run -0.0036243; at ss_cold the record holds -0.0026969 and the sign-off run -0.0015169; at ff_hot the record holds -0.0027479 and the sign-off run 0.0000087092 |
-| Systematic error of iout_dn, transistors in the same bench | -0.000733 | 0.000224 | -0.00332 | % | stale: at tt the record holds -0.00073277 and the sign-off run -0.00046623; at ss_cold the record holds 0.00022382 and the sign-off run 0.000057335; at ff_hot the record holds -0.003322 and the sign-off run 0.0012151 |
-| Systematic error of iout_5u, transistors in the same bench | -0.000738 | 0.000222 | -0.00335 | % | stale: at tt the record holds -0.00073825 and the sign-off run -0.00047171; at ss_cold the record holds 0.00022205 and the sign-off run 0.000055564; at ff_hot the record holds -0.0033493 and the sign-off run 0.0011874 |
-| Systematic error of iout_2u5, transistors in the same bench | -0.000738 | 0.000221 | -0.00333 | % | stale: at tt the record holds -0.00073782 and the sign-off run -0.00047127; at ss_cold the record holds 0.00022106 and the sign-off run 0.00005456; at ff_hot the record holds -0.0033333 and the sign-off run 0.0012036 |
-| Change of iout_up from 1.62 V to 1.98 V | 0.00194 | 0.000698 | 0.00627 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_dn from 1.62 V to 1.98 V | 0.000525 | 0.0000749 | 0.0122 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_5u from 1.62 V to 1.98 V | 0.000525 | 0.0000749 | 0.0122 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_2u5 from 1.62 V to 1.98 V | 0.000525 | 0.0000749 | 0.0122 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | 0.00198 | 0.000714 | 0.00642 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | 0.000519 | 0.0000753 | 0.0111 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | 0.000517 | 0.0000744 | 0.0111 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | 0.000517 | 0.000074 | 0.0111 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Model against transistors, iout_up error over the supply sweep | 0.000102 | 0.0000857 | 0.000243 | pp | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Model against transistors, iout_dn error over the supply sweep | 0.00000909 | 0.00000713 | 0.00117 | pp | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Model against transistors, iout_5u error over the supply sweep | 0.00000462 | 0.00000499 | 0.00115 | pp | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Model against transistors, iout_2u5 error over the supply sweep | 0.00000497 | 0.000004 | 0.00116 | pp | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | 0.0543 | 0.05 | 0.0727 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | 0.0543 | 0.05 | 0.0727 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Mismatch sigma of iout_up | 0.28 | 0.345 | 0.242 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Mismatch sigma of iout_dn | 0.156 | 0.19 | 0.138 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Mismatch sigma of iout_5u | 0.191 | 0.232 | 0.168 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Mismatch sigma of iout_2u5 | 0.245 | 0.299 | 0.216 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_up at 100 kHz | 2.51 | 2.44 | 2.58 | pA/rtHz | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_dn at 100 kHz | 2.16 | 2.1 | 2.23 | pA/rtHz | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_5u at 100 kHz | 1.32 | 1.29 | 1.37 | pA/rtHz | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_2u5 at 100 kHz | 0.856 | 0.831 | 0.883 | pA/rtHz | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_up over 1 MHz, in % of its share | 0.0249 | 0.0243 | 0.0256 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_dn over 1 MHz, in % of its share | 0.0215 | 0.0209 | 0.0222 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_5u over 1 MHz, in % of its share | 0.0263 | 0.0256 | 0.0271 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Noise of iout_2u5 over 1 MHz, in % of its share | 0.0341 | 0.0331 | 0.0351 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Yield, all four outputs within 1.5% of their share | 100 | 99.998 | 100 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Parts with an output outside 1.5% of its share | 0.0972 | 15.2 | 0.000786 | ppm | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Systematic error of iout_up | -0.00357 | -0.00144 | 0.0000621 | % |
+| Systematic error of iout_dn | -0.000468 | 0.0000505 | 0.00122 | % |
+| Systematic error of iout_5u | -0.000468 | 0.0000505 | 0.00122 | % |
+| Systematic error of iout_2u5 | -0.000468 | 0.0000505 | 0.00122 | % |
+| Systematic error of iout_up, transistors in the same bench | -0.00362 | -0.00151 | 0.0000197 | % |
+| Systematic error of iout_dn, transistors in the same bench | -0.000466 | 0.0000573 | 0.00122 | % |
+| Systematic error of iout_5u, transistors in the same bench | -0.000472 | 0.0000556 | 0.00119 | % |
+| Systematic error of iout_2u5, transistors in the same bench | -0.000471 | 0.0000546 | 0.0012 | % |
+| Change of iout_up from 1.62 V to 1.98 V | 0.000664 | 0.000352 | 0.00074 | % |
+| Change of iout_dn from 1.62 V to 1.98 V | 0.000172 | 0.000175 | 0.000175 | % |
+| Change of iout_5u from 1.62 V to 1.98 V | 0.000172 | 0.000175 | 0.000175 | % |
+| Change of iout_2u5 from 1.62 V to 1.98 V | 0.000172 | 0.000175 | 0.000175 | % |
+| Change of iout_up from 1.62 V to 1.98 V, transistors in the same bench | 0.000667 | 0.00036 | 0.000739 | % |
+| Change of iout_dn from 1.62 V to 1.98 V, transistors in the same bench | 0.000172 | 0.000176 | 0.000175 | % |
+| Change of iout_5u from 1.62 V to 1.98 V, transistors in the same bench | 0.00017 | 0.000175 | 0.000166 | % |
+| Change of iout_2u5 from 1.62 V to 1.98 V, transistors in the same bench | 0.00017 | 0.000175 | 0.000171 | % |
+| Model against transistors, iout_up error over the supply sweep | 0.0000473 | 0.0000659 | 0.0000425 | pp |
+| Model against transistors, iout_dn error over the supply sweep | 0.00000159 | 0.0000074 | 0.00000814 | pp |
+| Model against transistors, iout_5u error over the supply sweep | 0.00000493 | 0.00000517 | 0.0000358 | pp |
+| Model against transistors, iout_2u5 error over the supply sweep | 0.00000443 | 0.00000411 | 0.0000196 | pp |
+| Bound on the model against transistors, a tenth of the largest iout_up error of the transistors over the supply sweep | 0.000399 | 0.0002 | 0.0002 | pp |
+| Model against transistors, iout_up error, over its bound | 0.119 | 0.329 | 0.213 | of bound |
+| Error of iout_5u at 1 V from its rail, iout_dn at 0.45 V | 0.0546 | 0.0498 | 0.0773 | % |
+| Error of iout_2u5 at 1 V from its rail, iout_dn at 0.45 V | 0.0546 | 0.0498 | 0.0773 | % |
+| Mismatch sigma of iout_up | 0.279 | 0.345 | 0.241 | % |
+| Mismatch sigma of iout_dn | 0.155 | 0.189 | 0.137 | % |
+| Mismatch sigma of iout_5u | 0.19 | 0.231 | 0.167 | % |
+| Mismatch sigma of iout_2u5 | 0.244 | 0.298 | 0.215 | % |
+| Noise of iout_up at 100 kHz | 2.5 | 2.43 | 2.57 | pA/rtHz |
+| Noise of iout_dn at 100 kHz | 2.16 | 2.1 | 2.23 | pA/rtHz |
+| Noise of iout_5u at 100 kHz | 1.32 | 1.28 | 1.36 | pA/rtHz |
+| Noise of iout_2u5 at 100 kHz | 0.855 | 0.831 | 0.883 | pA/rtHz |
+| Noise of iout_up over 1 MHz, in % of its share | 0.0249 | 0.0243 | 0.0256 | % |
+| Noise of iout_dn over 1 MHz, in % of its share | 0.0215 | 0.0209 | 0.0221 | % |
+| Noise of iout_5u over 1 MHz, in % of its share | 0.0263 | 0.0256 | 0.0271 | % |
+| Noise of iout_2u5 over 1 MHz, in % of its share | 0.034 | 0.0331 | 0.0351 | % |
+| Yield, all four outputs within 1.5% of their share | 100 | 99.999 | 100 | % |
+| Parts with an output outside 1.5% of its share | 0.091 | 14.9 | 0.000646 | ppm |
 
 The parameters that it takes from the block runs, and the parts of each error:
 
-| Figure | tt | ss_cold | ff_hot | Unit | Record |
-|---|---|---|---|---|---|
-| Part of the error of iout_up from the VDS error | -0.00508 | -0.00256 | -0.0074 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_dn from the VDS error | -0.000724 | 0.00024 | -0.00612 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_5u from the VDS error | -0.000724 | 0.00024 | -0.00612 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_2u5 from the VDS error | -0.000724 | 0.00024 | -0.00612 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_up from leakage | -0.0000207 | -0.0000551 | 0.00474 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_dn from leakage | -0.0000125 | -0.0000228 | 0.00269 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_5u from leakage | -0.0000125 | -0.0000228 | 0.00269 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Part of the error of iout_2u5 from leakage | -0.0000125 | -0.0000228 | 0.00269 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Error of the feed's copy into vgp | -0.00487 | -0.00449 | -0.000689 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Error of the up core against the feed | -0.000228 | 0.00187 | -0.00197 | % | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| DC gain of the feed loop | 43.1 | 44.7 | 39.7 | dB | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| DC gain of the up loop | 46.5 | 43.7 | 45.6 | dB | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| DC gain of the down loop | 42.3 | 46.5 | 33.3 | dB | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic offset of the feed loop's amplifier | 0.103 | 0.0404 | 0.262 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic offset of the up loop's amplifier | -0.00228 | -0.00461 | 0.0034 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Systematic offset of the down loop's amplifier | 0.000000402 | 0.000000261 | -0.000000515 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Output shift of the feed loop's amplifier | -39.7 | -48.1 | -27.3 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Output shift of the up loop's amplifier | 1.13 | -7.42 | 11.3 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Output shift of the down loop's amplifier | -5.32 | 3.16 | -14.5 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| VDS error of the feed loop's mirror | -276 | -279 | -281 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| VDS error of the up loop's mirror | 5.36 | -48.3 | 59.3 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| VDS error of the down loop's mirror | -40.8 | 14.9 | -313 | uV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Offset sigma of the feed loop's amplifier | 1.29 | 1.28 | 1.29 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Offset sigma of the up loop's amplifier | 0.99 | 1.03 | 0.968 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| Offset sigma of the down loop's amplifier | 1.45 | 1.44 | 1.47 | mV | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| gds/ID of the NMOS unit at the regulated VDS | 0.178 | 0.161 | 0.195 | 1/V | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| gds/ID of the PMOS unit at the regulated VDS | 0.334 | 0.399 | 0.323 | 1/V | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| gm/ID of the NMOS unit | 6.5 | 7.93 | 5.7 | 1/V | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-| gm/ID of the PMOS unit | 6.12 | 7.6 | 5.23 | 1/V | stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243 |
-
-Note that the record of `make model` differs from `signoff run signoff/alertbias.toml` in tran_err_up_pct at tt, tran_err_dn_pct at tt, tran_err_5u_pct at tt, tran_err_2u5_pct at tt and 8 more, so it was made from another state of the design, and its rows are marked stale. Rerun `make model` to bring them together.
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| Part of the error of iout_up from the VDS error | -0.00356 | -0.0014 | -0.00469 | % |
+| Part of the error of iout_dn from the VDS error | -0.000455 | 0.0000732 | -0.00147 | % |
+| Part of the error of iout_5u from the VDS error | -0.000455 | 0.0000732 | -0.00147 | % |
+| Part of the error of iout_2u5 from the VDS error | -0.000455 | 0.0000732 | -0.00147 | % |
+| Part of the error of iout_up from leakage | -0.0000127 | -0.0000456 | 0.00475 | % |
+| Part of the error of iout_dn from leakage | -0.0000125 | -0.0000228 | 0.00269 | % |
+| Part of the error of iout_5u from leakage | -0.0000125 | -0.0000228 | 0.00269 | % |
+| Part of the error of iout_2u5 from leakage | -0.0000125 | -0.0000228 | 0.00269 | % |
+| Error of the feed's copy into vgp | -0.00335 | -0.00333 | 0.00202 | % |
+| Error of the up core against the feed | -0.00022 | 0.00188 | -0.00196 | % |
+| DC gain of the feed loop | 46.5 | 47.6 | 45.8 | dB |
+| DC gain of the up loop | 46.5 | 43.7 | 45.6 | dB |
+| DC gain of the down loop | 47.2 | 48.8 | 46 | dB |
+| Systematic offset of the feed loop's amplifier | 0.0113 | 0.0103 | 0.00822 | uV |
+| Systematic offset of the up loop's amplifier | -0.0000333 | -0.00461 | 0.0034 | uV |
+| Systematic offset of the down loop's amplifier | -0.000000487 | -0.000000571 | -0.00000122 | uV |
+| Output shift of the feed loop's amplifier | -40.1 | -49.5 | -27.7 | mV |
+| Output shift of the up loop's amplifier | 1.13 | -7.42 | 11.3 | mV |
+| Output shift of the down loop's amplifier | -5.87 | 1.26 | -14.9 | mV |
+| VDS error of the feed loop's mirror | -190 | -207 | -142 | uV |
+| VDS error of the up loop's mirror | 5.36 | -48.3 | 59.3 | uV |
+| VDS error of the down loop's mirror | -25.6 | 4.56 | -75.1 | uV |
+| Offset sigma of the feed loop's amplifier | 0.904 | 0.899 | 0.9 | mV |
+| Offset sigma of the up loop's amplifier | 0.99 | 1.03 | 0.968 | mV |
+| Offset sigma of the down loop's amplifier | 0.943 | 0.938 | 0.936 | mV |
+| gds/ID of the NMOS unit at the regulated VDS | 0.178 | 0.161 | 0.195 | 1/V |
+| gds/ID of the PMOS unit at the regulated VDS | 0.334 | 0.399 | 0.323 | 1/V |
+| gm/ID of the NMOS unit | 6.5 | 7.93 | 5.7 | 1/V |
+| gm/ID of the PMOS unit | 6.12 | 7.6 | 5.23 | 1/V |
 
 ## Plots
 
-Each output's error against supply at the three sign-off corners, from `make model`. Markers are the transistor runs that it compares with, and lines the model. The record is stale: its record holds tran_err_up_pct -0.0051746 at tt and the sign-off run -0.0036243.
+Each output's error against supply at the three sign-off corners, from `make model`. Markers are the transistor runs that it compares with, and lines the model.
 
 ![Error against supply](datasheet/model_sweep.png)
 
@@ -278,7 +302,7 @@ Start-up after the 10 us supply ramp at tt and ss_cold; ss_cold settles last (`r
 
 ![Supply ramp](datasheet/ramp.png)
 
-Error of `iout_up` over 200 mismatch samples at ss_cold (`make mc-lowv`, schematic, up_core extracted). The mean is 0.0234% and sigma 0.288%.
+Error of `iout_up` over 200 mismatch samples at ss_cold (`make mc-lowv`, schematic, up_core extracted). The mean is 0.0235% and sigma 0.288%.
 
 ![Mismatch of iout_up](datasheet/mismatch.png)
 
