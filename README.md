@@ -37,7 +37,7 @@ The reference current enters `iref`, which is the gate line `vgn` of a self-casc
 | Pin | Kind | Value |
 |---|---|---|
 | vdd, vss | supply | 1.62 V to 1.98 V |
-| iref | input | 10 uA sourced into the pin, which sits at 0.79 V to 0.86 V over the corner grid |
+| iref | input | 10 uA sourced into the pin, which sits at 0.787 V (sf, 85 C, 1.62 V) to 0.856 V (fs, -40 C, 1.98 V) over the corner grid (`viref_v` of the `dc` bench, `signoff run signoff/corners.toml`, schematic with the extracted `up_core`) |
 | pd | input | 1.8 V CMOS, high puts the macro to sleep |
 | iout_up | output | 10 uA sourced, accurate down to VDD - 0.45 V |
 | iout_dn | output | 10 uA sunk, accurate down to 0.45 V |

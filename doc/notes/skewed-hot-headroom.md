@@ -24,6 +24,6 @@ Other ways that were measured on single devices and not taken:
 - Doubling the cascodes' width lowers their VGS by 30 mV and doubles the gate load on the down loop.
 - A denser lvt pair (W=10 L=20) gains 18 mV.
 
-The same scratch deck on the new pairs gave at least 270 mV on every pair device at every grid corner. The worst tail margin is 87 mV (sf, -40 C, 1.62 V). The pair's gm/ID rises from about 9 to 16 to 21.5, and its gds/ID stays at 0.05 /V to 0.075 /V. The 100 um2 device matches better than the 160 um2 lvt one (0.59 mV against 0.86 mV sigma(VT) each), and 3 sigma of `iout_up` over 50 samples at ss_cold fell from 0.995% to 0.781%.
+The same scratch deck gave at least 270 mV on every device of the two new pairs at every grid corner. The worst tail margin is 87 mV (sf, -40 C, 1.62 V). The pair's gm/ID rises from about 9 to 16 to 21.5, and its gds/ID stays at 0.05 /V to 0.075 /V. The 100 um2 device matches better than the 160 um2 lvt one (0.59 mV against 0.86 mV sigma(VT) each), and 3 sigma of `iout_up` over 50 samples at ss_cold fell from 0.995% to 0.781%.
 
 `signoff run signoff/corners.toml` then met every row at all 17 corners (schematic with the extracted `up_core`): the worst `iout_up` error is 0.0051% (fs, 85 C, 1.62 V), the worst sunk error 0.0018%, the worst divided-pair compliance error 0.085% (ss, 85 C, 1.98 V), loop gains 36.7 dB to 47.6 dB, phase margins 62.7 deg to 90.0 deg, and `wake_pd` 2.14 us at worst. The `dc` bench prints each amplifier's margins as `sat_*_mv`, and the project's own rows hold them to 50 mV and the loop gains to 26 dB at every corner of the grid.
