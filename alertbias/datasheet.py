@@ -3,7 +3,6 @@
 import argparse
 import csv
 import json
-import math
 import os
 import re
 import sys
@@ -13,7 +12,7 @@ import numpy as np
 
 from alertbias import figures, post, record
 from model import catalogue
-from alertbias.measure import MeasurementError
+from alertbias.measure import MeasurementError, finite
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -168,13 +167,7 @@ def read_csv(path, columns):
 
 
 def to_number(text, path, line_number, name):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise DatasheetError(f"{path}:{line_number}: {name} is not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{path}:{line_number}: {name} is {text}")
-    return value
+    return finite(text, f"{path}:{line_number}: {name}", DatasheetError)
 
 
 def comment_value(comments, key, path):

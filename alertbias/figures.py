@@ -1,11 +1,10 @@
 """Figures printed by the benches"""
 
 import csv
-import math
 import re
 from pathlib import Path
 
-from alertbias.measure import MeasurementError
+from alertbias.measure import MeasurementError, finite
 
 # A bench prints each figure on a line of its own as "name = number"
 FIGURE_LINE = re.compile(r"^(\w+)\s*=(.*)$")
@@ -19,12 +18,7 @@ def parse(text, source="log"):
         if not match:
             continue
         name, value = match.group(1), match.group(2).strip()
-        try:
-            figure = float(value)
-        except ValueError:
-            raise MeasurementError(f"{source}:{number}: {name} is not a number: {value!r}") from None
-        if not math.isfinite(figure):
-            raise MeasurementError(f"{source}:{number}: {name} is {value}")
+        figure = finite(value, f"{source}:{number}: {name}")
         if name in found:
             raise MeasurementError(f"{source}:{number}: {name} is printed twice")
         found[name] = figure

@@ -1,10 +1,9 @@
 """Saturation headroom of the loop amplifiers"""
 
-import math
 import re
 from pathlib import Path
 
-from alertbias.measure import MeasurementError
+from alertbias.measure import MeasurementError, finite
 
 # the dc bench writes its device listing here, out of run.log, because its
 # "model = ..." lines would read as a figure that is not a number
@@ -86,13 +85,7 @@ def read_show(text):
             raise MeasurementError(f"line {number} is not part of a device listing: {line.strip()!r}")
         name, text_value = value.group(1).lower(), value.group(2)
         if name in ("vds", "vdsat"):
-            try:
-                number_value = float(text_value)
-            except ValueError:
-                raise MeasurementError(f"line {number}: {name} of {current} is not a number: {text_value!r}") from None
-            if not math.isfinite(number_value):
-                raise MeasurementError(f"line {number}: {name} of {current} is {text_value}")
-            devices[current][name] = number_value
+            devices[current][name] = finite(text_value, f"line {number}: {name} of {current}")
     if not devices:
         raise MeasurementError("the listing holds no device")
     return devices

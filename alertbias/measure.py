@@ -1,10 +1,23 @@
 """Figures from simulator waveforms"""
 
+import math
+
 import numpy as np
 
 
 class MeasurementError(ValueError):
     pass
+
+
+def finite(text, where, error=MeasurementError):
+    """A printed figure as a float; where names it in the message of a text that is no finite number."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise error(f"{where} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise error(f"{where} is {text}")
+    return value
 
 
 def _checked(*arrays):

@@ -5,14 +5,13 @@ import csv
 import datetime
 import io
 import json
-import math
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 from alertbias import figures, mismatch
-from alertbias.measure import MeasurementError
+from alertbias.measure import MeasurementError, finite
 
 ROOT = Path(__file__).resolve().parent.parent
 VERDICTS = {"PASS": 0, "OPEN": 0, "FAIL": 1}
@@ -356,12 +355,7 @@ def least_headroom(path, corners, count=2):
             continue
         if row.get("corner") not in corners:
             raise MeasurementError(f"{path}: {row['figure']} at unknown corner {row.get('corner')!r}")
-        try:
-            value = float(row["value"])
-        except (TypeError, ValueError):
-            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']!r}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}: {row['figure']} at {row['corner']} is {row['value']}")
+        value = finite(row["value"], f"{path}: {row['figure']} at {row['corner']}")
         found.setdefault(row["corner"], []).append((row["figure"], value))
     if not found:
         raise MeasurementError(f"{path} holds no headroom rows ({', '.join(HEADROOM_ROWS)}), so no corner "
