@@ -200,7 +200,9 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
      - The same repair. The down loop regulates again there, and the
        divided pair follows its drain.
      - the project's rows compliance_5u and compliance_2u5 at all 17 corners:
-       0.082% at fs, 85 C, 1.62 V and 0.085% at worst (ss, 85 C, 1.98 V).
+       0.082% at fs, 85 C, 1.62 V and 0.085% at worst (ss, 85 C, 1.98 V),
+       ``signoff run signoff/corners.toml``, schematic with the extracted
+       ``up_core``.
    * - 15
      - Asleep after a real ``pd`` edge, ``iout_up`` sourced 77 nA at
        ``ff_hot`` and 0.30 uA at fs, 85 C, because the sleep tie held
@@ -217,7 +219,8 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        ``leak_*_na``, and the project's rows leak_up, leak_dn, leak_5u and
        leak_2u5 hold each output under 10 nA at every corner: 0.049 nA at
        worst on ``iout_up`` and 3.44 nA on ``iout_dn`` (sf, 85 C, 1.62 V).
-       Row sleep_current reads 0.131 uA at ``ff_hot``.
+       Row sleep_current reads 0.131 uA at ``ff_hot`` (``signoff run
+       signoff/corners.toml``, schematic with the extracted ``up_core``).
    * - 16
      - The locked model agreement bound of 0.05 pp is eight times the
        transistors' own largest ``iout_up`` error at tt, so a model that

@@ -2,7 +2,7 @@
 
 ## What failed
 
-Asleep after a real `pd` edge, `iout_up` sourced 77 nA at ff_hot (0.77% of full scale) and 0.30 uA at fs, 85 C, where the `macro` bench counted only 3 good outputs and the locked `function` row failed. The sunk outputs stayed under 3.5 nA.
+Asleep after a real `pd` edge, `iout_up` sourced 77 nA at ff_hot (0.77% of full scale) and 0.30 uA at fs, 85 C (`sleep` bench with a `pd` edge, `signoff sim signoff/corners.toml sleep`, schematic with the extracted `up_core`), where the `macro` bench counted only 3 good outputs and the locked `function` row failed. The sunk outputs stayed under 3.5 nA.
 
 ## Cause
 
@@ -10,7 +10,7 @@ In sleep the output cascodes' gate `gc_up` is pulled to `vdd`, and the sleep tie
 
 ## Fix
 
-The sleep tie now joins `vd_up` to the top of the start-up leg (`leg_top`, a new port of `up_core` and `pd_startup`) instead of `vgp`. The leg's switch holds that node 0.5 V to 0.7 V below `vgp`, so `vd_up` rests 0.48 V to 0.69 V below `vdd` and every cascode is cut. The mirror units' sleep current now enters the leg at its top instead of at `vgp`, and the leg's length still sets the total, so the sleep supply current fell from 0.207 uA to 0.131 uA at ff_hot. A tie to `vss` or `vgn` would also cut the cascodes, but the mirror units would then draw their own 0.1 uA beside the leg's.
+The sleep tie now joins `vd_up` to the top of the start-up leg (`leg_top`, a new port of `up_core` and `pd_startup`) instead of `vgp`. The leg's switch holds that node 0.5 V to 0.7 V below `vgp`, so `vd_up` rests 0.48 V to 0.69 V below `vdd` and every cascode is cut. The mirror units' sleep current now enters the leg at its top instead of at `vgp`, and the leg's length still sets the total, so the sleep supply current fell from 0.207 uA to 0.131 uA at ff_hot (row sleep_current, `signoff run signoff/alertbias.toml` before and after, schematic with the extracted `up_core`). A tie to `vss` or `vgn` would also cut the cascodes, but the mirror units would then draw their own 0.1 uA beside the leg's.
 
 The cascode stays as it is. A standard-threshold or longer cascode would need more VSG awake, which the up amplifier cannot reach at sf, -40 C, 1.62 V.
 
