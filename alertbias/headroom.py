@@ -17,6 +17,7 @@ AMPLIFIERS = {
     "up": ("up_core", "xbench.xdut.xup.xcore", "nfet", "utail", "pfet", ("udiode", "ga_up")),
     "feed": ("up_feed", "xbench.xdut.xup.xfeed", "pfet", "ftail", "nfet", ("fdiode", "ga_feed")),
     "dn": ("dn_loop", "xbench.xdut.xdnloop", "pfet", "tail", "nfet", ("mirror", "ga_dn")),
+    "trim": ("trim_loop", "xbench.xdut.xtrim.xloop", "pfet", "tail", "nfet", ("mirror", "ga_trim")),
 }
 
 MOS_MODEL = re.compile(r"^sky130_fd_pr__([np]fet)_\w+$")

@@ -195,3 +195,60 @@ def single_edge(time, signal, level, rising):
         kind = "rising" if rising else "falling"
         raise MeasurementError(f"expected one {kind} edge through {level}, found {len(edges)}")
     return edges[0]
+
+
+def pulses(time, signal, level):
+    """Rising and falling edge of every high pulse, as (rise, fall) pairs."""
+    rises = edge_times(time, signal, level, rising=True)
+    falls = edge_times(time, signal, level, rising=False)
+    if np.asarray(signal, dtype=float)[0] > level:
+        raise MeasurementError(f"signal starts above {level}, so its first pulse has no rising edge")
+    if len(rises) != len(falls):
+        raise MeasurementError(f"{len(rises)} rising and {len(falls)} falling edges through {level}")
+    return list(zip(rises, falls))
+
+
+def interval_mean(time, signal, begin, end):
+    """Mean of `signal` from `begin` to `end`, with both ends interpolated."""
+    time, signal = _checked(time, signal)
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time is not increasing")
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasurementError("averaging window lies outside the waveform")
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, signal)], signal[inside], [np.interp(end, time, signal)]))
+    return float(np.trapezoid(values, points) / (end - begin))
+
+
+def whole_periods(time, clock, begin, end, level, least=2):
+    """First and last rising clock edge inside `begin` to `end`, and the periods between them."""
+    edges = [edge for edge in edge_times(time, clock, level, rising=True) if begin <= edge <= end]
+    if len(edges) - 1 < least:
+        raise MeasurementError(f"{max(len(edges) - 1, 0)} whole clock periods from {begin * 1e6:.4f} us "
+                               f"to {end * 1e6:.4f} us, fewer than {least}")
+    return edges[0], edges[-1], len(edges) - 1
+
+
+def settle_within(time, signal, start, stop, final, tolerance):
+    """Time from `start` until `signal` stays within `tolerance` (absolute) of `final`, up to `stop`."""
+    time, signal = _checked(time, signal)
+    if not tolerance > 0:
+        raise MeasurementError("tolerance must be positive")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError("settling window lies outside the waveform")
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    first = max(int(np.searchsorted(time, start, side="right")) - 1, 0)
+    last = int(np.searchsorted(time, stop, side="right"))
+    return settle_time(time[first:last], signal[first:last], start, band=tolerance / abs(final), final=final)
+
+
+def largest_change(time, signal, begin, end, reference):
+    """Largest |signal - reference| from `begin` to `end`, both ends included."""
+    time, signal = _checked(time, signal)
+    if not time[0] <= begin < end <= time[-1]:
+        raise MeasurementError("window lies outside the waveform")
+    inside = signal[(time > begin) & (time < end)]
+    values = np.concatenate(([np.interp(begin, time, signal)], inside, [np.interp(end, time, signal)]))
+    return float(np.max(np.abs(values - reference)))

@@ -1,6 +1,7 @@
 alertbias output compliance
 
 .include ../cir/up_mirror.sp
+.include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
 

@@ -8,6 +8,7 @@ alertbias up path with the drawn up core
 .include ../cir/pd_startup.sp
 
 .include ../cir/up_mirror.sp
+.include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
 

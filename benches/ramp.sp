@@ -1,6 +1,7 @@
 alertbias supply ramp start-up
 
 .include ../cir/up_mirror.sp
+.include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
 

@@ -1,6 +1,7 @@
 alertbias wake-up from power-down
 
 .include ../cir/up_mirror.sp
+.include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
 

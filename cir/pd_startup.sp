@@ -1,6 +1,6 @@
 * alertbias power-down and start-up
 
-.subckt pd_startup vdd vss vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top
+.subckt pd_startup vdd vss vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top gc_trim clk clk_gated
 
 * pd buffer
 * L=1 on both devices, nfet_01v8 L=1 table at ff_hot: 2.9 pA/um off at VGS 0,
@@ -15,6 +15,7 @@ xbuf2n sleep pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 * from 0.8 V (nfet_01v8 L=1 table: 89 uA/um at ff_hot, 125 uA/um at ss_cold)
 xshfeed gc_feed sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xshdn gc_dn sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshtrim gc_trim sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate and tail bias shunts
 * standard-VT pfet_01v8, which leaks under 1 fA/um at ff_hot where lvt leaks 0.9 nA/um
@@ -37,11 +38,23 @@ xleg2 leg_1 vgn leg_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xleg3 leg_2 vgn leg_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleg4 leg_3 vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* clock stop, NOR of clk and sleep
+* The sleep device is the PMOS next to vdd, so in sleep clk_gated is held low and a clock
+* toggling at the pin moves only the gates and the node between the two PMOS, never a node
+* charged from vdd. Awake clk_gated is clk inverted, and the logic inverts it back.
+* L=0.5 keeps each device's off leakage at ff_hot in the pA range; the PMOS stack is twice
+* as wide so the edges into the logic's clock inverter stay near 0.2 ns.
+xclkp_sleep clk_mid sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclkp_clk clk_gated clk clk_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclkn_clk clk_gated clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkn_sleep clk_gated sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
 cwsleep sleep vss 8f
 cwtop leg_top vss 3f
 cwleg1 leg_1 vss 1f
 cwleg2 leg_2 vss 1f
 cwleg3 leg_3 vss 1f
+cwclk clk_mid vss 1f
 
 .ends pd_startup

@@ -11,7 +11,8 @@ CASE = Path(__file__).parent / "cases" / "headroom"
 # least |VDS| - vdsat of each group in the case, in mV
 EXPECTED = {("up", "pair"): (440.0, "x14", 2), ("up", "load"): (130.0, "x25", 4),
             ("feed", "pair"): (320.0, "xpair_feed", 2), ("feed", "load"): (510.0, "xload_ref", 2),
-            ("dn", "pair"): (270.0, "xin_sense", 2), ("dn", "load"): (540.0, "xload_diode", 2)}
+            ("dn", "pair"): (270.0, "xin_sense", 2), ("dn", "load"): (540.0, "xload_diode", 2),
+            ("trim", "pair"): (240.0, "xpair_trim", 2), ("trim", "load"): (520.0, "xmirror_in", 2)}
 
 
 def texts():
@@ -139,11 +140,19 @@ def test_group_without_device_fails():
         headroom.margins(cells, show)
 
 
-def test_missing_block_fails():
+@pytest.mark.parametrize("block", ["dn_loop", "trim_loop"])
+def test_missing_block_fails(block):
     cells, show = texts()
-    start, end = cells.index(".subckt dn_loop"), cells.index(".ends dn_loop")
-    with pytest.raises(MeasurementError, match="no subcircuit dn_loop"):
-        headroom.margins(cells[:start] + cells[end + len(".ends dn_loop"):], show)
+    start, end = cells.index(f".subckt {block}"), cells.index(f".ends {block}")
+    with pytest.raises(MeasurementError, match=f"no subcircuit {block}"):
+        headroom.margins(cells[:start] + cells[end + len(f".ends {block}"):], show)
+
+
+def test_trim_output_side_sets_the_load_margin():
+    # the output finger's VDS drawn below the diode's, so the least load margin moves to it
+    cells, show = texts()
+    show = set_value(show, "xbench.xdut.xtrim.xloop.xmirror_out", "vds", "-0.6")
+    assert headroom.margins(cells, show)[("trim", "load")][:2] == (pytest.approx(350.0, rel=1e-9), "xmirror_out")
 
 
 def test_device_missing_from_listing_fails():

@@ -15,13 +15,13 @@ def write_table(path, columns):
     np.savetxt(path, data, header=" ".join(names), comments="")
 
 
-def wake_columns(tau_up=0.3e-6, tau_two=0.6e-6, release=5e-6):
+def wake_columns(tau_up=0.3e-6, tau_two=0.6e-6, release=5e-6, tau_trim=0.25e-6):
     time = np.linspace(0, 15e-6, 15001)
     pd = np.where(time < release, 1.8, 0.0)
     step = lambda tau: np.where(time < release, 0.0, 1 - np.exp(-(time - release) / tau))
     return {"time": time, "vdd": np.full_like(time, 1.8), "pd": pd, "iref": np.full_like(time, 10e-6),
             "up": 10e-6 * step(tau_up), "dn": 10e-6 * step(0.2e-6),
-            "five": 5e-6 * step(0.2e-6), "two": 2.5e-6 * step(tau_two)}
+            "five": 5e-6 * step(0.2e-6), "two": 2.5e-6 * step(tau_two), "trim": 10e-6 * step(tau_trim)}
 
 
 def test_wake_figure(tmp_path, capsys):
@@ -31,6 +31,20 @@ def test_wake_figure(tmp_path, capsys):
     settle = float(out.split("t_settle_us = ")[1].split()[0])
     # the 2.5 uA output is slowest: 0.6 us x ln(200) after the release at 5 us
     assert settle == pytest.approx(0.6 * np.log(200), rel=0.02)
+
+
+@pytest.mark.parametrize("bench", ["wake", "ramp"])
+def test_wake_and_ramp_include_the_trim_output(tmp_path, capsys, bench):
+    columns = wake_columns(tau_trim=0.8e-6)
+    if bench == "ramp":
+        columns["vdd"] = np.where(columns["time"] < 5e-6, 1.8 * columns["time"] / 5e-6, 1.8)
+        columns["pd"] = np.zeros_like(columns["time"])
+    write_table(tmp_path / f"{bench}.txt", columns)
+    assert post.main([bench, "--dir", str(tmp_path)]) == 0
+    assert printed(capsys.readouterr().out, "t_settle_us") == pytest.approx(0.8 * np.log(200), rel=0.02)
+    del columns["trim"]
+    write_table(tmp_path / f"{bench}.txt", columns)
+    assert post.main([bench, "--dir", str(tmp_path)]) == 1
 
 
 def test_ramp_starts_at_end_of_supply_ramp(tmp_path, capsys):
@@ -46,22 +60,31 @@ def test_ramp_starts_at_end_of_supply_ramp(tmp_path, capsys):
 
 
 def test_macro_counts_outputs(tmp_path, capsys):
-    time = np.linspace(0, 45e-6, 4501)
+    columns = macro_columns()
+    time = columns["time"]
     asleep = (time > 10e-6) & (time < 30e-6)
-    columns = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(asleep, 1.8, 0.0),
-               "iref": np.full_like(time, 10e-6)}
-    for name, share in post.SHARES.items():
-        columns[name] = np.where(asleep, 0.0, share * 10e-6)
     # the 5 uA output leaks 2% of its share in sleep, and the 2.5 uA output is 3% low awake
     columns["five"] = np.where(asleep, 0.1e-6, 5e-6)
     columns["two"] = np.where(asleep, 0.0, 2.425e-6)
     write_table(tmp_path / "macro.txt", columns)
     assert post.main(["macro", "--dir", str(tmp_path)]) == 0
-    assert "outputs_ok = 2" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "outputs_ok = 2" in out
+    assert printed(out, "trim_checks") == 5
+    assert printed(out, "trim_ok") == 5
 
 
-def macro_columns(asleep_currents=None, awake_scale=None):
-    """Outputs at their share when awake and off in sleep, unless given."""
+# trim writes as (we rises, code); each pulse lasts 0.1 us and the bench sleeps from 10 us to 30 us
+MACRO_WRITES = ((1e-6, 20), (5e-6, 5), (35e-6, 31))
+
+
+def macro_columns(asleep_currents=None, awake_scale=None, trim=None):
+    """Outputs at their share when awake and off in sleep, unless given.
+
+    The trim output follows MACRO_WRITES unless its segments are given as
+    (start, current) pairs. The code pins carry each code only around its
+    pulse's middle and a stray 7 from its falling edge on.
+    """
     time = np.linspace(0, 45e-6, 4501)
     asleep = (time > 10e-6) & (time < 30e-6)
     columns = {"time": time, "vdd": np.full_like(time, 1.8), "pd": np.where(asleep, 1.8, 0.0),
@@ -70,7 +93,77 @@ def macro_columns(asleep_currents=None, awake_scale=None):
         leak = (asleep_currents or {}).get(name, 0.0)
         scale = (awake_scale or {}).get(name, 1.0)
         columns[name] = np.where(asleep, leak, scale * share * 10e-6)
+    we = np.zeros_like(time)
+    code = np.full_like(time, 12.0)
+    for rise, value in MACRO_WRITES:
+        we[(time >= rise - 1e-12) & (time <= rise + 0.1e-6 + 1e-12)] = 1.8
+        code[time >= rise - 0.05e-6] = value
+        code[time >= rise + 0.1e-6 - 1e-12] = 7
+    columns["we"], columns["code"] = we, code
+    share = lambda value: (4 + value) / 16 * 10e-6
+    if trim is None:
+        trim = [(0.0, share(12)), (1.1e-6, share(20)), (5.1e-6, share(5)), (10e-6, 0.0),
+                (30e-6, share(5)), (35.1e-6, share(31))]
+    columns["trim"] = np.zeros_like(time)
+    for start, current in trim:
+        columns["trim"][time >= start - 1e-12] = current
     return columns
+
+
+def trim_segments(**changes):
+    """The trim output of macro_columns with some of its segments changed, by name."""
+    share = lambda value: (4 + value) / 16 * 10e-6
+    segments = {"reset": (0.0, share(12)), "first": (1.1e-6, share(20)), "last": (5.1e-6, share(5)),
+                "asleep": (10e-6, 0.0), "held": (30e-6, share(5)), "after": (35.1e-6, share(31))}
+    for name, current in changes.items():
+        segments[name] = (segments[name][0], current)
+    return list(segments.values())
+
+
+@pytest.mark.parametrize("changes, passed", [
+    ({}, 5),
+    # the first write 0.9% high passes, 1.1% high or low fails
+    ({"first": 1.009 * 15e-6}, 5), ({"first": 1.011 * 15e-6}, 4), ({"first": 0.989 * 15e-6}, 4),
+    # the current of code 20 without the offset of four LSB
+    ({"first": 20 / 16 * 10e-6}, 4),
+    # 0.1% of code 5's 5.625 uA is 5.6 nA
+    ({"asleep": 5e-9}, 5), ({"asleep": 6e-9}, 4), ({"asleep": -6e-9}, 4),
+    # wake back at the reset code, not the held code 5
+    ({"held": 10e-6}, 4),
+    ({"held": 10e-6, "asleep": 1e-7}, 3),
+])
+def test_macro_trim_checks(changes, passed):
+    print(f"trim changed at {changes}")
+    assert post.trim_checks(macro_columns(trim=trim_segments(**changes))) == (5, passed)
+
+
+def test_macro_trim_reads_the_code_at_the_pulse_middle():
+    # the pins carry each code only between 30 ns and 70 ns into its pulse, and a stray 7 elsewhere
+    columns = macro_columns()
+    time = columns["time"]
+    columns["code"] = np.full_like(time, 7.0)
+    for rise, value in MACRO_WRITES:
+        columns["code"][(time > rise + 0.03e-6) & (time < rise + 0.07e-6)] = value
+    assert post.trim_checks(columns) == (5, 5)
+    columns = macro_columns()
+    columns["code"][(columns["time"] > 1.02e-6) & (columns["time"] < 1.08e-6)] = 20.5
+    with pytest.raises(measure.MeasurementError, match="not a code"):
+        post.trim_checks(columns)
+
+
+def test_macro_trim_fails_without_writes_or_with_a_write_in_sleep(tmp_path):
+    columns = macro_columns()
+    columns["we"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasurementError, match="no write"):
+        post.trim_checks(columns)
+    columns = macro_columns()
+    columns["we"][(columns["time"] >= 20e-6) & (columns["time"] <= 20.1e-6)] = 1.8
+    with pytest.raises(measure.MeasurementError, match="in sleep"):
+        post.trim_checks(columns)
+    columns = macro_columns()
+    del columns["code"]
+    write_table(tmp_path / "macro.txt", columns)
+    assert post.main(["macro", "--dir", str(tmp_path)]) == 1
 
 
 @pytest.mark.parametrize("first, last", [("up", "two"), ("two", "up")])
@@ -136,7 +229,8 @@ def two_pole_margin(gain, pole1, pole2):
     return unity, 180 - math.degrees(math.atan(unity / pole1) + math.atan(unity / pole2))
 
 
-LOOP_CASES = {"up": (3000, 1e3, 1e7), "feed": (1000, 2e3, 2e6), "dn": (300, 5e3, 3e6)}
+LOOP_CASES = {"up": (3000, 1e3, 1e7), "feed": (1000, 2e3, 2e6), "dn": (300, 5e3, 3e6),
+              "trim": (600, 3e3, 5e6)}
 
 
 def write_stab(path, frequency, swap=None):
@@ -202,7 +296,7 @@ def test_tian_missing_column_fails(tmp_path):
     write_stab(tmp_path / "stab.txt", frequency)
     text = (tmp_path / "stab.txt").read_text().splitlines()
     header = text[0].split()
-    drop = header.index("ic_dn_im")
+    drop = header.index("ic_trim_im")
     rows = [" ".join(field for index, field in enumerate(line.split()) if index != drop) for line in text]
     (tmp_path / "stab.txt").write_text("\n".join(rows) + "\n")
     assert post.main(["stab", "--dir", str(tmp_path)]) == 1

@@ -37,3 +37,12 @@ xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.8
 xload_out ga_dn mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xcomp ga_dn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends dn_loop
+
+.subckt trim_loop vdd vss vbp vtrim_ref vd_trim ga_trim
+xtail tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpair_ref mirror vtrim_ref tail tail sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xpair_trim ga_trim vd_trim tail tail sky130_fd_pr__pfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xmirror_in mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_out ga_trim mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcomp ga_trim vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends trim_loop
