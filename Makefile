@@ -34,20 +34,20 @@ build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v alertbias/gates.py
 tables: setup
 	$(PYTHON) -m alertbias.gmid
 
-sim-typ: setup layout
+sim-typ: setup layout rtl
 	signoff sim signoff/alertbias.toml dc --corner tt --samples 0 -j 2 --out build/sim-typ/dc
 	signoff sim signoff/alertbias.toml wake --corner tt --samples 0 -j 2 --out build/sim-typ/wake
 	$(PYTHON) -m alertbias.typical build/sim-typ
 
 # these record failures too, and stop only when the run cannot be made or read
-corners: setup layout
+corners: setup layout rtl
 	$(PYTHON) -m alertbias.record corners
 
-mc-lowv: setup layout
+mc-lowv: setup layout rtl
 	$(PYTHON) -m alertbias.record mc-lowv
 
 # mismatch at the two corners of doc/results/corners.csv with the least amplifier headroom
-mc-grid: setup layout
+mc-grid: setup layout rtl
 	$(PYTHON) -m alertbias.record mc-grid
 
 layout: setup
@@ -57,10 +57,10 @@ extract: layout
 	signoff extract signoff/up_core.toml up_core
 
 # model against the transistors at tt, ss_cold and ff_hot
-model: setup layout
+model: setup layout rtl
 	$(PYTHON) -m model.record
 
-signoff: setup layout
+signoff: setup layout rtl
 	signoff run signoff/alertbias.toml
 	signoff run signoff/up_core.toml
 	signoff run signoff/corners.toml
