@@ -19,7 +19,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 OUTPUTS = ("up", "dn", "5u", "2u5")
 PINS = {"up": "iout_up", "dn": "iout_dn", "5u": "iout_5u", "2u5": "iout_2u5"}
 WAVE_COLUMNS = {"up": "up", "dn": "dn", "5u": "five", "2u5": "two"}
-LOOP_NAMES = {"up": "up loop", "feed": "feed loop", "dn": "down loop"}
+LOOP_NAMES = {"up": "up loop", "feed": "feed loop", "dn": "down loop", "trim": "trim loop"}
 
 MACRO_RUN = "signoff run signoff/alertbias.toml"
 CORE_RUN = "signoff run signoff/up_core.toml"
@@ -72,6 +72,35 @@ MACRO_ROWS = [
     ("model_agreement", "Model against transistors, iout_up error over the supply sweep at tt"),
     ("model_tracking", "Model against transistors, iout_up error over the supply sweep, share of its own bound"),
 ]
+TRIM_ROWS = [
+    ("error_trim", "Systematic error of iout_trim at the reset code 12"),
+    ("supply_trim", "Change of iout_trim at code 12 from 1.62 V to 1.98 V"),
+    ("phase_margin_trim", "Phase margin of the trim loop"),
+    ("loop_gain_trim", "DC loop gain of the trim loop"),
+    ("sat_trim_pair", "Saturation headroom of the trim loop amplifier's input pair"),
+    ("sat_trim_load", "Saturation headroom of the trim loop amplifier's load"),
+    ("compliance_point_trim", "Distance of iout_trim from vss at its load"),
+    ("compliance_trim", "Error of iout_trim at code 31 from 0.45 V to 1 V above vss"),
+    ("dnl_trim", "DNL against the ideal transfer, largest magnitude"),
+    ("inl_trim", "INL against the ideal transfer, largest magnitude"),
+    ("half_trim", "Error of the half stack against half a unit"),
+    ("quarter_trim", "Error of the quarter stack against a quarter of a unit"),
+    ("monotonic_trim", "Codes whose current falls"),
+    ("mismatch_dnl_trim", "DNL, 3 sigma of 50 mismatch samples"),
+    ("mismatch_inl_trim", "INL, 3 sigma of 50 mismatch samples"),
+    ("mismatch_monotonic_trim", "Codes whose current falls, any of 50 mismatch samples"),
+    ("settle_trim_up", "Settling to 0.5 LSB after a write from code 0 to 31"),
+    ("settle_trim_down", "Settling to 0.5 LSB after a write from code 31 to 0"),
+    ("settle_trim_mid", "Settling to 0.5 LSB after a write from code 15 to 16"),
+    ("kick_trim_up", "Change of iout_up within 2 us of a full-scale write"),
+    ("kick_trim_dn", "Change of iout_dn within 2 us of a full-scale write"),
+    ("kick_trim_5u", "Change of iout_5u within 2 us of a full-scale write"),
+    ("kick_trim_2u5", "Change of iout_2u5 within 2 us of a full-scale write"),
+    ("leak_trim", "Current of iout_trim asleep, codes 0, 12 and 31"),
+    ("trim_sequence", "Codes through the logic outside 1% of their share in the macro run"),
+    ("logic_bench", "Failures of the trim logic's self-checking bench"),
+    ("logic_reset", "Unknown or floating outputs of the trim logic after reset"),
+]
 CORE_ROWS = [
     ("error_up_extracted", "Systematic error of iout_up, up path with the extracted up_core"),
     ("source_wiring", "Error of iout_up from unequal source wiring of up_core"),
@@ -83,9 +112,10 @@ OPEN_ROWS = [
 # rows that the datasheet shows under another name
 SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
                    "error_dn_stretch": "error_dn", "error_5u_stretch": "error_5u",
-                   "error_2u5_stretch": "error_2u5"}
+                   "error_2u5_stretch": "error_2u5", "error_trim_stretch": "error_trim"}
 # rows that a run may lack while they stand in the pending list
-OPTIONAL_ROWS = {"model_agreement"}
+OPTIONAL_ROWS = {"model_agreement", "flow_violations", "setup_slack_slow", "setup_slack_fast",
+                 "hold_slack_slow", "hold_slack_fast"}
 MODEL_ROWS = {"model_agreement", "model_tracking"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
 
@@ -344,7 +374,7 @@ def bench_folder(out, bench, corner):
 def read_waves(out):
     """Wake, ramp, loop and compliance tables of the three corners."""
     waves = {"wake": {}, "ramp": {}, "stab": {}, "loops": {}, "compliance": {}}
-    columns = ["time", "vdd", "pd", *post.OUTPUTS]
+    columns = ["time", "vdd", "pd", *post.SETTLING]
     for corner in CORNERS:
         for bench in ("wake", "ramp"):
             folder = bench_folder(out, bench, corner)
@@ -513,7 +543,8 @@ def stale_note(check):
 
 def check_rows(run, catalogue, path):
     """Every row of a run must have its place in the datasheet."""
-    known = {name for name, _ in catalogue} | set(SHOWN_ELSEWHERE) | {name for name, _ in OPEN_ROWS}
+    known = ({name for name, _ in catalogue} | set(SHOWN_ELSEWHERE) | {name for name, _ in OPEN_ROWS}
+             | OPTIONAL_ROWS)
     for name, _ in run["values"]:
         if name not in known:
             raise DatasheetError(f"{path} holds row {name}, which the datasheet does not place")
@@ -792,7 +823,7 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     macro_out, core_out = build / "alertbias", build / "up_core"
     macro = read_signoff(macro_out)
     core = read_signoff(core_out)
-    check_rows(macro, MACRO_ROWS, macro["path"])
+    check_rows(macro, MACRO_ROWS + TRIM_ROWS, macro["path"])
     check_rows(core, CORE_ROWS, core["path"])
     extracted = figures.extracted_cells(macro_out)
     macro_source = source_label("schematic", extracted)
@@ -987,6 +1018,21 @@ def document(data):
     lines += grid_lines(corners_record, [row for row in MACRO_ROWS if row[0] not in MODEL_ROWS]
                             + OPEN_ROWS, specs, macro, checks["corners"])
     lines += stale_note(checks["corners"])
+
+    # trim DAC
+    lines += [
+        "",
+        "## Trim DAC",
+        "",
+        "`iout_trim` sinks (4 + code) x Iref / 16, from 2.5 uA at code 0 to 21.875 uA at code 31 in steps of "
+        "0.625 uA (one LSB), and 10 uA at the reset code 12. The code is written through `trim_code` and "
+        "`trim_we` on a rising edge of `clk` and is held through sleep. The rows below come from the same "
+        "sign-off run as the table above.",
+        "",
+        "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    lines += signoff_lines(macro, TRIM_ROWS, specs, data["extracted"], MACRO_RUN)
 
     # power-down and wake-up
     wake = {corner: number(waves["wake"][corner][2] * 1e6) for corner in CORNERS}

@@ -389,6 +389,7 @@ def main(argv=None):
             checked, passed = trim_checks(table)
             print(f"trim_checks = {checked}")
             print(f"trim_ok = {passed}")
+            print(f"trim_wrong = {checked - passed}")
         elif args.bench == "compliance":
             sweeps = [read_table(folder / f"compliance_{source}", ["iref", *OUTPUTS, "trim"])
                       for source in ("vup", "vdn", "v5u", "v2u5", "vtrim")]

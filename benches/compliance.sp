@@ -4,31 +4,39 @@ alertbias output compliance
 .include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
+.include trim_static.sp
 
 * supply and reference
 vdd vdd 0 {vdd}
 xsource vdd iref_source reference_source
 viref iref_source iref 0
 
-* awake
+* awake, out of reset, code 31 on the pins
 vpd pd_drive 0 0
 rpd pd_drive pd 1k
+vclk clk 0 0
+vrst rst_n 0 {vdd}
+vwe trim_we 0 0
+vcode code 0 31
+xpins vdd code code0 code1 code2 code3 code4 code_pins
 
 * outputs held by bench sources, each swept in turn
-xdut vdd 0 iref pd out_up out_dn out_5u out_2u5 alertbias
+xdut vdd 0 iref pd out_up out_dn out_5u out_2u5 clk rst_n trim_we code0 code1 code2 code3 code4 out_trim alertbias
 vup vdd out_up 0.45
 vdn out_dn 0 0.45
 v5u out_5u 0 0.45
 v2u5 out_2u5 0 0.45
+vtrim out_trim 0 0.45
 
 * second macro with iout_dn left open and the divided pair at 1 V
 xsource_open vdd iref_open_source reference_source
 viref_open iref_open_source iref_open 0
-xopen vdd 0 iref_open pd open_up open_dn open_5u open_2u5 alertbias
+xopen vdd 0 iref_open pd open_up open_dn open_5u open_2u5 clk rst_n trim_we code0 code1 code2 code3 code4 open_trim alertbias
 vup_open vdd open_up 0.45
 copen_dn open_dn 0 2p
 v5u_open open_5u 0 1
 v2u5_open open_2u5 0 1
+vtrim_open open_trim 0 0.45
 
 .control
 set num_threads=1
@@ -43,14 +51,15 @@ echo "open_dn_2u5_pct = $&open_2u5"
 * sweep each output from its compliance point to 1 V from its rail
 set wr_singlescale
 set wr_vecnames
-foreach source vup vdn v5u v2u5
+foreach source vup vdn v5u v2u5 vtrim
   dc $source 0.45 1.0 0.05
   let iref = i(viref)
   let up = -i(vup)
   let dn = -i(vdn)
   let five = -i(v5u)
   let two = -i(v2u5)
-  wrdata compliance_$source iref up dn five two
+  let trim = -i(vtrim)
+  wrdata compliance_$source iref up dn five two trim
 end
 .endc
 .end

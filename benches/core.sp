@@ -6,19 +6,28 @@ alertbias up path with the drawn up core
 .include ../cir/dn_loop.sp
 .include ../cir/div_array.sp
 .include ../cir/pd_startup.sp
+.include ../cir/trim_array.sp
+.include ../cir/trim_loop.sp
+.include ../cir/trim_drive.sp
 
 .include ../cir/up_mirror.sp
 .include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
+.include trim_static.sp
 
 * supply
 vdd vdd 0 {vdd}
 
-* awake
+* awake, out of reset, code 12 on the pins
 vpd pd_drive 0 0
+vclk clk_drive 0 0
+vrst rst_drive 0 {vdd}
+vwe we_drive 0 0
+vcode code 0 12
+xpins vdd code code0 code1 code2 code3 code4 code_pins
 
-xbench vdd pd_drive loaded_macro
+xbench vdd pd_drive clk_drive rst_drive we_drive code0 code1 code2 code3 code4 loaded_macro
 
 .control
 set num_threads=1

@@ -4,14 +4,20 @@ alertbias sourced output noise
 .include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
 .include fixture.sp
+.include trim_static.sp
 
 * supply
 vdd vdd 0 {vdd}
 
-* awake
+* awake, out of reset, code 12 on the pins
 vpd pd_drive 0 0
+vclk clk_drive 0 0
+vrst rst_drive 0 {vdd}
+vwe we_drive 0 0
+vcode code 0 12
+xpins vdd code code0 code1 code2 code3 code4 code_pins
 
-xbench vdd pd_drive loaded_macro
+xbench vdd pd_drive clk_drive rst_drive we_drive code0 code1 code2 code3 code4 loaded_macro
 
 * noiseless 1 ohm transimpedance, so the output noise voltage reads as current
 hsense sense 0 v.xbench.viup 1

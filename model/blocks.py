@@ -360,7 +360,8 @@ def pd_deck(header, netlist, ref, vgp, gates):
     for name, values in sources:
         lines += table(name, f"{name}_source", supply, values)
         lines.append(f"v{name} {name}_source {name} 0")
-    lines += ["vpd pd 0 0", "xa vdd 0 vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top pd_startup"]
+    lines += ["vpd pd 0 0", "vclk clk 0 0", "vgc_trim gc_trim gc_dn 0",
+              "xa vdd 0 vgn pd pd_b gc_feed gc_dn gc_up vgp vbp leg_top gc_trim clk clk_gated pd_startup"]
     vectors = ["let supply = v(vdd)"] + [f"let leak_{name} = i(v{name})" for name, _ in sources]
     lines.append(control([supply_sweep(), *vectors, "wrdata pd.txt " + " ".join(PD_COLUMNS)]))
     return "\n".join(lines)
@@ -376,11 +377,18 @@ def macro_deck(header, netlist):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT / 'cir' / 'up_mirror.sp'}",
+        f".include {ROOT / 'cir' / 'trim_dac.sp'}",
         f".include {ROOT / 'cir' / 'alertbias.sp'}",
         f".include {ROOT / 'benches' / 'fixture.sp'}",
+        f".include {ROOT / 'benches' / 'trim_static.sp'}",
         "vdd vdd 0 {vdd}",
         "vpd pd_drive 0 0",
-        "xbench vdd pd_drive loaded_macro",
+        "vclk clk_drive 0 0",
+        "vrst rst_drive 0 {vdd}",
+        "vwe we_drive 0 0",
+        "vcode code 0 12",
+        "xpins vdd code code0 code1 code2 code3 code4 code_pins",
+        "xbench vdd pd_drive clk_drive rst_drive we_drive code0 code1 code2 code3 code4 loaded_macro",
     ]
     lines.append(control([
         supply_sweep(),

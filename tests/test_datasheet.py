@@ -31,7 +31,7 @@ def settling_columns(corner_index, ramp):
     vdd = np.minimum(1.8, 1.8 * time / 10e-6) if ramp else np.full_like(time, 1.8)
     pd = np.zeros_like(time) if ramp else np.where(time < start, 1.8, 0.0)
     columns = {"time": time, "vdd": vdd, "pd": pd}
-    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25)):
+    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25), ("trim", 1.0)):
         columns[name] = share * 10e-6 * step(time, start, tau)
     return columns
 
@@ -42,7 +42,7 @@ def stab_columns(gain_db, pole_hz):
     loop = 10 ** (gain_db / 20) / ((1 + 1j * hz / pole_hz) * (1 + 1j * hz / 5e6))
     forward = 0.5 / (1 + loop)
     columns = {"hz": hz}
-    for name in ("up", "feed", "dn"):
+    for name in ("up", "feed", "dn", "trim"):
         parts = {"ga": forward - 1, "gc": forward, "ia": 1 - forward, "ic": forward}
         for part, value in parts.items():
             columns[f"{part}_{name}_re"] = value.real
