@@ -38,16 +38,26 @@ xleg2 leg_1 vgn leg_2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.
 xleg3 leg_2 vgn leg_3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xleg4 leg_3 vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* clock stop's own sleep line
+* Every clock edge couples about 40 mV into the NOR's sleep input. On the shared sleep
+* line that reached the cascode gate shunts and moved the sunk outputs by 0.5%, and one
+* inverter from pd_b still passed 0.75 mV back onto pd_b, which the sourced output's
+* sleep devices see. The NOR therefore takes sleep from two inverters of its own on pd.
+xclkslp1 clk_awake pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclksln1 clk_awake pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xclkslp2 sleep_clk clk_awake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclksln2 sleep_clk clk_awake vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * clock stop, NOR of clk and sleep
 * The sleep device is the PMOS next to vdd, so in sleep clk_gated is held low and a clock
 * toggling at the pin moves only the gates and the node between the two PMOS, never a node
 * charged from vdd. Awake clk_gated is clk inverted, and the logic inverts it back.
 * L=0.5 keeps each device's off leakage at ff_hot in the pA range; the PMOS stack is twice
 * as wide so the edges into the logic's clock inverter stay near 0.2 ns.
-xclkp_sleep clk_mid sleep vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xclkp_sleep clk_mid sleep_clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclkp_clk clk_gated clk clk_mid vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xclkn_clk clk_gated clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclkn_sleep clk_gated sleep vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xclkn_sleep clk_gated sleep_clk vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 cwsleep sleep vss 8f
@@ -56,5 +66,6 @@ cwleg1 leg_1 vss 1f
 cwleg2 leg_2 vss 1f
 cwleg3 leg_3 vss 1f
 cwclk clk_mid vss 1f
+cwsleep_clk sleep_clk vss 2f
 
 .ends pd_startup

@@ -25,22 +25,24 @@ xunit_seg7 vd_seg7 vgn vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 
 xdummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * cascodes on gc_trim, one current density
-* nfet_01v8_lvt L=4 at 0.025 uA/um as in the sink array: gm/ID 22 (ff_hot) to 28 (ss_cold),
-* gds/gm 0.006 from 0.3 V to 0.6 V, so a cascode drain that moves by the switch's drop or
-* the output's swing moves its unit's drain by a few mV at most. The half and the quarter
+* nfet_01v8_lvt L=4 at 0.1 uA/um, a quarter of the sink array's width: still weak
+* inversion (gm/ID 21 to 27), gds/gm 0.006 from 0.3 V to 0.6 V, so a cascode drain that
+* moves by the switch's drop or the output's swing moves its unit's drain by a few mV at
+* most. The narrow gates leave about 6 pF on gc_trim, which the loop's tail charges from
+* vss in 0.3 us at wake-up where the full width took 1.5 us. The half and the quarter
 * take half and a quarter of the width at half and a quarter of the current.
-xcas_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_sense cd_sense gc_trim vd_trim vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg1 cd_seg1 gc_trim vd_seg1 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg2 cd_seg2 gc_trim vd_seg2 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg3 cd_seg3 gc_trim vd_seg3 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg4 cd_seg4 gc_trim vd_seg4 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg5 cd_seg5 gc_trim vd_seg5 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg6 cd_seg6 gc_trim vd_seg6 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_seg7 cd_seg7 gc_trim vd_seg7 vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
-xcas_half cd_half gc_trim vd_half vss sky130_fd_pr__nfet_01v8_lvt w=50 l=4 ad=14.5 as=14.5 pd=100.6 ps=100.6
-xcas_quarter cd_quarter gc_trim vd_quarter vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xcas_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=4 ad=29 as=29 pd=200.6 ps=200.6
+xcas_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_sense cd_sense gc_trim vd_trim vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg1 cd_seg1 gc_trim vd_seg1 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg2 cd_seg2 gc_trim vd_seg2 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg3 cd_seg3 gc_trim vd_seg3 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg4 cd_seg4 gc_trim vd_seg4 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg5 cd_seg5 gc_trim vd_seg5 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg6 cd_seg6 gc_trim vd_seg6 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_seg7 cd_seg7 gc_trim vd_seg7 vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xcas_half cd_half gc_trim vd_half vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=4 ad=3.625 as=3.625 pd=25.58 ps=25.58
+xcas_quarter cd_quarter gc_trim vd_quarter vss sky130_fd_pr__nfet_01v8_lvt w=6.25 l=4 ad=1.8125 as=1.8125 pd=13.08 ps=13.08
+xcas_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=25 l=4 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * sensed source, always in the output
 * A switch held on gives its cascode drain the same drop to iout_trim as a steered source.
@@ -68,6 +70,21 @@ xon_seg6 iout_trim on7 cd_seg6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=
 xoff_seg6 vdd off7 cd_seg6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xon_seg7 iout_trim on8 cd_seg7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_seg7 vdd off8 cd_seg7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode drain reservoirs
+* A switch that opens pulls its channel charge out of the cascode drain, and on the bare
+* node (about 15 fF) that dip sent the cascode into triode, its unit's drain into vgn and
+* the sunk outputs by 1.8% within a nanosecond. 290 fF of MIM on each drain holds the dip
+* to a few mV and still lets 2.5 uA move the node between output and dump in 10 ns.
+xres_quarter cd_quarter vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_half cd_half vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg1 cd_seg1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg2 cd_seg2 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg3 cd_seg3 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg4 cd_seg4 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg5 cd_seg5 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg6 cd_seg6 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xres_seg7 cd_seg7 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * wire loads
 cw_vd_trim vd_trim vss 10f

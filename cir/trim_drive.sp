@@ -4,7 +4,7 @@
 * Logic runs at L=0.5 on standard-VT devices: nfet_01v8 leaks a few pA/um at ff_hot
 * there, so the nine drivers leak well under a nA in sleep, and every edge still takes
 * well under a ns.
-.subckt trim_drive_bit vdd vss vdump pd_b steer on off
+.subckt trim_drive_bit vdd vss vdump enable steer on off
 
 * delay steer
 * A slow inverter charges the MOS capacitors, so steer_late lags steer by a few ns
@@ -17,27 +17,27 @@ xcapp vdd late_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 xlatep steer_late late_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlaten steer_late late_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* output gate, on = pd_b and (steer or steer_late)
+* output gate, on = enable and (steer or steer_late)
 * OAI21 then an inverter, so the output switch closes on the first edge of steer
 * and opens only on the late one.
 xonpa on_1 steer vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xonpb on_b steer_late on_1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xonpc on_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonpc on_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonna on_b steer on_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonnb on_b steer_late on_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xonnc on_2 pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xonnc on_2 enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonp on on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xonn on on_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* dump gate, off = pd_b and not (steer and steer_late)
+* dump gate, off = enable and not (steer and steer_late)
 xboth_pa both_b steer vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboth_pb both_b steer_late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboth_na both_b steer both_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xboth_nb both_1 steer_late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffpa off_b both_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffpb off_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffpb off_b enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoffna off_b both_b off_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoffnb off_1 pd_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffnb off_1 enable vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dump gate driver on vdump
 * Its source sits on vdump and its well on vdd, so it pulls off up to vdump only and
@@ -64,15 +64,24 @@ xvdump_cd rep_cd rep_cd vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11
 * charge at once, and still fills from 2.5 uA in about 0.4 us at wake-up.
 xvdump_cap vss vdump vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* enable buffer
+* Each step switches 36 gates of the drivers, which kicked a shared pd_b by 19 mV and
+* with it the shunts on gc_up and vbp, so the sourced output moved by 1%. The drivers
+* take pd_b through two inverters of their own instead.
+xenbp enable_b pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xenbn enable_b pd_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xenp enable enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xenn enable enable_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * bit drivers, quarter, half, then segments 1 to 7
-xbit0 vdd vss vdump pd_b steer0 on0 off0 trim_drive_bit
-xbit1 vdd vss vdump pd_b steer1 on1 off1 trim_drive_bit
-xbit2 vdd vss vdump pd_b steer2 on2 off2 trim_drive_bit
-xbit3 vdd vss vdump pd_b steer3 on3 off3 trim_drive_bit
-xbit4 vdd vss vdump pd_b steer4 on4 off4 trim_drive_bit
-xbit5 vdd vss vdump pd_b steer5 on5 off5 trim_drive_bit
-xbit6 vdd vss vdump pd_b steer6 on6 off6 trim_drive_bit
-xbit7 vdd vss vdump pd_b steer7 on7 off7 trim_drive_bit
-xbit8 vdd vss vdump pd_b steer8 on8 off8 trim_drive_bit
+xbit0 vdd vss vdump enable steer0 on0 off0 trim_drive_bit
+xbit1 vdd vss vdump enable steer1 on1 off1 trim_drive_bit
+xbit2 vdd vss vdump enable steer2 on2 off2 trim_drive_bit
+xbit3 vdd vss vdump enable steer3 on3 off3 trim_drive_bit
+xbit4 vdd vss vdump enable steer4 on4 off4 trim_drive_bit
+xbit5 vdd vss vdump enable steer5 on5 off5 trim_drive_bit
+xbit6 vdd vss vdump enable steer6 on6 off6 trim_drive_bit
+xbit7 vdd vss vdump enable steer7 on7 off7 trim_drive_bit
+xbit8 vdd vss vdump enable steer8 on8 off8 trim_drive_bit
 
 .ends trim_drive
