@@ -117,7 +117,8 @@ SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
 OPTIONAL_ROWS = {"model_agreement", "flow_violations", "setup_slack_slow", "setup_slack_fast",
                  "hold_slack_slow", "hold_slack_fast"}
 MODEL_ROWS = {"model_agreement", "model_tracking"}
-FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5"}
+FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5",
+               "compliance_point_trim"}
 
 UNITS = {"pct": "%", "pa": "pA/rtHz", "pp": "pp"}
 
@@ -862,7 +863,8 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
             ("mismatch", lambda path: plot_mismatch(plt, mismatch["samples"]["up"], path)),
             ("loop_up", lambda path: plot_loop(plt, waves["stab"], "up", path)),
             ("loop_feed", lambda path: plot_loop(plt, waves["stab"], "feed", path)),
-            ("loop_dn", lambda path: plot_loop(plt, waves["stab"], "dn", path))):
+            ("loop_dn", lambda path: plot_loop(plt, waves["stab"], "dn", path)),
+            ("loop_trim", lambda path: plot_loop(plt, waves["stab"], "trim", path))):
         path = plots / f"{name}.png"
         draw(path)
         pictures[name] = relative(path, output.parent)
