@@ -51,10 +51,11 @@ def stab_columns(gain_db, pole_hz):
 
 
 def compliance_columns(swept):
+    """Every output of one sweep, with the trim DAC at code 31."""
     voltage = np.linspace(0.45, 1.0, 12)
     iref = np.full_like(voltage, 10e-6)
     columns = {"v-sweep": voltage, "iref": iref}
-    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25)):
+    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25), ("trim", 35 / 16)):
         rise = 1e-3 * (voltage - 0.45) if name == swept else 0.0
         columns[name] = share * iref * (1 + 1e-5 + rise)
     return columns
@@ -71,7 +72,7 @@ def case(tmp_path):
             write_table(spec / bench / corner / f"{bench}.txt", settling_columns(index, bench == "ramp"))
         write_table(spec / "stab" / corner / "stab.txt", stab_columns(40 + index, 5e3))
         (spec / "compliance" / corner).mkdir(parents=True, exist_ok=True)
-        for output, column in (("up", "up"), ("dn", "dn"), ("5u", "five"), ("2u5", "two")):
+        for output, column in (("up", "up"), ("dn", "dn"), ("5u", "five"), ("2u5", "two"), ("trim", "trim")):
             write_table(spec / "compliance" / corner / f"compliance_v{output}", compliance_columns(column))
     return folder
 
@@ -282,6 +283,24 @@ def test_generation_from_the_case(tmp_path):
         f"| % | schematic, up_core extracted | {MACRO}, `make corners` |",
         "| Noise of iout_up at 100 kHz | 2.5 | 2.55 | 2.6 | pA/rtHz |",
         "| Model against transistors, iout_up error over the supply sweep | 0.0021 | not run | not run | pp |",
+        "| Unity-gain frequency of the trim loop | 0.71 (ss_cold) | 0.94 | 1.23 (ff_hot) | MHz | not specified | "
+        f"schematic, up_core extracted | {MACRO} |",
+        "| Systematic error of iout_trim at the reset code 12 | 0.0004 (tt) | 0.0004 | 0.0023 (ff_hot) | % | "
+        f"at most 0.1, stretch at most 0.05 | schematic, up_core extracted | {MACRO} |",
+        "| Change of iout_trim at code 12 from 1.62 V to 1.98 V, at -40 C | 0.0009 (ss_cold) | 0.0013 | "
+        f"0.0015 (ff_hot) | % | at most 0.2 | schematic, up_core extracted | {MACRO} |",
+        "| Distance of iout_trim from vss at its load | 0.4496 (ff_hot) | 0.4497 | 0.4498 (ss_cold) | V | "
+        f"0.445 to 0.455 | schematic, up_core extracted | {MACRO} |",
+        "| DNL against the ideal transfer, largest magnitude | 0.123 (ss_cold) | 0.173 | 0.218 (ff_hot) | LSB | "
+        f"at most 0.1 | schematic, up_core extracted | {MACRO} |",
+        "| DNL, 3 sigma of 50 mismatch samples, 50 mismatch samples | 0.031 (ss_cold) | not run | 0.297 (ss_cold) | "
+        f"LSB | at most 0.5 | schematic, up_core extracted | {MACRO} |",
+        "| Change of iout_2u5 within 2 us of a full-scale write | 0.027 (ss_cold) | 0.033 | 0.044 (ff_hot) | % | "
+        f"at most 0.1 | schematic, up_core extracted | {MACRO} |",
+        "| Current of iout_trim asleep, codes 0, 12 and 31 | 0.0011 (ss_cold) | 0.002 | 0.031 (ff_hot) | nA | "
+        f"at most 10 | schematic, up_core extracted | {MACRO} |",
+        "| Failures of the trim logic's self-checking bench | 0 (tt) | 0 | 0 (tt) | failures | at most 0 | "
+        f"schematic, up_core extracted | {MACRO} |",
     ]
     for row in expected:
         assert row in rows
@@ -295,8 +314,8 @@ def test_generation_from_the_case(tmp_path):
     # the wake-up plot shows tt and the slowest corner
     assert "Wake-up after `pd` falls at tt and ff_hot; ff_hot settles last" in text
     pictures = sorted(path.name for path in (output.parent / "datasheet").iterdir())
-    assert pictures == ["compliance.png", "loop_dn.png", "loop_feed.png", "loop_up.png", "mismatch.png",
-                        "model_sweep.png", "ramp.png", "wake.png"]
+    assert pictures == ["compliance.png", "loop_dn.png", "loop_feed.png", "loop_trim.png", "loop_up.png",
+                        "mismatch.png", "model_sweep.png", "ramp.png", "wake.png"]
     for name in pictures:
         assert f"(datasheet/{name})" in text
         assert (output.parent / "datasheet" / name).stat().st_size < 80_000
@@ -344,6 +363,9 @@ def test_missing_layout_picture_fails(tmp_path):
     ("error_dn,tt,0.0007,%,schematic", "error_dn,tt,abc,%,schematic", "abc"),
     ("wake_pd,tt,2.11,us,schematic", "wake_pdx,tt,2.11,us,schematic", "wake_pdx"),
     ("active_current,tt,37.76,uA,schematic\n", "", "active_current"),
+    ("logic_reset,tt,0.0,outputs,schematic\n", "", "holds no row logic_reset"),
+    ("mismatch_dnl_trim,", "mismatch_dnl_trimx,", "mismatch_dnl_trimx, which the datasheet does not place"),
+    ("kick_trim_5u,tt,0.031,", "kick_trim_5u,tt,0.031 %,", "kick_trim_5u"),
 ])
 def test_garbled_sign_off_table_fails(tmp_path, before, after, message):
     folder = case(tmp_path)
@@ -609,3 +631,114 @@ def test_grid_section_describes_the_grid(tmp_path):
     assert "least and greatest value over those 17 corners" in text
     assert "| Figure | tt | ss_cold | ff_hot | 17 corners | Unit | Source | Run |" in text
     assert "crossing" not in text and "eight corners" not in text.lower()
+
+
+# the trim DAC
+
+def section(text, heading):
+    start = text.index(f"\n{heading}\n")
+    end = text.index("\n## ", start + len(heading) + 2)
+    return text[start:end]
+
+
+def test_trim_rows_fill_their_own_table(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    table = data_rows(section(text, "## Trim DAC"))
+    labels = [line.split(" | ")[0][2:] for line in table[1:]]
+    expected = []
+    for name, label in datasheet.TRIM_ROWS:
+        if name == "supply_trim":
+            expected += [label + ", at -40 C", label + ", at 85 C"]
+        elif name.startswith("mismatch_"):
+            expected.append(label + ", 50 mismatch samples")
+        else:
+            expected.append(label)
+    assert labels == expected
+    # the trim DAC's rows stand in its table alone, and its loop's unity-gain frequency beside the other loops
+    electrical = section(text, "## Electrical characteristics")
+    assert "iout_trim" not in electrical and "DNL" not in electrical
+    assert "| Unity-gain frequency of the trim loop |" in electrical
+    shown = "\n".join(table)
+    assert "| Error of the quarter stack against a quarter of a unit | 0.057 (ss_cold) | 0.08 | 0.1 (ff_hot) | LSB | " \
+           "at most 0.05 |" in shown
+    assert "| Unknown or floating outputs of the trim logic after reset | 0 (tt) | 0 | 0 (tt) | outputs | at most 0 |" \
+           in shown
+    assert "![Trim loop](datasheet/loop_trim.png)" in text
+
+
+def test_stab_log_without_the_trim_loop_fails(tmp_path):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "stab" / "ss_cold" / "post.log"
+    text = path.read_text()
+    assert "f_unity_trim_mhz = 0.7100\n" in text
+    path.write_text(text.replace("f_unity_trim_mhz = 0.7100\n", ""))
+    with pytest.raises(MeasurementError, match="printed no f_unity_trim_mhz"):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+def test_waveform_without_the_trim_output_fails(tmp_path):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "ramp" / "ff_hot" / "ramp.txt"
+    columns = settling_columns(2, ramp=True)
+    del columns["trim"]
+    write_table(path, columns)
+    with pytest.raises(MeasurementError, match="lacks the columns \\['trim'\\]"):
+        generate(folder, tmp_path)
+
+
+def test_corners_record_missing_a_trim_row_fails(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\ndnl_trim,,ff_hot,0.218,LSB\n", "\n")
+    with pytest.raises(MeasurementError, match="holds no dnl_trim at ff_hot; rerun make corners"):
+        generate(folder, tmp_path)
+
+
+def test_stale_trim_row_of_the_corners_record_is_named(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nleak_trim,,ff_hot,0.031,nA\n", "\nleak_trim,,ff_hot,0.033,nA\n")
+    text = generate(folder, tmp_path).read_text()
+    assert "differs from `signoff run signoff/alertbias.toml` in leak_trim at ff_hot" in text
+    assert "stale: its record holds leak_trim 0.033 at ff_hot and the sign-off run 0.031 |" in text
+    # the trim table comes from the sign-off run itself
+    assert "stale" not in section(text, "## Trim DAC")
+
+
+def trim_run(lines):
+    """The sign-off run of the case with some of its trim lines replaced."""
+    values = (CASE / "runs" / "alertbias" / "spec" / "values.csv").read_text()
+    for before, after in lines:
+        assert before in values
+        values = values.replace(before, after)
+    return values
+
+
+@pytest.mark.xfail(strict=True, reason="signoff writes the netlist of a bench with no cells as 'configured', "
+                   "which the datasheet refuses as an unknown netlist")
+def test_logic_rows_from_a_bench_without_cells(tmp_path):
+    out = tmp_path / "alertbias"
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "values.csv").write_text(trim_run([
+        ("logic_bench,tt,0.0,failures,schematic", "logic_bench,tt,0.0,failures,configured"),
+        ("logic_reset,tt,0.0,outputs,schematic", "logic_reset,tt,0.0,outputs,configured")]))
+    run = datasheet.read_signoff(out)
+    specs = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
+    line, = datasheet.signoff_lines(run, [("logic_bench", "Failures")], specs, ["up_core"], "run")
+    assert line.startswith("| Failures | 0 (tt) | 0 | 0 (tt) | failures | at most 0 |")
+
+
+@pytest.mark.xfail(strict=True, reason="a sampled row with no statistic comes from signoff as one value a sample, "
+                   "and the datasheet gives each sample a row of its own")
+def test_sampled_row_without_a_statistic_makes_one_row(tmp_path):
+    out = tmp_path / "alertbias"
+    (out / "spec").mkdir(parents=True)
+    both = 'mismatch_monotonic_trim,"ss_cold, 3sigma of 50 samples",0.0,codes,schematic\n'
+    samples = "".join(f"mismatch_monotonic_trim,ss_cold sample {index},0.0,codes,schematic\n"
+                      for index in range(1, 51))
+    (out / "spec" / "values.csv").write_text(trim_run([(both * 2, samples)]))
+    run = datasheet.read_signoff(out)
+    specs = {"mismatch_monotonic_trim": {"name": "mismatch_monotonic_trim", "figure": "trim.nonmonotonic", "max": 0}}
+    lines = datasheet.signoff_lines(run, [("mismatch_monotonic_trim", "Falling codes")], specs, [], "run")
+    print("\n".join(lines[:3]))
+    assert len(lines) == 1
+    assert lines[0].startswith("| Falling codes")
