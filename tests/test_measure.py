@@ -125,3 +125,62 @@ def test_shares_and_averages():
     assert measure.mean_between(time, 2 * time, 0, 10e-6) == pytest.approx(10e-6)
     with pytest.raises(measure.MeasurementError):
         measure.mean_between(time, time, 5e-6, 20e-6)
+
+
+def test_pulses_pair_each_rise_with_its_fall():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(((time > 1e-6) & (time < 2e-6)) | ((time > 5e-6) & (time < 5.5e-6)), 1.8, 0.0)
+    found = measure.pulses(time, signal, 0.9)
+    assert [rise for rise, _ in found] == pytest.approx([1.005e-6, 5.005e-6], rel=1e-6)
+    assert [fall for _, fall in found] == pytest.approx([1.995e-6, 5.495e-6], rel=1e-6)
+    with pytest.raises(measure.MeasurementError, match="starts above"):
+        measure.pulses(time, 1.8 - signal, 0.9)
+    with pytest.raises(measure.MeasurementError, match="2 rising and 1 falling"):
+        measure.pulses(time, np.where(time > 5e-6, 1.8, signal), 0.9)
+
+
+def test_interval_mean_interpolates_both_ends():
+    time = np.linspace(0, 10e-6, 11)
+    # the mean of 2t from 2.5 us to 7.25 us lies between samples at both ends
+    assert measure.interval_mean(time, 2 * time, 2.5e-6, 7.25e-6) == pytest.approx(9.75e-6, rel=1e-9)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.interval_mean(time, time, 5e-6, 11e-6)
+    with pytest.raises(measure.MeasurementError, match="not increasing"):
+        measure.interval_mean(time[::-1], time, 2e-6, 3e-6)
+
+
+def test_whole_periods_between_rising_edges():
+    index = np.arange(10001)
+    time = index * 1e-9
+    clock = np.where((index + 300) // 1000 % 2 == 1, 1.8, 0.0)
+    first, last, periods = measure.whole_periods(time, clock, 1e-6, 9e-6, 0.9)
+    # rising edges every 2 us from 0.6995 us, so 2.6995 us to 8.6995 us inside the window
+    assert (first, last, periods) == (pytest.approx(2.6995e-6, rel=1e-9), pytest.approx(8.6995e-6, rel=1e-9), 3)
+    with pytest.raises(measure.MeasurementError, match="1 whole clock periods"):
+        measure.whole_periods(time, clock, 4e-6, 8e-6, 0.9)
+
+
+def test_settle_within_an_absolute_band():
+    time = np.linspace(0, 10e-6, 10001)
+    tau = 0.2e-6
+    signal = np.where(time < 2e-6, 0.0, 1e-5 * (1 - np.exp(-(time - 2e-6) / tau)))
+    # 10 uA falls to 0.1 uA after tau ln(100), whatever else the signal does after `stop`
+    signal[time > 6e-6] = 0.0
+    settle = measure.settle_within(time, signal, 2e-6, 6e-6, 1e-5, 1e-7)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+    with pytest.raises(measure.MeasurementError, match="tolerance"):
+        measure.settle_within(time, signal, 2e-6, 6e-6, 1e-5, 0.0)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.settle_within(time, signal, 2e-6, 12e-6, 1e-5, 1e-7)
+
+
+def test_largest_change_counts_both_signs_inside_the_window():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.full_like(time, 1e-5)
+    signal[(time > 3e-6) & (time < 3.5e-6)] = 1.002e-5
+    signal[(time > 4e-6) & (time < 4.5e-6)] = 0.997e-5
+    signal[time > 8e-6] = 2e-5
+    assert measure.largest_change(time, signal, 2e-6, 5e-6, 1e-5) == pytest.approx(3e-8, rel=1e-6)
+    assert measure.largest_change(time, signal, 2e-6, 3.6e-6, 1e-5) == pytest.approx(2e-8, rel=1e-6)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        measure.largest_change(time, signal, 2e-6, 11e-6, 1e-5)
