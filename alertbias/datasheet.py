@@ -86,9 +86,9 @@ TRIM_ROWS = [
     ("half_trim", "Error of the half stack against half a unit"),
     ("quarter_trim", "Error of the quarter stack against a quarter of a unit"),
     ("monotonic_trim", "Codes whose current falls"),
-    ("mismatch_dnl_trim", "DNL, 3 sigma of 50 mismatch samples"),
-    ("mismatch_inl_trim", "INL, 3 sigma of 50 mismatch samples"),
-    ("mismatch_monotonic_trim", "Codes whose current falls, any of 50 mismatch samples"),
+    ("mismatch_dnl_trim", "DNL, mean -/+ 3 sigma"),
+    ("mismatch_inl_trim", "INL, mean -/+ 3 sigma"),
+    ("mismatch_monotonic_trim", "Codes whose current falls"),
     ("settle_trim_up", "Settling to 0.5 LSB after a write from code 0 to 31"),
     ("settle_trim_down", "Settling to 0.5 LSB after a write from code 31 to 0"),
     ("settle_trim_mid", "Settling to 0.5 LSB after a write from code 15 to 16"),
@@ -156,6 +156,9 @@ def source_label(netlist, extracted):
         return "extracted layout"
     if netlist == "model":
         return "model"
+    # a command bench simulates no cells: the logic bench runs the RTL in Icarus
+    if netlist == figures.NO_NETLIST:
+        return "RTL in Icarus"
     raise DatasheetError(f"values name an unknown netlist {netlist!r}")
 
 
@@ -208,6 +211,22 @@ def comment_value(comments, key, path):
     return found[0]
 
 
+# condition of a sampled row's values while they are gathered
+SAMPLES = "samples"
+
+
+def sample_condition(condition):
+    """A sampled row with no statistic is judged in every sample, one line each: one row holds them."""
+    return SAMPLES if re.fullmatch(r"sample \d+", condition) else condition
+
+
+def fold_samples(values):
+    """Name each gathered sampled row by its count of samples."""
+    for key in [key for key in values if key[1] == SAMPLES]:
+        found = values.pop(key)
+        values[(key[0], f"every one of {len(found)} samples")] = found
+
+
 def read_signoff(out):
     """Values of one signoff run by (row, condition), each a list of (corner, value)."""
     out = Path(out)
@@ -219,9 +238,10 @@ def read_signoff(out):
             raise DatasheetError(f"{path}:{line_number}: the line does not hold five fields")
         corner, condition = record.split_where(row["where"])
         value = to_number(row["value"], path, line_number, row["row"])
-        values.setdefault((row["row"], condition), []).append((corner, value))
+        values.setdefault((row["row"], sample_condition(condition)), []).append((corner, value))
         units[row["row"]] = row["unit"]
         netlists.setdefault(row["row"], set()).add(row["netlist"])
+    fold_samples(values)
     for name, found in netlists.items():
         if len(found) != 1:
             raise DatasheetError(f"{path}: {name} names several netlists {sorted(found)}")
@@ -238,8 +258,9 @@ def read_corners(path):
         value = to_number(row["value"], path, line_number, row["figure"])
         if row["corner"] not in corners:
             corners.append(row["corner"])
-        values.setdefault((row["figure"], row["condition"]), []).append((row["corner"], value))
+        values.setdefault((row["figure"], sample_condition(row["condition"])), []).append((row["corner"], value))
         units[row["figure"]] = row["unit"]
+    fold_samples(values)
     return {"path": Path(path), "source": source, "corners": corners, "values": values, "units": units}
 
 
@@ -444,6 +465,9 @@ def condition_text(condition):
     match = re.match(r"^3sigma of (\d+) samples$", condition)
     if match:
         return f", {match.group(1)} mismatch samples"
+    match = re.match(r"^every one of (\d+) samples$", condition)
+    if match:
+        return f", worst of {match.group(1)} mismatch samples"
     return f", {condition}" if condition else ""
 
 

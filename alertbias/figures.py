@@ -100,9 +100,15 @@ def extracted_cells(out):
     return sorted(found)
 
 
+# signoff's netlist field for a command bench, which simulates no cells (the logic bench)
+NO_NETLIST = "configured"
+
+
 def sources(rows, extracted=()):
-    """Netlists behind a set of values, such as 'schematic' or 'extracted'."""
-    found = sorted({row["netlist"] for row in rows if row["netlist"]})
+    """Netlists behind a set of values, such as 'schematic' or 'extracted'.
+
+    A command bench's values name no netlist ('configured') and add none."""
+    found = sorted({row["netlist"] for row in rows if row["netlist"] and row["netlist"] != NO_NETLIST})
     if not found:
         raise MeasurementError("the values name no netlist")
     text = ", ".join(found)

@@ -293,7 +293,7 @@ def test_generation_from_the_case(tmp_path):
         f"0.445 to 0.455 | schematic, up_core extracted | {MACRO} |",
         "| DNL against the ideal transfer, largest magnitude | 0.123 (ss_cold) | 0.173 | 0.218 (ff_hot) | LSB | "
         f"at most 0.1 | schematic, up_core extracted | {MACRO} |",
-        "| DNL, 3 sigma of 50 mismatch samples, 50 mismatch samples | 0.031 (ss_cold) | not run | 0.297 (ss_cold) | "
+        "| DNL, mean -/+ 3 sigma, 50 mismatch samples | 0.031 (ss_cold) | not run | 0.297 (ss_cold) | "
         f"LSB | at most 0.5 | schematic, up_core extracted | {MACRO} |",
         "| Change of iout_2u5 within 2 us of a full-scale write | 0.027 (ss_cold) | 0.033 | 0.044 (ff_hot) | % | "
         f"at most 0.1 | schematic, up_core extracted | {MACRO} |",
@@ -649,6 +649,8 @@ def test_trim_rows_fill_their_own_table(tmp_path):
     for name, label in datasheet.TRIM_ROWS:
         if name == "supply_trim":
             expected += [label + ", at -40 C", label + ", at 85 C"]
+        elif name == "mismatch_monotonic_trim":
+            expected.append(label + ", worst of 50 mismatch samples")
         elif name.startswith("mismatch_"):
             expected.append(label + ", 50 mismatch samples")
         else:
@@ -713,8 +715,6 @@ def trim_run(lines):
     return values
 
 
-@pytest.mark.xfail(strict=True, reason="signoff writes the netlist of a bench with no cells as 'configured', "
-                   "which the datasheet refuses as an unknown netlist")
 def test_logic_rows_from_a_bench_without_cells(tmp_path):
     out = tmp_path / "alertbias"
     (out / "spec").mkdir(parents=True)
@@ -724,21 +724,28 @@ def test_logic_rows_from_a_bench_without_cells(tmp_path):
     run = datasheet.read_signoff(out)
     specs = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
     line, = datasheet.signoff_lines(run, [("logic_bench", "Failures")], specs, ["up_core"], "run")
-    assert line.startswith("| Failures | 0 (tt) | 0 | 0 (tt) | failures | at most 0 |")
+    assert line.startswith("| Failures | 0 (tt) | 0 | 0 (tt) | failures | at most 0 | RTL in Icarus |")
 
 
-@pytest.mark.xfail(strict=True, reason="a sampled row with no statistic comes from signoff as one value a sample, "
-                   "and the datasheet gives each sample a row of its own")
 def test_sampled_row_without_a_statistic_makes_one_row(tmp_path):
     out = tmp_path / "alertbias"
     (out / "spec").mkdir(parents=True)
-    both = 'mismatch_monotonic_trim,"ss_cold, 3sigma of 50 samples",0.0,codes,schematic\n'
-    samples = "".join(f"mismatch_monotonic_trim,ss_cold sample {index},0.0,codes,schematic\n"
-                      for index in range(1, 51))
-    (out / "spec" / "values.csv").write_text(trim_run([(both * 2, samples)]))
+    # one sample of 50 with a falling code, so the row shows the worst sample, not the first
+    (out / "spec" / "values.csv").write_text(trim_run([
+        ("mismatch_monotonic_trim,ss_cold sample 17,0.0,", "mismatch_monotonic_trim,ss_cold sample 17,2.0,")]))
     run = datasheet.read_signoff(out)
     specs = {"mismatch_monotonic_trim": {"name": "mismatch_monotonic_trim", "figure": "trim.nonmonotonic", "max": 0}}
     lines = datasheet.signoff_lines(run, [("mismatch_monotonic_trim", "Falling codes")], specs, [], "run")
-    print("\n".join(lines[:3]))
     assert len(lines) == 1
-    assert lines[0].startswith("| Falling codes")
+    assert lines[0].startswith("| Falling codes, worst of 50 mismatch samples | 0 (ss_cold) | not run | 2 (ss_cold) |")
+
+
+def test_unknown_netlist_fails(tmp_path):
+    out = tmp_path / "alertbias"
+    (out / "spec").mkdir(parents=True)
+    (out / "spec" / "values.csv").write_text(trim_run([
+        ("logic_bench,tt,0.0,failures,schematic", "logic_bench,tt,0.0,failures,nokit")]))
+    run = datasheet.read_signoff(out)
+    specs = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
+    with pytest.raises(datasheet.DatasheetError, match="unknown netlist 'nokit'"):
+        datasheet.signoff_lines(run, [("logic_bench", "Failures")], specs, [], "run")

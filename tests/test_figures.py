@@ -76,6 +76,13 @@ def test_sources_of_values():
         figures.sources([{"netlist": ""}])
 
 
+def test_sources_leave_out_a_command_bench():
+    rows = [{"netlist": "configured"}, {"netlist": "schematic"}]
+    assert figures.sources(rows) == "schematic"
+    with pytest.raises(MeasurementError, match="name no netlist"):
+        figures.sources([{"netlist": "configured"}])
+
+
 def test_typical_table_currents():
     dc = {"iref_ua": 10.0, "idd_ua": 37.8, "dev_up_pct": -0.1, "dev_dn_pct": 0.2,
           "dev_5u_pct": 0.0, "dev_2u5_pct": 0.4}
