@@ -45,7 +45,7 @@ vclk clk_drive 0 pwl(0 0
 xbench vdd pd_drive clk_drive rst_drive we_drive code0 code1 code2 code3 code4 loaded_macro
 
 .save v(vdd) v(xbench.trim_we) v(xbench.iref) i(v.xbench.vitrim) i(v.xbench.viref)
-+ i(v.xbench.viup) i(v.xbench.vidn) i(v.xbench.vi5u) i(v.xbench.vi2u5)
++ i(v.xbench.xloads.vch_up) i(v.xbench.xloads.vch_dn) i(v.xbench.xloads.vch_5u) i(v.xbench.xloads.vch_2u5)
 
 * trapezoidal integration lets the reference drift in long transients
 .option method=gear
@@ -61,10 +61,12 @@ let vdd = v(vdd)
 let we = v(xbench.trim_we)
 let trim = i(v.xbench.vitrim)
 let iref = i(v.xbench.viref)
-let up = i(v.xbench.viup)
-let dn = i(v.xbench.vidn)
-let five = i(v.xbench.vi5u)
-let two = i(v.xbench.vi2u5)
+* fixed outputs as the next stage's diodes carry them, in their channel ammeters:
+* the pin ammeters add the 2 pF gate loads' displacement current
+let up = i(v.xbench.xloads.vch_up)
+let dn = i(v.xbench.xloads.vch_dn)
+let five = i(v.xbench.xloads.vch_5u)
+let two = i(v.xbench.xloads.vch_2u5)
 let vgn = v(xbench.iref)
 wrdata trim_step.txt vdd we trim iref up dn five two vgn
 .endc

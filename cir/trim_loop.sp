@@ -9,8 +9,9 @@ xtail2 tail vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20
 * reference input filter
 * A code step moves vd_trim and with it the tail, which the reference device's 0.6 pF of
 * gate capacitance passed onto the shared vdn_ref at 0.4 mV and into every other loop.
-* 100 kohm and 1.8 pF keep the kick local, 0.3 us of delay that only wake-up sees.
-* high_po at about 1.05 kohm a square, 90 squares; MIM at about 2 fF/um2.
+* 95 kohm and 1.8 pF (0.17 us) keep the kick local, a delay that only wake-up sees.
+* high_po_0p35 at L=95 is 271 squares, 95.5 kohm at tt by an operating point of the
+* device alone; MIM at about 2 fF/um2.
 xfilter vdn_ref vdn_ref_local vss sky130_fd_pr__res_high_po_0p35 l=95
 xfilter_cap vdn_ref_local vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
@@ -25,10 +26,12 @@ xin_ref mirror vdn_ref_local tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 a
 xin_sense ga_trim vd_trim tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 
 * mirror load
-* nfet_01v8 L=8 table at 0.83 uA/um, VDS 0.8 V: VGS 0.79 (ss_cold), 0.76 (tt), 0.73 V (ff_hot),
-* which tracks gc_trim of the W=100 L=4 array cascodes within 15 mV, gds/ID 0.02 to 0.03 /V
-xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xload_out ga_trim mirror vss vss sky130_fd_pr__nfet_01v8 w=3 l=8 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* nfet_01v8 at 1.1 uA/um, L=10: its VGS sits within 21 mV of gc_trim at every corner of
+* the grid (gc_trim 0.81 V to 0.87 V on the W=25 L=4 array cascodes), so the pair works
+* at no systematic offset. W=3 L=8 sat 47 mV to 88 mV below gc_trim, W=2 L=12 57 mV to
+* 63 mV above it. gds/ID about 0.02 /V at L=10.
+xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=10 ad=0.638 as=0.638 pd=5.78 ps=5.78
+xload_out ga_trim mirror vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=10 ad=0.638 as=0.638 pd=5.78 ps=5.78
 
 * compensation
 * The array's cascode gates on ga_trim set the crossover, 0.4 MHz to 0.9 MHz with 83 deg or
