@@ -94,7 +94,7 @@ def outputs_ok(table):
 
 
 def sleep_figures(table, window=5e-6):
-    """Supply current of each code and each output's leakage over the last `window` of sleep.
+    """Supply current and each output's leakage over the last `window` of one sleep run.
 
     The supply current is averaged over the whole clock periods inside the
     window, so the clock's charge is counted exactly once a period.
@@ -120,10 +120,21 @@ def sleep_figures(table, window=5e-6):
     first, last, periods = measure.whole_periods(time, table["clk"], begin, end, level)
     print(f"sleep: {periods} clock periods from {first * 1e6:.4f} us to {last * 1e6:.4f} us",
           file=sys.stderr)
-    supplies = {code: measure.interval_mean(time, table[f"idd_{code}"], first, last) for code in SLEEP_CODES}
+    supply = measure.interval_mean(time, table["idd"], first, last)
+    leaks = {name: abs(measure.mean_between(time, table[name], begin, end)) for name in (*OUTPUTS, "trim")}
+    return supply, leaks
 
-    names = (*OUTPUTS, *(f"trim_{code}" for code in SLEEP_CODES))
-    leaks = {name: abs(measure.mean_between(time, table[name], begin, end)) for name in names}
+
+def sleep_runs(tables, window=5e-6):
+    """Supply current at each code, and each output's largest leakage over the runs at every code."""
+    if sorted(tables) != sorted(SLEEP_CODES):
+        raise measure.MeasurementError(f"sleep runs at codes {sorted(tables)}, not {list(SLEEP_CODES)}")
+    supplies, leaks = {}, {}
+    for code in SLEEP_CODES:
+        supply, found = sleep_figures(tables[code], window)
+        supplies[code] = supply
+        for name, value in found.items():
+            leaks[name] = max(leaks.get(name, 0.0), value)
     return supplies, leaks
 
 
@@ -374,15 +385,14 @@ def main(argv=None):
             print(f"t_start_us = {start * 1e6:.4f}")
             print(f"t_settle_us = {settle * 1e6:.4f}")
         elif args.bench == "sleep":
-            names = ["time", "pd", "clk", *(f"idd_{code}" for code in SLEEP_CODES), *OUTPUTS,
-                     *(f"trim_{code}" for code in SLEEP_CODES)]
-            supplies, leaks = sleep_figures(read_table(folder / "sleep.txt", names))
+            names = ["time", "pd", "clk", "idd", *OUTPUTS, "trim"]
+            supplies, leaks = sleep_runs({code: read_table(folder / f"sleep_{code}.txt", names)
+                                          for code in SLEEP_CODES})
             print(f"idd_pd_ua = {max(supplies.values()) * 1e6:.5f}")
             for code in SLEEP_CODES:
                 print(f"idd_pd_code{code}_ua = {supplies[code] * 1e6:.5f}")
-            for name in OUTPUTS:
+            for name in (*OUTPUTS, "trim"):
                 print(f"leak_{KEYS[name]}_na = {leaks[name] * 1e9:.6f}")
-            print(f"leak_trim_na = {max(leaks[f'trim_{code}'] for code in SLEEP_CODES) * 1e9:.6f}")
         elif args.bench == "macro":
             table = read_table(folder / "macro.txt", ["time", "vdd", "pd", "iref", *OUTPUTS, "trim", "we", "code"])
             print(f"outputs_ok = {outputs_ok(table)}")

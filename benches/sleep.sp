@@ -14,11 +14,12 @@ vrst rst_drive 0 pwl(0 0 0.1u 0 0.1001u {vdd})
 
 * clock bursts, each from two sources in series
 * Six edges from 0.2 us: two release the reset, the fourth takes the write and
-* the fifth loads the switches. The clock then idles low until 53.99 us and runs
-* the last 50 periods, so the supply is averaged over whole periods of a clocked
-* pin. A longer burst costs about 20 time steps a period in each of three macros.
+* the fifth loads the switches. The clock then idles low until 54.79 us and runs
+* the last 10 periods, so the supply is averaged over whole periods of a clocked
+* pin. Each clocked period costs about 35 time steps; 50 periods took half the
+* run's time steps.
 vclk_write clk_drive clk_idle pulse(0 {vdd} 0.2u 0.1n 0.1n 9.9n 20n 6)
-vclk_sleep clk_idle 0 pulse(0 {vdd} 53.99u 0.1n 0.1n 9.9n 20n)
+vclk_sleep clk_idle 0 pulse(0 {vdd} 54.79u 0.1n 0.1n 9.9n 20n)
 
 * one write across the fourth edge, changing in the high half of the clock
 vwe we_drive 0 pwl(0 0 0.245u 0 0.2451u {vdd} 0.265u {vdd} 0.2651u 0)
@@ -29,15 +30,17 @@ vwe we_drive 0 pwl(0 0 0.245u 0 0.2451u {vdd} 0.265u {vdd} 0.2651u 0)
 * 10 us at 85 C, and by a quarter at -40 C where they are below 0.3 nA.
 vpd pd_drive 0 pwl(0 0 5u 0 5.001u {vdd})
 
-* one macro at each code, its pins tied to the rails
-xbench_0 vdd pd_drive clk_drive rst_drive we_drive 0 0 0 0 0 loaded_macro
-xbench_12 vdd pd_drive clk_drive rst_drive we_drive 0 0 vdd vdd 0 loaded_macro
-xbench_31 vdd pd_drive clk_drive rst_drive we_drive vdd vdd vdd vdd vdd loaded_macro
+* one macro, run once at each code
+* Three macros in one deck took 130 s at tt, almost all of it in setting up the
+* kit's cells, whose cost grows faster than their count (10 s for one macro,
+* 64 s for two). One macro run three times, with the code source altered between
+* runs, repeats the same reset, write and sleep at codes 0, 12 and 31.
+vcode code 0 dc 0
+xpins vdd code code0 code1 code2 code3 code4 code_pins
+xbench vdd pd_drive clk_drive rst_drive we_drive code0 code1 code2 code3 code4 loaded_macro
 
-.save v(xbench_12.pd) v(clk_drive)
-+ i(v.xbench_0.vidd) i(v.xbench_12.vidd) i(v.xbench_31.vidd)
-+ i(v.xbench_12.viup) i(v.xbench_12.vidn) i(v.xbench_12.vi5u) i(v.xbench_12.vi2u5)
-+ i(v.xbench_0.vitrim) i(v.xbench_12.vitrim) i(v.xbench_31.vitrim)
+.save v(xbench.pd) v(clk_drive) i(v.xbench.vidd)
++ i(v.xbench.viup) i(v.xbench.vidn) i(v.xbench.vi5u) i(v.xbench.vi2u5) i(v.xbench.vitrim)
 
 * trapezoidal integration lets the reference drift in long transients
 .option method=gear
@@ -46,19 +49,19 @@ xbench_31 vdd pd_drive clk_drive rst_drive we_drive vdd vdd vdd vdd vdd loaded_m
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 50n 55u
-let pd = v(xbench_12.pd)
-let clk = v(clk_drive)
-let idd_0 = i(v.xbench_0.vidd)
-let idd_12 = i(v.xbench_12.vidd)
-let idd_31 = i(v.xbench_31.vidd)
-let up = i(v.xbench_12.viup)
-let dn = i(v.xbench_12.vidn)
-let five = i(v.xbench_12.vi5u)
-let two = i(v.xbench_12.vi2u5)
-let trim_0 = i(v.xbench_0.vitrim)
-let trim_12 = i(v.xbench_12.vitrim)
-let trim_31 = i(v.xbench_31.vitrim)
-wrdata sleep.txt pd clk idd_0 idd_12 idd_31 up dn five two trim_0 trim_12 trim_31
+* steps up to 0.5 us: the 50 ns print step held the long sleep to 50 ns steps
+foreach code 0 12 31
+  alter vcode dc = $code
+  tran 50n 55u 0 0.5u
+  let pd = v(xbench.pd)
+  let clk = v(clk_drive)
+  let idd = i(v.xbench.vidd)
+  let up = i(v.xbench.viup)
+  let dn = i(v.xbench.vidn)
+  let five = i(v.xbench.vi5u)
+  let two = i(v.xbench.vi2u5)
+  let trim = i(v.xbench.vitrim)
+  wrdata sleep_{$code}.txt pd clk idd up dn five two trim
+end
 .endc
 .end

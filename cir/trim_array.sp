@@ -73,9 +73,11 @@ xoff_seg7 vdd off8 cd_seg7 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58
 
 * cascode drain reservoirs
 * A switch that opens pulls its channel charge out of the cascode drain, and on the bare
-* node (about 15 fF) that dip sent the cascode into triode, its unit's drain into vgn and
-* the sunk outputs by 1.8% within a nanosecond. 290 fF of MIM on each drain holds the dip
-* to a few mV and still lets 2.5 uA move the node between output and dump in 10 ns.
+* node (about 15 fF) that dip sent the cascode into triode and its unit's drain into vgn,
+* and the sunk outputs' pin currents moved 1.8% within a nanosecond. With 290 fF of MIM on
+* each drain the trim_step bench at ss_cold_highv shows the switch edge moving a drain by
+* 3 mV at most, and the drain's own move between dump (0.60 V) and output (0.45 V) done
+* within about 70 ns of the write.
 xres_quarter cd_quarter vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xres_half cd_half vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xres_seg1 cd_seg1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

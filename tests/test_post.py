@@ -310,18 +310,19 @@ def test_tian_missing_column_fails(tmp_path):
     assert post.main(["stab", "--dir", str(tmp_path)]) == 1
 
 
-# sleep bench: three macros at codes 0, 12 and 31, and the clock's charge in every period
+# sleep bench: one run at each of codes 0, 12 and 31, and the clock's charge in every period
 SLEEP_SUPPLIES = {0: 0.20e-6, 12: 0.21e-6, 31: 0.23e-6}
 SLEEP_TRIMS = {0: 2e-12, 12: 5e-12, 31: -9e-12}
+SLEEP_LEAKS = {"up": 77e-9, "dn": -3e-9, "five": 1.5e-9, "two": 0.4e-9}
 CLOCK_PERIOD = 0.3e-6
 CLOCK_CHARGE = 30e-15
 
 
-def sleep_columns(edge=5e-6, stop=55e-6, supplies=SLEEP_SUPPLIES, trims=SLEEP_TRIMS, charge=CLOCK_CHARGE):
-    """Awake, then asleep from `edge`, with leakage that halves in the last 10 us.
+def sleep_columns(supply=0.21e-6, trim=5e-12, leaks=SLEEP_LEAKS, edge=5e-6, stop=55e-6, charge=CLOCK_CHARGE):
+    """One run: awake, then asleep from `edge`, with leakage that halves in the last 10 us.
 
-    The clock rises 5 ns before every multiple of 0.3 us, and the supplies
-    draw `charge` in a triangle of 20 ns halfway through each period.
+    The clock rises 5 ns before every multiple of 0.3 us, and the supply
+    draws `charge` in a triangle of 20 ns halfway through each period.
     """
     step = 10e-9
     index = np.arange(round(stop / step) + 1)
@@ -332,20 +333,26 @@ def sleep_columns(edge=5e-6, stop=55e-6, supplies=SLEEP_SUPPLIES, trims=SLEEP_TR
     samples = round(CLOCK_PERIOD / step)
     pulses = np.where(index % samples == samples // 2, charge / step, 0.0)
     columns = {"time": time, "pd": np.where(asleep, 1.8, 0.0),
-               "clk": np.where(index % samples < samples // 2, 1.8, 0.0)}
-    for code, current in supplies.items():
-        columns[f"idd_{code}"] = np.where(asleep, leak(current), 40e-6) + pulses
-    columns.update({"up": np.where(asleep, leak(77e-9), 10e-6),
-                    "dn": np.where(asleep, leak(-3e-9), 10e-6),
-                    "five": np.where(asleep, leak(1.5e-9), 5e-6),
-                    "two": np.where(asleep, leak(0.4e-9), 2.5e-6)})
-    for code, current in trims.items():
-        columns[f"trim_{code}"] = np.where(asleep, leak(current), (4 + code) / 16 * 10e-6)
+               "clk": np.where(index % samples < samples // 2, 1.8, 0.0),
+               "idd": np.where(asleep, leak(supply), 40e-6) + pulses}
+    for name, share in (("up", 10e-6), ("dn", 10e-6), ("five", 5e-6), ("two", 2.5e-6)):
+        columns[name] = np.where(asleep, leak(leaks[name]), share)
+    columns["trim"] = np.where(asleep, leak(trim), 10e-6)
     return columns
 
 
+def sleep_tables(supplies=SLEEP_SUPPLIES, trims=SLEEP_TRIMS, leaks=None, **options):
+    return {code: sleep_columns(supplies[code], trims[code], (leaks or {}).get(code, SLEEP_LEAKS), **options)
+            for code in supplies}
+
+
+def write_sleep(folder, tables):
+    for code, columns in tables.items():
+        write_table(folder / f"sleep_{code}.txt", columns)
+
+
 def test_sleep_current_and_leaks(tmp_path, capsys):
-    write_table(tmp_path / "sleep.txt", sleep_columns())
+    write_sleep(tmp_path, sleep_tables())
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     # 30 fC each 0.3 us adds 0.1 uA to every code
@@ -359,37 +366,40 @@ def test_sleep_current_and_leaks(tmp_path, capsys):
 
 def test_sleep_supply_counts_each_clock_period_once():
     # the last 5 us hold 16.67 periods but 16 charges, so a plain mean would give the clock 0.096 uA
-    supplies, _ = post.sleep_figures(sleep_columns())
-    for code, current in SLEEP_SUPPLIES.items():
-        assert supplies[code] == pytest.approx(current + CLOCK_CHARGE / CLOCK_PERIOD, rel=1e-9)
-    supplies, _ = post.sleep_figures(sleep_columns(charge=0.0))
-    assert supplies == pytest.approx(SLEEP_SUPPLIES, rel=1e-9)
+    supply, _ = post.sleep_figures(sleep_columns(supply=0.2e-6))
+    assert supply == pytest.approx(0.2e-6 + CLOCK_CHARGE / CLOCK_PERIOD, rel=1e-9)
+    supply, _ = post.sleep_figures(sleep_columns(supply=0.2e-6, charge=0.0))
+    assert supply == pytest.approx(0.2e-6, rel=1e-9)
 
 
 @pytest.mark.parametrize("order", [(0, 12, 31), (31, 12, 0)])
 def test_sleep_takes_the_largest_code_in_both_orders(tmp_path, capsys, order):
     supplies = dict(zip(order, (0.20e-6, 0.21e-6, 0.26e-6)))
     trims = dict(zip(order, (2e-12, -4e-12, 11e-12)))
-    print(f"largest supply and leak at code {order[-1]}")
-    write_table(tmp_path / "sleep.txt", sleep_columns(supplies=supplies, trims=trims))
+    leaks = dict(zip(order, ({**SLEEP_LEAKS, "up": 60e-9}, {**SLEEP_LEAKS, "up": 70e-9, "dn": -4e-9},
+                             {**SLEEP_LEAKS, "up": 90e-9, "dn": 2e-9})))
+    print(f"largest supply and leaks at code {order[-1]}, largest dn leak at code {order[1]}")
+    write_sleep(tmp_path, sleep_tables(supplies, trims, leaks))
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert printed(out, "idd_pd_ua") == pytest.approx(0.36, rel=1e-4)
     assert printed(out, f"idd_pd_code{order[-1]}_ua") == pytest.approx(0.36, rel=1e-4)
     assert printed(out, f"idd_pd_code{order[0]}_ua") == pytest.approx(0.30, rel=1e-4)
     assert printed(out, "leak_trim_na") == pytest.approx(0.011, rel=1e-4)
+    assert printed(out, "leak_up_na") == pytest.approx(90.0, rel=1e-4)
+    assert printed(out, "leak_dn_na") == pytest.approx(4.0, rel=1e-4)
 
 
 def test_sleep_window_is_the_last_5_us():
-    supplies, leaks = post.sleep_figures(sleep_columns(stop=45e-6))
-    assert supplies[12] == pytest.approx(0.31e-6, rel=1e-9)
+    supply, leaks = post.sleep_figures(sleep_columns(supply=0.21e-6, trim=-9e-12, stop=45e-6))
+    assert supply == pytest.approx(0.31e-6, rel=1e-9)
     assert leaks["up"] == pytest.approx(77e-9, rel=1e-9)
-    assert leaks["trim_31"] == pytest.approx(9e-12, rel=1e-9)
+    assert leaks["trim"] == pytest.approx(9e-12, rel=1e-9)
     # 15 us takes in 5 us of doubled leakage, and the clock's periods from 40.195 us to 54.895 us
-    supplies, leaks = post.sleep_figures(sleep_columns(), window=15e-6)
+    supply, leaks = post.sleep_figures(sleep_columns(supply=0.2e-6), window=15e-6)
     assert leaks["up"] == pytest.approx(77e-9 * 4 / 3, rel=1e-3)
     share = (2 * (45 - 40.195) + (54.895 - 45)) / (54.895 - 40.195)
-    assert supplies[0] == pytest.approx(0.2e-6 * share + 0.1e-6, rel=1e-3)
+    assert supply == pytest.approx(0.2e-6 * share + 0.1e-6, rel=1e-3)
 
 
 def test_sleep_needs_pd_to_rise_before_the_window(tmp_path):
@@ -419,19 +429,26 @@ def test_sleep_needs_two_clock_periods_in_the_window(stop, periods):
         post.sleep_figures(columns)
 
 
-@pytest.mark.parametrize("column", ["pd", "clk", "idd_0", "idd_12", "idd_31", "up", "dn", "five", "two",
-                                    "trim_0", "trim_12", "trim_31"])
+def test_sleep_needs_a_run_at_every_code(tmp_path):
+    tables = sleep_tables()
+    with pytest.raises(measure.MeasurementError, match=r"codes \[0, 12\], not \[0, 12, 31\]"):
+        post.sleep_runs({code: tables[code] for code in (0, 12)})
+    write_sleep(tmp_path, {code: tables[code] for code in (0, 31)})
+    assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("column", ["pd", "clk", "idd", "up", "dn", "five", "two", "trim"])
 def test_sleep_missing_column_fails(tmp_path, column):
-    columns = sleep_columns()
-    del columns[column]
-    write_table(tmp_path / "sleep.txt", columns)
+    tables = sleep_tables()
+    del tables[31][column]
+    write_sleep(tmp_path, tables)
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
 
 
 def test_sleep_value_that_is_not_finite_fails(tmp_path):
-    columns = sleep_columns()
-    columns["idd_12"][5200] = np.nan
-    write_table(tmp_path / "sleep.txt", columns)
+    tables = sleep_tables()
+    tables[12]["idd"][5200] = np.nan
+    write_sleep(tmp_path, tables)
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
 
 
