@@ -136,7 +136,7 @@ def grid_text(corners):
 
 
 def record_corners(config, output, table=None):
-    command = ["signoff", "run", config, "-j", "2"]
+    command = ["signoff", "run", config]
     name = Path(config).stem
     report_path = ROOT / "build" / "signoff" / name / "report.json"
     # run, then read the report that this run left

@@ -5,7 +5,9 @@ The plan of alertbias was reviewed by reading, before any design work, and again
 later on a second reading of the plan and the specification. The first cut was
 then read as netlists, benches and waveforms and run at the sign-off corners and
 the crossings (rows 11 to 13). The landed design was later run at skewed process
-at 85 C, and its model and datasheet code were read (rows 14 to 19). Each finding that held is kept here with its
+at 85 C, and its model and datasheet code were read (rows 14 to 19). The plan's
+Trim DAC section was reviewed by reading (rows 26 to 36); rows 20 to 25 of that
+review concern the drawing of the blocks and are not kept here yet. Each finding that held is kept here with its
 failing case, its severity, the fix and the test or run that covers it. A covering item that does not exist yet is listed in
 ``signoff/pending`` with its reason.
 
@@ -270,3 +272,119 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        marks every row taken from it as stale.
      - the datasheet's tests with a current record, a stale record in both
        directions and a record that lacks a figure.
+   * - 26
+     - Trim DAC: LSBs made by halving a unit and halving one half again stack
+       two split levels. At ``ff_hot`` only 0.09 V lies between ``vdn_ref``
+       and the 0.45 V compliance point, so the splits work as VDS ratios and
+       give DNL +0.31 LSB and INL +0.20 LSB against 0.1 LSB.
+     - high
+     - First one unit's drain split among four quarter cascodes, then (row
+       30) the half and the quarter as two and four whole units in series.
+     - rows dnl_trim, inl_trim, half_trim and quarter_trim of the ``trim``
+       bench at every grid corner; unmet by the stacks' deficit (0.227 LSB at
+       worst), listed in ``signoff/pending`` with three attempts in
+       ``doc/notes/trim-stack-deficit.md``.
+   * - 27
+     - Trim DAC: a dump node held by a one-stage follower must take 19.4 uA in
+       one edge on a 31 to 0 step; it collapses, units go into triode, and
+       every fixed output dips about 14%.
+     - high
+     - The dump is ``vdd`` through the steering switch, and the steering pair
+       is driven make-before-break by a transistor-level driver
+       (``cir/trim_drive.sp``).
+     - the ``trim_step`` bench at all 17 corners: settling rows met (0.14 us
+       at most against 1 us); the kick rows on ``iout_dn`` and ``iout_5u``
+       (0.138% and 0.111% at worst) are in ``signoff/pending``, see row 33.
+   * - 28
+     - Trim DAC in sleep: the flops and gates leak and a free-running 50 MHz
+       clock draws about 17 uA, while d_cosim draws no supply current at all.
+     - high
+     - ``clk`` stops in a transistor-level NOR ahead of the logic; the sleep
+       and active benches run the mapped gate netlist at transistor level.
+     - rows sleep_current (0.21 uA at ff_hot against 0.5 uA) and
+       active_current (69.2 uA at tt against 120 uA), ``signoff run
+       signoff/alertbias.toml``, schematic.
+   * - 29
+     - A replica segment outside the output sits at another unit drain
+       voltage than the sources in the output, so code 12 reads 0.12% to 0.3%
+       off, and the error moves with the supply.
+     - high
+     - The sensed unit is always on and always in the output
+       (``xsw_sense`` held on), so every source in the output shares its
+       drain voltage. The transfer is (4 + code) x Iref / 16.
+     - rows error_trim (0.003% at worst over the grid), supply_trim and
+       compliance_point_trim at every grid corner; compliance_trim is unmet by
+       the stacks' deficit at code 31 (row 30), the output's own change from
+       0.45 V to 1 V being 0.0004% at tt.
+   * - 30
+     - Four quarter cascodes on one unit's drain each follow their own drain
+       voltage, so a quarter steered out carries about 11% less than one at
+       the dump, 0.1 LSB of DNL.
+     - high
+     - The half and the quarter are two and four whole units in series, each
+       with its own cascode at the unit's current density.
+     - the ``trim`` bench's half_trim and quarter_trim rows and the
+       ``trim_stack`` bench; in the kit's models a stack carries 0.90 to 0.97 (three sign-off corners)
+       of its share, so the rows are unmet and listed in
+       ``signoff/pending``, with the attempts in
+       ``doc/notes/trim-stack-deficit.md``.
+   * - 31
+     - In sleep a 50 MHz clock still switches every node ahead of a clock
+       gate, and a latch gate's 5 fF to 8 fF alone draws 0.5 uA to 0.8 uA.
+     - high
+     - ``clk`` enters a NOR in ``pd_startup`` whose sleep input drives the
+       PMOS next to ``vdd``, from two inverters of its own on ``pd``. The
+       drivers open both switches of every pair in sleep.
+     - row sleep_current, ``sleep`` bench with the gate netlist at transistor
+       level and ``clk`` at 50 MHz, averaged over whole periods at codes 0,
+       12 and 31: 0.21 uA at ff_hot.
+   * - 32
+     - ``pd`` is asynchronous to ``clk``; a ``pd`` edge in a write cycle can
+       cut a clock pulse short and leave the code register mixed.
+     - high
+     - ``trim_we`` must be low from one clock period before ``pd`` rises until
+       one period after it falls; ``rst_n`` is released through two flops.
+     - the ``logic`` bench (``rtl/trim_ctrl_tb.sv``), which enters and leaves
+       sleep at every phase of the clock with the rule kept (row
+       logic_bench, 0 failures), and the rule in the README's pin table.
+   * - 33
+     - On a 31 to 0 step with the dump gate at ``vdd`` the cascode drains rise
+       to about 1.4 V and lift ``vgn`` by 0.14 mV, moving every fixed output
+       0.11%.
+     - high
+     - The dump gate's high level is the bias line ``vdump``. Found while
+       building: the clock stop and the drivers kicked the shared ``sleep``
+       and ``pd_b`` lines, the trim amplifier kicked ``vdn_ref``, and a
+       switch's charge dipped its cascode drain; each has its own fix in
+       ``doc/notes/trim-step-kicks.md``.
+     - the ``trim_step`` bench at all 17 corners, steps 0 to 31 and 31 to 0,
+       printing the ``vgn`` excursion and each fixed output's largest change:
+       ``iout_up`` and ``iout_2u5`` are met, ``iout_dn`` (0.138%) and
+       ``iout_5u`` (0.111%) are listed in ``signoff/pending``.
+   * - 34
+     - The active budget reached 124 uA against 120 uA with every flop
+       clocked in every cycle.
+     - medium
+     - A latch-based clock gate opens only for a write cycle and the one
+       after it.
+     - row active_current, ``active`` bench at tt with ``clk`` at 50 MHz at
+       codes 0, 12 and 31: 69.2 uA, the largest at code 0.
+   * - 35
+     - After a supply ramp with ``rst_n`` low and ``clk`` idle, a switch
+       register that loads only on a gated edge powers up unknown.
+     - medium
+     - The switch register resets asynchronously with ``rst_n`` to the
+       pattern of code 12.
+     - row logic_reset (0 unknown outputs), the Icarus reset test with the
+       clock held high and low, and the ``ramp`` bench with the logic in the
+       loop and ``clk`` idle until 3 us after the ramp (row wake_ramp, 2.11 us
+       at worst over the grid).
+   * - 36
+     - A 50 MHz clock puts about 20 time steps into every period; a 40 us
+       macro run with a free clock would take most of the CI budget.
+     - medium
+     - The logic is clocked in short bursts around each write; the free clock
+       stays in the short ``active`` bench and in the last 10 periods of each
+       ``sleep`` run.
+     - the CPU time of each new transient bench at tt, recorded in the README
+       beside the CI wall time.

@@ -1,8 +1,8 @@
 # alertbias
 
-alertbias is the bias-distribution macro of the receive front end of an optical-link transceiver, on SKY130 with 1.8 V devices. It takes one 10 uA reference current from the chip's bandgap and delivers a sourced 10 uA copy and sunk copies of 10 uA, 5 uA and 2.5 uA to the TIA, limiting-amplifier and CDR bias nodes. It runs from 1.62 V to 1.98 V and from -40 C to 85 C, with no trim, and it sleeps behind a power-down pin.
+alertbias is the bias-distribution macro of the receive front end of an optical-link transceiver, on SKY130 with 1.8 V devices. It takes one 10 uA reference current from the chip's bandgap and delivers a sourced 10 uA copy and sunk copies of 10 uA, 5 uA and 2.5 uA to the TIA, limiting-amplifier and CDR bias nodes, and a fifth, trimmable output, `iout_trim`, which sinks (4 + code) x Iref / 16 for a 5-bit code held in a small register: 2.5 uA at code 0 to 21.875 uA at code 31 in steps of 0.625 uA, and 10 uA at the reset code 12. The code is written through `trim_we` on a clock edge and kept through sleep. It runs from 1.62 V to 1.98 V and from -40 C to 85 C, and it sleeps behind a power-down pin.
 
-Every copy is a regulated-drain feedback mirror. A five-transistor amplifier senses the mirror device's drain and drives that device's output cascode, so the mirror device sees the VGS and the VDS of the reference device it copies. Matching then no longer depends on output resistance. The technique follows R. M. Secareanu and E. G. Friedman, "A High Precision CMOS Current Mirror/Divider", ISCAS 1999, sections II and III.
+Every copy, the trim DAC's too, is a regulated-drain feedback mirror. A five-transistor amplifier senses the mirror device's drain and drives that device's output cascode, so the mirror device sees the VGS and the VDS of the reference device it copies. Matching then no longer depends on output resistance. The technique follows R. M. Secareanu and E. G. Friedman, "A High Precision CMOS Current Mirror/Divider", ISCAS 1999, sections II and III.
 
 ## Block diagram
 
@@ -15,10 +15,18 @@ Every copy is a regulated-drain feedback mirror. A five-transistor amplifier sen
              |      |    NMOS feed copy, feed loop
              |      |
              +------+---[ dn_loop ]--gc_dn--[ div_array ]-- iout_dn, iout_5u, iout_2u5
-                                              4:2:1 units
-    pd --[ pd_startup ]-- shunts on gc_feed, gc_dn, gc_up, vbp; start-up leg on vgp, leg_top to up_core
+             |      |                         4:2:1 units
+             +------+---[ trim_loop ]--gc_trim--[ trim_array ]-- iout_trim
+                    |      senses vd_trim         14 units on vgn, 9 steering pairs
+                    |                                  ^ on[8:0], off[8:0]
+                    +---[ trim_drive ]-----------------+
+                           9 make-before-break drivers, vdump
+                                ^ steer[8:0]
+    clk, rst_n, trim_we, trim_code[4:0] --[ trim_ctrl ]  (kit cells from rtl/trim_ctrl.sv)
+                                ^ clk_gated
+    pd --[ pd_startup ]-- shunts on gc_feed, gc_dn, gc_trim, gc_up, vbp; start-up leg on vgp;
+                          clock stop (NOR of clk and sleep)
 ```
-
 The reference current enters `iref`, which is the gate line `vgn` of a self-cascoded NMOS reference, so its drain `vdn_ref` sits at 0.28 V to 0.36 V. Every NMOS copy is made of the same unit (`nfet_01v8` W=5 L=20) and hangs on `vgn`. The sourced output passes a regulated NMOS feed into a self-cascoded `pfet_01v8_lvt` diode (`vgp`) and a regulated PMOS mirror of it. The sunk outputs come from one 4:2:1 array whose four-unit group carries `iout_dn` inside the down loop, while the divided pair shares the loop's cascode gate.
 
 | Block | File | Contents |
@@ -28,9 +36,14 @@ The reference current enters `iref`, which is the gate line `vgn` of a self-casc
 | up_core | `cir/up_core.sp`, drawn by `layout/up_core.py` | 4-unit lvt PMOS reference and mirror, output cascode, NMOS-input amplifier with switched tail, 1.6 pF MIM, dummies, sleep tie of the mirror drain to `leg_top` |
 | dn_loop | `cir/dn_loop.sp` | PMOS-input amplifier (`pfet_01v8` W=100 L=1 pair, n-well on its tail) sensing the four-unit drain, 0.2 pF MIM |
 | div_array | `cir/div_array.sp` | 4:2:1 NMOS units with 4:2:1 lvt cascodes (W=100 L=4) on one gate, dummies |
-| pd_startup | `cir/pd_startup.sp` | PD buffer, shunt switches, switched start-up leg on `vgp`, whose top (`leg_top`) takes the mirror drain in sleep |
+| pd_startup | `cir/pd_startup.sp` | PD buffer, shunt switches (also on `gc_trim`), switched start-up leg on `vgp`, whose top (`leg_top`) takes the mirror drain in sleep, and the clock stop: a NOR of `clk` and its own sleep line whose sleep device is the PMOS next to `vdd` |
+| trim_array | `cir/trim_array.sp` | 14 NMOS units on `vgn` (the sensed unit, always in the output, seven segments, a half of two and a quarter of four units in series), their lvt cascodes on `gc_trim` at one current density (W=25 L=4 a unit), nine NMOS steering pairs to `iout_trim` or `vdd`, MIM reservoirs on the steered cascode drains, dummies |
+| trim_loop | `cir/trim_loop.sp` | PMOS-input amplifier (`pfet_01v8` W=100 L=1 pair) sensing `vd_trim` against an RC-filtered `vdn_ref`, 0.2 pF MIM |
+| trim_drive | `cir/trim_drive.sp` | nine make-before-break drivers, the dump gates' high level `vdump` from a replica switch, both switches of each pair open in sleep, a local enable buffer |
+| trim_dac | `cir/trim_dac.sp` | parent of trim_array, trim_loop and trim_drive |
+| trim_ctrl | `rtl/trim_ctrl.sv`, mapped by `make rtl` | reset synchroniser, code register reset to 12, thermometer decoder, switch register reset asynchronously to the pattern of code 12, latch-based clock gate for the write cycle and the one after it; run as Icarus through d_cosim in the code-step benches, and as the kit's `sky130_fd_sc_hd` cells at transistor level in the macro, sleep and active benches |
 | up_mirror | `cir/up_mirror.sp` | parent of up_feed and up_core |
-| alertbias | `cir/alertbias.sp` | the macro |
+| alertbias | `cir/alertbias.sp` | the macro, 17 pins |
 
 ## Pins
 
@@ -42,6 +55,13 @@ The reference current enters `iref`, which is the gate line `vgn` of a self-casc
 | iout_up | output | 10 uA sourced, accurate down to VDD - 0.45 V |
 | iout_dn | output | 10 uA sunk, accurate down to 0.45 V |
 | iout_5u, iout_2u5 | output | 5 uA and 2.5 uA sunk, accurate down to 0.45 V while `iout_dn` is loaded |
+| clk | input | 1.8 V CMOS, up to 50 MHz; stopped at the pin in sleep |
+| rst_n | input | low resets the code to 12, asynchronously; released through two flops |
+| trim_we | input | high loads `trim_code` on a rising edge of `clk` |
+| trim_code0 to trim_code4 | input | the code, binary, `trim_code0` the least significant bit |
+| iout_trim | output | (4 + code) x Iref / 16 sunk, 0.625 uA a code step, accurate down to 0.45 V |
+
+A code is written only while the macro is awake: `trim_we` must be low from one clock period before `pd` rises until one clock period after it falls, because `pd` is asynchronous to `clk` and the clock stop can cut a pulse short. A write needs two rising edges of `clk`: the first, with `trim_we` high, loads the code register, and the second moves the switches, so `iout_trim` changes one clock period after the write. The chip's power-on reset holds `rst_n` low while the supply ramps, and a code written before sleep is held through it.
 
 `iout_dn` must be loaded and held at 0.45 V or more whenever `iout_5u` or `iout_2u5` is used. The divided pair has no loop of its own and follows the down loop's regulated drain. With `iout_dn` open, that drain collapses, the loop drives the shared cascode gate to the top of its range, and `iout_5u` at 1 V reads 1.7% to 2.1% high (`open_dn_5u_pct` of the `compliance` bench over the 17 corners of `make corners`).
 
@@ -99,13 +119,14 @@ The `model` package computes each output's error from block runs, with no figure
 
 ## Using the project
 
-You need ngspice, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy. The make targets install pytest, gdstk and matplotlib with pip.
+You need ngspice (with its d_cosim code model), Icarus Verilog, Yosys, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy. The make targets install pytest, gdstk and matplotlib with pip.
 
-You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. All three configurations end in SIGNOFF PASS. `signoff/pending` still holds two rows of the project's own: the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges, and the trimmable output DAC, which is not built yet.
+You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`; it is not a sign-off. `signoff/up_core.toml` ends in SIGNOFF PASS. `signoff/alertbias.toml` and `signoff/corners.toml` end in SIGNOFF OPEN: `signoff/pending` lists the trim logic's flow and slack rows, whose OpenROAD flow is not built yet, the trim DAC's linearity, compliance and code-sequence rows, which the series stacks of its half and quarter miss (`doc/notes/trim-stack-deficit.md`), the kick of a code step on `iout_dn` and `iout_5u` (`doc/notes/trim-step-kicks.md`), and the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges. Each row gives its best figure.
 
 | Command | What it does |
 |---|---|
 | `make sim-typ` | runs the `dc` and `wake` benches at tt with `signoff sim` and prints the four currents, their errors, the supply current and the wake-up time |
+| `make rtl` | compiles `rtl/trim_ctrl.sv` with Icarus for d_cosim (`build/rtl/trim_ctrl.vvp`), maps it with Yosys onto `sky130_fd_sc_hd` at the typical Liberty, and types the mapped netlist out as a SPICE subcircuit of the kit's cells (`build/rtl/trim_ctrl_gates.sp`, generated by `alertbias/gates.py`, not committed); every simulation target runs it first |
 | `make layout` | draws `up_core` into `build/gds/up_core.gds` and redraws `doc/up_core_layout.png` |
 | `make extract` | extracts `up_core` with `signoff extract` into `build/extracted/up_core.spice` |
 | `make check` | builds the gm/ID tables and the layout, runs `signoff run` on `signoff/alertbias.toml`, `signoff/up_core.toml` and `signoff/corners.toml`, writes the datasheet and runs the pytest suite of the measurement code and the model; this is what CI runs |
@@ -118,6 +139,6 @@ You also need `signoff`, the project's sign-off command. It runs the benches at 
 
 `make corners`, `make mc-lowv`, `make mc-grid` and `make model` take a few minutes and are not part of CI; run `make corners` before `make mc-grid`. Their records name the command and the date of the run.
 
-The benches in `benches/` are plain ngspice decks. Each includes `cir/up_mirror.sp`, `cir/alertbias.sp` and the fixture `benches/fixture.sp` with the Norton reference (10 uA with 20 Mohm and 1 pF returned to `vdd`) and the output loads, and signoff supplies the leaf blocks and the models. The `stab` bench measures each loop by Tian's method at its `ga`/`gc` break. The Python code in `alertbias/` turns waveforms into figures (settling time, loop gain and phase margin, sleep current and output leakage after a `pd` edge, compliance, and each amplifier's saturation margin from the operating point), reads signoff's figures for the records, and computes the source wiring of the drawn core, and `alertbias/datasheet.py` writes the datasheet. Their tests and the model's are in `tests/`. The planted faults in `tests/faults/` are a swapped input pair in the down loop (caught by error_dn), the feed loop's sense gate moved to the cascode's drain (caught by error_up, while the model bench refuses the patched copy with a clear error), one feed unit drawn 5% wide (caught by error_up, with the model's figure moving to the same 1.386% at tt), a flipped sign in the model's feed term (caught by model_tracking at each sign-off corner), and a unit drain of `up_core` strapped to the wrong net (caught by LVS). `tests/faults/up_feed_load_narrow.patch` is no fault: it is the design slip that `make model` runs the model on.
+The benches in `benches/` are plain ngspice decks. Each includes `cir/up_mirror.sp`, `cir/alertbias.sp` and the fixture `benches/fixture.sp` with the Norton reference (10 uA with 20 Mohm and 1 pF returned to `vdd`) and the output loads, and signoff supplies the leaf blocks and the models. The `stab` bench measures each loop, the trim loop's too, by Tian's method at its `ga`/`gc` break. The trim DAC has its own benches: `trim` runs every code statically, `trim_stack` compares each series stack with one unit, `trim_step` runs the logic in d_cosim (Icarus) and writes codes 0 to 31, 31 to 0, 15 to 16 with the clock in short bursts, and `logic` (a command bench, `alertbias/logic.py`) builds and runs the self-checking Icarus bench `rtl/trim_ctrl_tb.sv`. `macro`, `sleep` and `active` run the mapped gate netlist at transistor level: `macro` writes a code sequence through the logic with a code held through sleep, `sleep` runs one macro three times, at codes 0, 12 and 31, with `clk` toggling at the pin, and `active` clocks the logic at 50 MHz at tt. The fixed outputs' kick in `trim_step` is read in each load diode's channel, the current the next stage copies. The Python code in `alertbias/` turns waveforms into figures (settling time, loop gain and phase margin, sleep current and output leakage after a `pd` edge, compliance, and each amplifier's saturation margin from the operating point), reads signoff's figures for the records, and computes the source wiring of the drawn core, and `alertbias/datasheet.py` writes the datasheet. Their tests and the model's are in `tests/`. The planted faults in `tests/faults/` are a swapped input pair in the down loop (caught by error_dn), the feed loop's sense gate moved to the cascode's drain (caught by error_up, while the model bench refuses the patched copy with a clear error), one feed unit drawn 5% wide (caught by error_up, with the model's figure moving to the same 1.386% at tt), a flipped sign in the model's feed term (caught by model_tracking at each sign-off corner), a unit drain of `up_core` strapped to the wrong net (caught by LVS), an off-by-one in the trim logic's thermometer decoder (caught by logic_bench), and one trim segment's cascode gate tied to `vgn` (caught by error_trim at ff_hot, 0.140%; the DNL row that the plan names is unmet without it). `tests/faults/up_feed_load_narrow.patch` is not planted by signoff: it is the deliberate test bug (the feed amplifier's loads narrowed to 80%) that `make model` applies to a copy to run the model on.
 
 The design review of the plan and the cases found since are kept in `doc/design_review.rst`. Design failures met on the way, with their cause and fix, are in `doc/notes/`.
