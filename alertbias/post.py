@@ -63,14 +63,20 @@ def settle_figure(table, supply_name=None):
     return start, measure.worst_settle_time(time, signals, start)
 
 
-def outputs_ok(table):
-    """Count of outputs right when awake, asleep, and awake again."""
+def sleep_and_wake(table):
+    """Time, half the supply, and the instants at which pd rises and falls once each."""
     time = table["time"]
     half = 0.5 * table["vdd"][-1]
     sleep_at = measure.single_edge(time, table["pd"], half, rising=True)
     wake_at = measure.single_edge(time, table["pd"], half, rising=False)
     if not sleep_at < wake_at:
         raise measure.MeasurementError("the macro wakes before it sleeps")
+    return time, half, sleep_at, wake_at
+
+
+def outputs_ok(table):
+    """Count of outputs right when awake, asleep, and awake again."""
+    time, half, sleep_at, wake_at = sleep_and_wake(table)
     checks = ((sleep_at - 0.2e-6, True, "awake"), (wake_at - 0.2e-6, False, "asleep"),
               (time[-1], True, "awake again"))
     count = 0
@@ -278,6 +284,12 @@ def trim_step_figures(table, final_window=0.5e-6, before=0.2e-6, after=2e-6):
     return figures
 
 
+def trim_reading(table, code, instant):
+    """The trim output and its share at a code, both at one instant."""
+    current = measure.value_at(table["time"], table["trim"], instant)
+    return current, trim_share(code) * measure.value_at(table["time"], table["iref"], instant)
+
+
 def trim_checks(table, before=0.2e-6):
     """Items checked and passed on the trim output of the macro bench.
 
@@ -285,12 +297,7 @@ def trim_checks(table, before=0.2e-6):
     must cut the output, and the last code written before sleep must hold
     after wake.
     """
-    time = table["time"]
-    half = 0.5 * table["vdd"][-1]
-    sleep_at = measure.single_edge(time, table["pd"], half, rising=True)
-    wake_at = measure.single_edge(time, table["pd"], half, rising=False)
-    if not sleep_at < wake_at:
-        raise measure.MeasurementError("the macro wakes before it sleeps")
+    time, half, sleep_at, wake_at = sleep_and_wake(table)
     writes = measure.pulses(time, table["we"], half)
     if not writes:
         raise measure.MeasurementError("no write pulse on we")
@@ -310,8 +317,7 @@ def trim_checks(table, before=0.2e-6):
         read_at = stop - before
         if not read_at > fall:
             raise measure.MeasurementError(f"the write at {rise * 1e6:.4f} us leaves no time to read it")
-        current = measure.value_at(time, table["trim"], read_at)
-        share = trim_share(code) * measure.value_at(time, table["iref"], read_at)
+        current, share = trim_reading(table, code, read_at)
         good = measure.within_share(current, share, AWAKE_TOLERANCE)
         print(f"macro: trim at code {code}, written at {rise * 1e6:.4f} us, reads {current * 1e6:.4f} uA "
               f"for {share * 1e6:.4f} uA, {'right' if good else 'wrong'}", file=sys.stderr)
@@ -320,9 +326,7 @@ def trim_checks(table, before=0.2e-6):
         raise measure.MeasurementError("no code is written before sleep")
 
     # cut in sleep
-    instant = wake_at - before
-    current = measure.value_at(time, table["trim"], instant)
-    share = trim_share(last_code) * measure.value_at(time, table["iref"], instant)
+    current, share = trim_reading(table, last_code, wake_at - before)
     good = measure.below_share(current, share, ASLEEP_TOLERANCE)
     print(f"macro: trim asleep at {current * 1e9:.3f} nA, {'right' if good else 'wrong'}", file=sys.stderr)
     results.append(good)
@@ -332,8 +336,7 @@ def trim_checks(table, before=0.2e-6):
     instant = (later[0] if later else end) - before
     if not instant > wake_at:
         raise measure.MeasurementError("no time to read the held code after wake")
-    current = measure.value_at(time, table["trim"], instant)
-    share = trim_share(last_code) * measure.value_at(time, table["iref"], instant)
+    current, share = trim_reading(table, last_code, instant)
     good = measure.within_share(current, share, AWAKE_TOLERANCE)
     print(f"macro: trim after wake reads {current * 1e6:.4f} uA for code {last_code} at "
           f"{share * 1e6:.4f} uA, {'held' if good else 'not held'}", file=sys.stderr)

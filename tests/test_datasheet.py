@@ -715,15 +715,22 @@ def trim_run(lines):
     return values
 
 
-def test_logic_rows_from_a_bench_without_cells(tmp_path):
+LOGIC_SPECS = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
+
+
+def logic_run(tmp_path, netlist):
+    """The case's sign-off run with the logic rows' netlist field replaced."""
     out = tmp_path / "alertbias"
     (out / "spec").mkdir(parents=True)
     (out / "spec" / "values.csv").write_text(trim_run([
-        ("logic_bench,tt,0.0,failures,schematic", "logic_bench,tt,0.0,failures,configured"),
-        ("logic_reset,tt,0.0,outputs,schematic", "logic_reset,tt,0.0,outputs,configured")]))
-    run = datasheet.read_signoff(out)
-    specs = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
-    line, = datasheet.signoff_lines(run, [("logic_bench", "Failures")], specs, ["up_core"], "run")
+        ("logic_bench,tt,0.0,failures,schematic", f"logic_bench,tt,0.0,failures,{netlist}"),
+        ("logic_reset,tt,0.0,outputs,schematic", f"logic_reset,tt,0.0,outputs,{netlist}")]))
+    return datasheet.read_signoff(out)
+
+
+def test_logic_rows_from_a_bench_without_cells(tmp_path):
+    run = logic_run(tmp_path, "configured")
+    line, = datasheet.signoff_lines(run, [("logic_bench", "Failures")], LOGIC_SPECS, ["up_core"], "run")
     assert line.startswith("| Failures | 0 (tt) | 0 | 0 (tt) | failures | at most 0 | RTL in Icarus |")
 
 
@@ -741,11 +748,6 @@ def test_sampled_row_without_a_statistic_makes_one_row(tmp_path):
 
 
 def test_unknown_netlist_fails(tmp_path):
-    out = tmp_path / "alertbias"
-    (out / "spec").mkdir(parents=True)
-    (out / "spec" / "values.csv").write_text(trim_run([
-        ("logic_bench,tt,0.0,failures,schematic", "logic_bench,tt,0.0,failures,nokit")]))
-    run = datasheet.read_signoff(out)
-    specs = {"logic_bench": {"name": "logic_bench", "figure": "logic.failures", "max": 0}}
+    run = logic_run(tmp_path, "nokit")
     with pytest.raises(datasheet.DatasheetError, match="unknown netlist 'nokit'"):
-        datasheet.signoff_lines(run, [("logic_bench", "Failures")], specs, [], "run")
+        datasheet.signoff_lines(run, [("logic_bench", "Failures")], LOGIC_SPECS, [], "run")

@@ -608,13 +608,6 @@ def test_trim_linearity_rejects_a_broken_sweep(change, message):
         post.trim_linearity(sweep)
 
 
-def test_trim_bench_missing_column_fails(tmp_path):
-    sweep = trim_sweep()
-    del sweep["iref"]
-    write_table(tmp_path / "trim.txt", sweep)
-    assert post.main(["trim", "--dir", str(tmp_path)]) == 1
-
-
 # trim code steps: writes of 0, 31, 0, 15 and 16 from the reset code 12, 3 us apart
 
 STEP_RISES = (1e-6, 4e-6, 7e-6, 10e-6, 13e-6)
@@ -700,11 +693,12 @@ def test_trim_step_rejects_a_bench_of_other_writes():
         post.trim_step_figures(columns)
 
 
-def test_trim_step_bench_missing_column_fails(tmp_path):
-    columns = step_columns()
-    del columns["vgn"]
-    write_table(tmp_path / "trim_step.txt", columns)
-    assert post.main(["trim_step", "--dir", str(tmp_path)]) == 1
+@pytest.mark.parametrize("bench, columns, column", [("trim", trim_sweep, "iref"), ("trim_step", step_columns, "vgn")])
+def test_trim_bench_missing_column_fails(tmp_path, bench, columns, column):
+    table = columns()
+    del table[column]
+    write_table(tmp_path / f"{bench}.txt", table)
+    assert post.main([bench, "--dir", str(tmp_path)]) == 1
 
 
 # active supply: writes of 0, 12 and 31, a clock of 0.1 us and 0.2 pC a period
