@@ -4,6 +4,7 @@ PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
 .PHONY: setup rtl tables sim-typ corners mc-lowv mc-grid layout extract model datasheet check test signoff
+.PHONY: signoff-alertbias signoff-up_core signoff-corners
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
@@ -60,9 +61,16 @@ extract: layout
 model: setup layout rtl
 	$(PYTHON) -m model.record
 
-signoff: setup layout rtl
+# the three runs are independent; make -j runs them side by side
+signoff: signoff-alertbias signoff-up_core signoff-corners
+
+signoff-alertbias: setup layout rtl
 	signoff run signoff/alertbias.toml
+
+signoff-up_core: setup layout rtl
 	signoff run signoff/up_core.toml
+
+signoff-corners: setup layout rtl
 	signoff run signoff/corners.toml
 
 # reads the tables that signoff leaves and the records in doc/results

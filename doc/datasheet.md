@@ -59,7 +59,7 @@ The rows taken from the records of `make corners`, `make mc-lowv` and `make mode
 | Systematic error of iout_5u | 0.0000556 (ss_cold) | 0.000472 | 0.00119 (ff_hot) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Systematic error of iout_2u5 | 0.0000546 (ss_cold) | 0.000471 | 0.0012 (ff_hot) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_up from 1.62 V to 1.98 V, at -40 C | 0.00036 (ss_cold) | 0.000418 | 0.000436 (ff_hot) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.000848 | 0.00123 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.000848 | 0.00105 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_dn from 1.62 V to 1.98 V, at -40 C | 0.000146 (ff_hot) | 0.000159 | 0.000176 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.000175 (ff_hot) | 0.000199 | 0.000228 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_5u from 1.62 V to 1.98 V, at -40 C | 0.000145 (ff_hot) | 0.000158 | 0.000175 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
@@ -69,23 +69,24 @@ The rows taken from the records of `make corners`, `make mc-lowv` and `make mode
 | Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.781 (ss_cold) | not run | 0.673 (ss_cold) | % | at most 1.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_up, mean -/+ 3 sigma, 200 mismatch samples | -0.841 (ss_cold) | not run | 0.888 (ss_cold) | % | at most 1.5 | schematic, up_core extracted | `make mc-lowv` |
 | Phase margin of the up loop | 64.9 (tt) | 64.9 | 66.5 (ss_cold) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Phase margin of the feed loop | 63.9 (ff_hot) | 64.7 | 64.7 (tt) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Phase margin of the down loop | 81.5 (ss_cold) | 84.6 | 90 (ff_hot) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Phase margin of the feed loop | 63.8 (ff_hot) | 64.6 | 64.6 (tt) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Phase margin of the down loop | 82.4 (ss_cold) | 85.5 | 90.8 (ff_hot) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Unity-gain frequency of the up loop | 1.61 (ff_hot) | 1.91 | 2.23 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Unity-gain frequency of the feed loop | 3.8 (ff_hot) | 3.88 | 4.33 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Unity-gain frequency of the down loop | 0.75 (ff_hot) | 1.07 | 1.45 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Unity-gain frequency of the feed loop | 3.84 (ff_hot) | 3.93 | 4.39 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Unity-gain frequency of the down loop | 0.753 (ff_hot) | 1.08 | 1.46 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Unity-gain frequency of the trim loop | 1.54 (ff_hot) | 2.65 | 3.59 (ss_cold) | MHz | not specified | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | DC loop gain of the up loop | 42.5 (ss_cold) | 44.6 | 44.6 (tt) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | DC loop gain of the feed loop | 44.2 (ff_hot) | 44.9 | 46 (ss_cold) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | DC loop gain of the down loop | 44 (ff_hot) | 45.6 | 47.3 (ss_cold) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Wake-up time after pd falls, last output within 0.5% | 1.84 (ff_hot) | 2.02 | 2.02 (tt) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.641 (tt) | 0.641 | 0.853 (ss_cold) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Supply current asleep, reference excluded | 0.131 (ff_hot) | not run | 0.131 (ff_hot) | uA | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_up asleep | 0.0252 (ss_cold) | 0.0341 | 0.0442 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_dn asleep | 0.203 (ss_cold) | 0.286 | 2.74 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_5u asleep | 0.104 (ss_cold) | 0.147 | 1.39 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_2u5 asleep | 0.0576 (ss_cold) | 0.0804 | 0.703 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Supply current awake with the outputs loaded, reference excluded | 37.7 (tt) | 37.7 | 37.7 (tt) | uA | at most 120 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Noise of iout_up at 100 kHz, from .noise | 2.45 (ss_cold) | 2.52 | 2.59 (ff_hot) | pA/rtHz | at most 5 (stretch) | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Wake-up time after pd falls, last output within 0.5% | 2.43 (ss_cold) | 2.64 | 2.76 (ff_hot) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 1.01 (ff_hot) | 1.24 | 1.86 (ss_cold) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Supply current asleep, reference excluded | 0.21 (ff_hot) | not run | 0.21 (ff_hot) | uA | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_up asleep | 0.0251 (ss_cold) | 0.0338 | 0.0437 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_dn asleep | 0.202 (ss_cold) | 0.284 | 2.74 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_5u asleep | 0.104 (ss_cold) | 0.146 | 1.39 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_2u5 asleep | 0.0573 (ss_cold) | 0.0798 | 0.703 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Supply current awake with the outputs loaded, reference excluded | 69.2 (tt) | 69.2 | 69.2 (tt) | uA | at most 120 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Noise of iout_up at 100 kHz, from .noise | 2.44 (ss_cold) | 2.51 | 2.58 (ff_hot) | pA/rtHz | at most 5 (stretch) | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.00524 | 0.0129 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_dn, any output from 0.45 V to 1 V from its rail | 0.00029 (ss_cold) | 0.00047 | 0.0017 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_5u, any output from 0.45 V to 1 V from its rail | 0.0512 (ss_cold) | 0.0568 | 0.0755 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
@@ -140,30 +141,30 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 | Systematic error of iout_dn | 0.0000573 (ss_cold) | 0.00179 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
 | Systematic error of iout_5u | 0.0000556 (ss_cold) | 0.00176 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
 | Systematic error of iout_2u5 | 0.0000546 (ss_cold) | 0.00178 (fs_hot_highv) | % | at most 0.1, stretch at most 0.05 |
-| Change of iout_up from 1.62 V to 1.98 V, at -40 C | 0.00036 (ss_cold) | 0.00247 (sf_cold) | % | at most 0.2 |
-| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.00123 (ss_cold) | % | at most 0.2 |
+| Change of iout_up from 1.62 V to 1.98 V, at -40 C | 0.00036 (ss_cold_highv) | 0.00247 (sf_cold) | % | at most 0.2 |
+| Change of iout_up from 1.62 V to 1.98 V, at 85 C | 0.000739 (ff_hot) | 0.00105 (ss_cold_highv) | % | at most 0.2 |
 | Change of iout_dn from 1.62 V to 1.98 V, at -40 C | 0.00014 (fs_cold) | 0.000194 (sf_cold) | % | at most 0.2 |
-| Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.000175 (ff_hot) | 0.000228 (ss_cold) | % | at most 0.2 |
+| Change of iout_dn from 1.62 V to 1.98 V, at 85 C | 0.000175 (ff_cold_rchigh) | 0.000228 (ss_cold_highv) | % | at most 0.2 |
 | Change of iout_5u from 1.62 V to 1.98 V, at -40 C | 0.000139 (fs_cold) | 0.000194 (sf_cold) | % | at most 0.2 |
-| Change of iout_5u from 1.62 V to 1.98 V, at 85 C | 0.000166 (ff_hot) | 0.000221 (ss_cold) | % | at most 0.2 |
+| Change of iout_5u from 1.62 V to 1.98 V, at 85 C | 0.000166 (ff_hot) | 0.000221 (ss_cold_highv) | % | at most 0.2 |
 | Change of iout_2u5 from 1.62 V to 1.98 V, at -40 C | 0.000139 (fs_cold) | 0.000193 (sf_cold) | % | at most 0.2 |
-| Change of iout_2u5 from 1.62 V to 1.98 V, at 85 C | 0.000171 (ff_hot) | 0.000222 (ss_cold) | % | at most 0.2 |
+| Change of iout_2u5 from 1.62 V to 1.98 V, at 85 C | 0.000171 (ff_hot) | 0.000222 (ss_hot_rclow) | % | at most 0.2 |
 | Error of iout_up, mean -/+ 3 sigma, 50 mismatch samples | -0.781 (ss_cold) | 0.673 (ss_cold) | % | at most 1.5 |
 | Phase margin of the up loop | 63.8 (fs_cold_highv) | 66.5 (ss_cold) | deg | at least 50 |
-| Phase margin of the feed loop | 62.7 (fs_cold_highv) | 65.4 (sf_hot) | deg | at least 50 |
-| Phase margin of the down loop | 81.4 (ss_cold_highv) | 90 (ff_hot) | deg | at least 50 |
+| Phase margin of the feed loop | 62.5 (fs_cold_highv) | 65.4 (sf_hot) | deg | at least 50 |
+| Phase margin of the down loop | 82.2 (ss_cold_highv) | 90.8 (ff_hot) | deg | at least 50 |
 | DC loop gain of the up loop | 36.7 (sf_cold) | 45.2 (fs_cold_highv) | dB | at least 26 |
 | DC loop gain of the feed loop | 43.4 (fs_hot) | 46.4 (sf_cold_highv) | dB | at least 26 |
 | DC loop gain of the down loop | 43 (fs_hot) | 47.6 (sf_cold_highv) | dB | at least 26 |
-| Wake-up time after pd falls, last output within 0.5% | 1.76 (fs_hot_highv) | 2.14 (ss_hot_rclow) | us | at most 3 |
-| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.516 (sf_cold_highv) | 0.99 (ss_hot_rclow) | us | at most 3 |
-| Supply current asleep, reference excluded | 0.131 (ff_hot) | 0.131 (ff_hot) | uA | at most 0.5 |
-| Current of iout_up asleep | 0.0237 (ff_cold_rchigh) | 0.049 (ff_hot_lowv) | nA | at most 10 |
-| Current of iout_dn asleep | 0.162 (sf_cold_highv) | 3.44 (sf_hot) | nA | at most 10 |
-| Current of iout_5u asleep | 0.083 (sf_cold_highv) | 1.74 (sf_hot) | nA | at most 10 |
-| Current of iout_2u5 asleep | 0.0461 (sf_cold_highv) | 0.884 (sf_hot) | nA | at most 10 |
-| Supply current awake with the outputs loaded, reference excluded | 37.7 (tt) | 37.7 (tt) | uA | at most 120 |
-| Noise of iout_up at 100 kHz, from .noise | 2.41 (fs_cold) | 2.63 (sf_hot_highv) | pA/rtHz | at most 5 (stretch) |
+| Wake-up time after pd falls, last output within 0.5% | 2.36 (sf_cold_highv) | 2.85 (fs_hot) | us | at most 3 |
+| Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.709 (sf_cold_highv) | 2.11 (ss_hot_rclow) | us | at most 3 |
+| Supply current asleep, reference excluded | 0.21 (ff_hot) | 0.21 (ff_hot) | uA | at most 0.5 |
+| Current of iout_up asleep | 0.0235 (ff_cold_rchigh) | 0.0487 (ff_hot_lowv) | nA | at most 10 |
+| Current of iout_dn asleep | 0.161 (sf_cold) | 3.44 (sf_hot) | nA | at most 10 |
+| Current of iout_5u asleep | 0.0824 (sf_cold) | 1.74 (sf_hot) | nA | at most 10 |
+| Current of iout_2u5 asleep | 0.0457 (sf_cold) | 0.884 (sf_hot) | nA | at most 10 |
+| Supply current awake with the outputs loaded, reference excluded | 69.2 (tt) | 69.2 (tt) | uA | at most 120 |
+| Noise of iout_up at 100 kHz, from .noise | 2.4 (fs_cold) | 2.61 (sf_hot_highv) | pA/rtHz | at most 5 (stretch) |
 | Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.0221 (sf_cold) | % | at most 0.1 |
 | Error of iout_dn, any output from 0.45 V to 1 V from its rail | 0.00013 (ff_cold_rchigh) | 0.00238 (fs_hot_highv) | % | at most 0.1 |
 | Error of iout_5u, any output from 0.45 V to 1 V from its rail | 0.0439 (ff_cold_rchigh) | 0.0852 (ss_hot_highv) | % | at most 0.1 |
@@ -182,11 +183,46 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 | Error of iout_5u at 1 V with iout_dn open | 1.69 (ff_hot_lowv) | 2.1 (sf_cold_highv) | % | at most 0.1 (stretch) |
 | Error of iout_2u5 at 1 V with iout_dn open | 1.69 (ff_hot_lowv) | 2.1 (sf_cold_highv) | % | at most 0.1 (stretch) |
 
+## Trim DAC
+
+`iout_trim` sinks (4 + code) x Iref / 16, from 2.5 uA at code 0 to 21.875 uA at code 31 in steps of 0.625 uA (one LSB), and 10 uA at the reset code 12. The code is written through `trim_code` and `trim_we` on a rising edge of `clk` and is held through sleep. The rows below come from the same sign-off run as the table above.
+
+| Figure | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|
+| Systematic error of iout_trim at the reset code 12 | 0.000817 (ff_hot) | 0.00111 | 0.00111 (tt) | % | at most 0.1, stretch at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_trim at code 12 from 1.62 V to 1.98 V, at -40 C | 0.000191 (ff_hot) | 0.000211 | 0.000235 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_trim at code 12 from 1.62 V to 1.98 V, at 85 C | 0.000318 (ff_hot) | 0.000365 | 0.000421 (ss_cold) | % | at most 0.2 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Phase margin of the trim loop | 68.9 (ss_cold) | 73.2 | 80.1 (ff_hot) | deg | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DC loop gain of the trim loop | 42.6 (ff_hot) | 45.2 | 47.4 (ss_cold) | dB | at least 26 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the trim loop amplifier's input pair | 272 (ff_hot) | 350 | 448 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Saturation headroom of the trim loop amplifier's load | 507 (ff_hot) | 565 | 638 (ss_cold) | mV | at least 50 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Distance of iout_trim from vss at its load | 0.45 (every corner) | 0.45 | 0.45 (every corner) | V | 0.445 to 0.455 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Error of iout_trim at code 31 from 0.45 V to 1 V above vss | 0.33 (ss_cold) | 0.493 | 0.647 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DNL against the ideal transfer, largest magnitude | 0.116 (ss_cold) | 0.173 | 0.227 (ff_hot) | LSB | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| INL against the ideal transfer, largest magnitude | 0.116 (ss_cold) | 0.173 | 0.227 (ff_hot) | LSB | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Error of the half stack against half a unit | 0.062 (ss_cold) | 0.0928 | 0.123 (ff_hot) | LSB | at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Error of the quarter stack against a quarter of a unit | 0.0537 (ss_cold) | 0.0802 | 0.104 (ff_hot) | LSB | at most 0.05 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Codes whose current falls | 0 (every corner) | 0 | 0 (every corner) | codes | at most 0 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| DNL, mean -/+ 3 sigma, 50 mismatch samples | 0.107 (ss_cold) | not run | 0.15 (ss_cold) | LSB | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| INL, mean -/+ 3 sigma, 50 mismatch samples | 0.0342 (ss_cold) | not run | 0.263 (ss_cold) | LSB | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Codes whose current falls, worst of 50 mismatch samples | 0 (ss_cold) | not run | 0 (ss_cold) | codes | at most 0 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 0 to 31 | 0.0741 (ff_hot) | 0.0848 | 0.0976 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 31 to 0 | 0.0454 (ff_hot) | 0.0698 | 0.141 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 15 to 16 | 0.0556 (ff_hot) | 0.0715 | 0.0825 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_up within 2 us of a full-scale write | 0.0227 (ff_hot) | 0.0485 | 0.0511 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_dn within 2 us of a full-scale write | 0.0389 (ff_hot) | 0.121 | 0.136 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_5u within 2 us of a full-scale write | 0.0333 (ff_hot) | 0.0988 | 0.11 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Change of iout_2u5 within 2 us of a full-scale write | 0.0267 (ff_hot) | 0.0729 | 0.0789 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_trim asleep, codes 0, 12 and 31 | 0.00549 (ss_cold) | 0.00913 | 0.174 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Codes through the logic outside 1% of their share in the macro run | 2 (every corner) | 2 | 2 (every corner) | checks | at most 0 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Failures of the trim logic's self-checking bench | 0 (tt) | 0 | 0 (tt) | failures | at most 0 | RTL in Icarus | `signoff run signoff/alertbias.toml` |
+| Unknown or floating outputs of the trim logic after reset | 0 (tt) | 0 | 0 (tt) | outputs | at most 0 | RTL in Icarus | `signoff run signoff/alertbias.toml` |
+
 ## Power-down and wake-up
 
-While `pd` is high the loop gates and the bias line are shunted to their rails, the amplifier tails are switched off and every output carries less than 1% of its share. A keep-alive leg holds `vgp` near its operating point, so the sourced path does not start from the rail. The macro then draws 0.131 uA at ff_hot, reference excluded.
+While `pd` is high the loop gates and the bias line are shunted to their rails, the amplifier tails are switched off and every output carries less than 1% of its share. A keep-alive leg holds `vgp` near its operating point, so the sourced path does not start from the rail. The macro then draws 0.21 uA at ff_hot, reference excluded.
 
-When `pd` falls, the last output is within 0.5% of its final value after 2.02 us at tt, 2 us at ss_cold and 1.84 us at ff_hot (`signoff run signoff/alertbias.toml`, schematic, up_core extracted). After a 10 us supply ramp with `pd` low, with the reference rising from 1.2 V to 1.5 V of supply, the last output settles 0.641 us, 0.853 us and 0.758 us after the ramp ends.
+When `pd` falls, the last output is within 0.5% of its final value after 2.64 us at tt, 2.43 us at ss_cold and 2.76 us at ff_hot (`signoff run signoff/alertbias.toml`, schematic, up_core extracted). After a 10 us supply ramp with `pd` low, with the reference rising from 1.2 V to 1.5 V of supply, the last output settles 1.24 us, 1.86 us and 1.01 us after the ramp ends.
 
 ## Compliance and the load of iout_dn
 
@@ -294,7 +330,7 @@ The error of every output while one output is swept from 0.45 V to 1 V from its 
 
 ![Error against output voltage](datasheet/compliance.png)
 
-Wake-up after `pd` falls at tt and ss_cold; tt settles last (`wake` bench of `signoff run signoff/alertbias.toml`, schematic, up_core extracted). The vertical line marks the settling time.
+Wake-up after `pd` falls at tt and ff_hot; ff_hot settles last (`wake` bench of `signoff run signoff/alertbias.toml`, schematic, up_core extracted). The vertical line marks the settling time.
 
 ![Wake-up](datasheet/wake.png)
 
@@ -313,3 +349,5 @@ Loop gain and phase of each loop by Tian's method at the three sign-off corners 
 ![Feed loop](datasheet/loop_feed.png)
 
 ![Down loop](datasheet/loop_dn.png)
+
+![Trim loop](datasheet/loop_trim.png)
