@@ -7,9 +7,9 @@ alertbias loop stability
 * Each loop is broken between its amplifier output ga_* and its cascode gate
 * gc_* by a 0 V source in series, with a current source into the node between
 * them and a 0 V ammeter towards the gate. Both sides keep their loads, and
-* the probe leaves the DC point as it is. The AC magnitudes select the run.
+* the probe leaves the DC point as it is. The control section sets one AC
+* magnitude at a time.
 .subckt open_macro vdd vss iref pd out_up out_dn out_5u out_2u5 out_trim
-+ vac_up=0 vac_feed=0 vac_dn=0 vac_trim=0 iac_up=0 iac_feed=0 iac_dn=0 iac_trim=0
 xref vdd vss iref vdn_ref vbp pd_b ref_cell
 xfeed vdd vss iref vdn_ref vbp vgp ga_feed gc_feed up_feed
 xcore vdd vss iref vgp ga_up gc_up pd_b out_up leg_top up_core
@@ -32,18 +32,18 @@ vcode3 code3 vdd 0
 vcode4 code4 vss 0
 
 * loop probes
-vbreak_up mid_up ga_up dc 0 ac {vac_up}
+vbreak_up mid_up ga_up dc 0 ac 0
 vsense_up mid_up gc_up dc 0
-ibreak_up vss mid_up dc 0 ac {iac_up}
-vbreak_feed mid_feed ga_feed dc 0 ac {vac_feed}
+ibreak_up vss mid_up dc 0 ac 0
+vbreak_feed mid_feed ga_feed dc 0 ac 0
 vsense_feed mid_feed gc_feed dc 0
-ibreak_feed vss mid_feed dc 0 ac {iac_feed}
-vbreak_dn mid_dn ga_dn dc 0 ac {vac_dn}
+ibreak_feed vss mid_feed dc 0 ac 0
+vbreak_dn mid_dn ga_dn dc 0 ac 0
 vsense_dn mid_dn gc_dn dc 0
-ibreak_dn vss mid_dn dc 0 ac {iac_dn}
-vbreak_trim mid_trim ga_trim dc 0 ac {vac_trim}
+ibreak_dn vss mid_dn dc 0 ac 0
+vbreak_trim mid_trim ga_trim dc 0 ac 0
 vsense_trim mid_trim gc_trim dc 0
-ibreak_trim vss mid_trim dc 0 ac {iac_trim}
+ibreak_trim vss mid_trim dc 0 ac 0
 
 * wire loads as in up_mirror and alertbias
 cw_vgp vgp vss 50f
@@ -60,53 +60,77 @@ cw_gc_trim gc_trim vss 15f
 cw_vd_trim vd_trim vss 10f
 .ends open_macro
 
-* one loaded macro per run, awake, outputs at their compliance points
+* one loaded macro, awake, outputs at their compliance points
+* Eight copies of the macro, one for each injection, took 200 s at tt, almost
+* all of it in setting up the devices, whose cost grows faster than their
+* count. One macro run eight times costs a fifth of that.
 .subckt loop_bench vdd
-+ vac_up=0 vac_feed=0 vac_dn=0 vac_trim=0 iac_up=0 iac_feed=0 iac_dn=0 iac_trim=0
 xsource vdd iref reference_source
 rpd 0 pd 1k
 xdut vdd 0 iref pd out_up out_dn out_5u out_2u5 out_trim open_macro
-+ vac_up={vac_up} vac_feed={vac_feed} vac_dn={vac_dn} vac_trim={vac_trim}
-+ iac_up={iac_up} iac_feed={iac_feed} iac_dn={iac_dn} iac_trim={iac_trim}
 xloads vdd 0 out_up out_dn out_5u out_2u5 output_loads
 xload_trim vdd 0 out_trim trim_load
 .ends loop_bench
 
 vdd vdd 0 {vdd}
+xbench vdd loop_bench
 
-* voltage and current injection of each loop, each in its own macro
-xup_v vdd loop_bench vac_up=1
-xup_i vdd loop_bench iac_up=1
-xfeed_v vdd loop_bench vac_feed=1
-xfeed_i vdd loop_bench iac_feed=1
-xdn_v vdd loop_bench vac_dn=1
-xdn_i vdd loop_bench iac_dn=1
-xtrim_v vdd loop_bench vac_trim=1
-xtrim_i vdd loop_bench iac_trim=1
-
-.save v(xup_v.xdut.ga_up) v(xup_v.xdut.gc_up) i(v.xup_i.xdut.vbreak_up) i(v.xup_i.xdut.vsense_up)
-.save v(xfeed_v.xdut.ga_feed) v(xfeed_v.xdut.gc_feed) i(v.xfeed_i.xdut.vbreak_feed) i(v.xfeed_i.xdut.vsense_feed)
-.save v(xdn_v.xdut.ga_dn) v(xdn_v.xdut.gc_dn) i(v.xdn_i.xdut.vbreak_dn) i(v.xdn_i.xdut.vsense_dn)
-.save v(xtrim_v.xdut.ga_trim) v(xtrim_v.xdut.gc_trim) i(v.xtrim_i.xdut.vbreak_trim) i(v.xtrim_i.xdut.vsense_trim)
+.save v(xbench.xdut.ga_up) v(xbench.xdut.gc_up) i(v.xbench.xdut.vbreak_up) i(v.xbench.xdut.vsense_up)
+.save v(xbench.xdut.ga_feed) v(xbench.xdut.gc_feed) i(v.xbench.xdut.vbreak_feed) i(v.xbench.xdut.vsense_feed)
+.save v(xbench.xdut.ga_dn) v(xbench.xdut.gc_dn) i(v.xbench.xdut.vbreak_dn) i(v.xbench.xdut.vsense_dn)
+.save v(xbench.xdut.ga_trim) v(xbench.xdut.gc_trim) i(v.xbench.xdut.vbreak_trim) i(v.xbench.xdut.vsense_trim)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1 1g
+
+* voltage injection then current injection at each break, one at a time:
+* the runs make the plots ac1 (up, voltage), ac2 (up, current), ac3 and ac4
+* (feed), ac5 and ac6 (down), ac7 and ac8 (trim)
+foreach loop up feed dn trim
+  alter @v.xbench.xdut.vbreak_{$loop}[acmag] = 1
+  ac dec 20 1 1g
+  alter @v.xbench.xdut.vbreak_{$loop}[acmag] = 0
+  alter @i.xbench.xdut.ibreak_{$loop}[acmag] = 1
+  ac dec 20 1 1g
+  alter @i.xbench.xdut.ibreak_{$loop}[acmag] = 0
+end
 
 * both sides of each break, voltage run then current run
 let hz = real(frequency)
-foreach loop up feed dn trim
-  let ga_{$loop}_re = real(v(x{$loop}_v.xdut.ga_{$loop}))
-  let ga_{$loop}_im = imag(v(x{$loop}_v.xdut.ga_{$loop}))
-  let gc_{$loop}_re = real(v(x{$loop}_v.xdut.gc_{$loop}))
-  let gc_{$loop}_im = imag(v(x{$loop}_v.xdut.gc_{$loop}))
-  let ia_{$loop}_re = real(i(v.x{$loop}_i.xdut.vbreak_{$loop}))
-  let ia_{$loop}_im = imag(i(v.x{$loop}_i.xdut.vbreak_{$loop}))
-  let ic_{$loop}_re = real(i(v.x{$loop}_i.xdut.vsense_{$loop}))
-  let ic_{$loop}_im = imag(i(v.x{$loop}_i.xdut.vsense_{$loop}))
-end
+let ga_up_re = real(ac1.v(xbench.xdut.ga_up))
+let ga_up_im = imag(ac1.v(xbench.xdut.ga_up))
+let gc_up_re = real(ac1.v(xbench.xdut.gc_up))
+let gc_up_im = imag(ac1.v(xbench.xdut.gc_up))
+let ia_up_re = real(ac2.i(v.xbench.xdut.vbreak_up))
+let ia_up_im = imag(ac2.i(v.xbench.xdut.vbreak_up))
+let ic_up_re = real(ac2.i(v.xbench.xdut.vsense_up))
+let ic_up_im = imag(ac2.i(v.xbench.xdut.vsense_up))
+let ga_feed_re = real(ac3.v(xbench.xdut.ga_feed))
+let ga_feed_im = imag(ac3.v(xbench.xdut.ga_feed))
+let gc_feed_re = real(ac3.v(xbench.xdut.gc_feed))
+let gc_feed_im = imag(ac3.v(xbench.xdut.gc_feed))
+let ia_feed_re = real(ac4.i(v.xbench.xdut.vbreak_feed))
+let ia_feed_im = imag(ac4.i(v.xbench.xdut.vbreak_feed))
+let ic_feed_re = real(ac4.i(v.xbench.xdut.vsense_feed))
+let ic_feed_im = imag(ac4.i(v.xbench.xdut.vsense_feed))
+let ga_dn_re = real(ac5.v(xbench.xdut.ga_dn))
+let ga_dn_im = imag(ac5.v(xbench.xdut.ga_dn))
+let gc_dn_re = real(ac5.v(xbench.xdut.gc_dn))
+let gc_dn_im = imag(ac5.v(xbench.xdut.gc_dn))
+let ia_dn_re = real(ac6.i(v.xbench.xdut.vbreak_dn))
+let ia_dn_im = imag(ac6.i(v.xbench.xdut.vbreak_dn))
+let ic_dn_re = real(ac6.i(v.xbench.xdut.vsense_dn))
+let ic_dn_im = imag(ac6.i(v.xbench.xdut.vsense_dn))
+let ga_trim_re = real(ac7.v(xbench.xdut.ga_trim))
+let ga_trim_im = imag(ac7.v(xbench.xdut.ga_trim))
+let gc_trim_re = real(ac7.v(xbench.xdut.gc_trim))
+let gc_trim_im = imag(ac7.v(xbench.xdut.gc_trim))
+let ia_trim_re = real(ac8.i(v.xbench.xdut.vbreak_trim))
+let ia_trim_im = imag(ac8.i(v.xbench.xdut.vbreak_trim))
+let ic_trim_re = real(ac8.i(v.xbench.xdut.vsense_trim))
+let ic_trim_im = imag(ac8.i(v.xbench.xdut.vsense_trim))
 wrdata stab.txt hz ga_up_re ga_up_im gc_up_re gc_up_im ia_up_re ia_up_im ic_up_re ic_up_im ga_feed_re ga_feed_im gc_feed_re gc_feed_im ia_feed_re ia_feed_im ic_feed_re ic_feed_im ga_dn_re ga_dn_im gc_dn_re gc_dn_im ia_dn_re ia_dn_im ic_dn_re ic_dn_im ga_trim_re ga_trim_im gc_trim_re gc_trim_im ia_trim_re ia_trim_im ic_trim_re ic_trim_im
 .endc
 .end
