@@ -6,7 +6,7 @@ The first `stab` bench opened each loop with a 1 GH inductor from the amplifier 
 
 ## Fix
 
-Each loop is now broken at the same ga/gc point by a probe that keeps both sides loaded. A 0 V source in series carries the voltage injection, a current source into the node between the source and a 0 V ammeter carries the current injection, and the bench holds two copies of the loaded macro per loop, one for each run, in one AC analysis. The voltage run gives the voltages of both sides (Tv = -v(ga)/v(gc)), the current run gives the currents into both sides (Ti = i(ga)/i(gc)), and the return ratio follows from 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) (M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001). `alertbias.measure.tian_loop_gain` does the combination and refuses a run whose injection does not add up to 1 V or 1 A, which catches a swapped run, a swapped side and a wrong sign.
+Each loop is now broken at the same ga/gc point by a probe that keeps both sides loaded. A 0 V source in series carries the voltage injection, a current source into the node between the source and a 0 V ammeter carries the current injection, and the bench runs one loaded macro twice per loop, one AC analysis for each injection with the other injections at zero (at first it held two copies of the macro per loop in one AC analysis, which gave the same figures at all 17 corners but took 200 s at tt to set up once the trim DAC was in the macro). The voltage run gives the voltages of both sides (Tv = -v(ga)/v(gc)), the current run gives the currents into both sides (Ti = i(ga)/i(gc)), and the return ratio follows from 1/(1 + T) = 1/(1 + Tv) + 1/(1 + Ti) (M. Tian, V. Visvanathan, J. Hantgan and K. Kundert, "Striving for small-signal stability", IEEE Circuits and Devices Magazine, 2001). `alertbias.measure.tian_loop_gain` does the combination and refuses a run whose injection does not add up to 1 V or 1 A, which catches a swapped run, a swapped side and a wrong sign.
 
 ## How the margins moved
 
