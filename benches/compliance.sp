@@ -21,32 +21,33 @@ vcode code 0 31
 xpins vdd code code0 code1 code2 code3 code4 code_pins
 
 * outputs held by bench sources, each swept in turn
+* iout_dn reaches its source through rdn, which the control section also sets
+* to 1e15 ohm to leave the pin open (0.45 fA at 0.45 V) with 2 pF on it. A second
+* macro for the open case cost 33 s of ngspice's device set-up at tt.
 xdut vdd 0 iref pd out_up out_dn out_5u out_2u5 clk rst_n trim_we code0 code1 code2 code3 code4 out_trim alertbias
 vup vdd out_up 0.45
-vdn out_dn 0 0.45
+rdn out_dn dn_held 1m
+cdn out_dn 0 2p
+vdn dn_held 0 0.45
 v5u out_5u 0 0.45
 v2u5 out_2u5 0 0.45
 vtrim out_trim 0 0.45
 
-* second macro with iout_dn left open and the divided pair at 1 V
-xsource_open vdd iref_open_source reference_source
-viref_open iref_open_source iref_open 0
-xopen vdd 0 iref_open pd open_up open_dn open_5u open_2u5 clk rst_n trim_we code0 code1 code2 code3 code4 open_trim alertbias
-vup_open vdd open_up 0.45
-copen_dn open_dn 0 2p
-v5u_open open_5u 0 1
-v2u5_open open_2u5 0 1
-vtrim_open open_trim 0 0.45
-
 .control
 set num_threads=1
 
-* iout_dn open
+* iout_dn open and the divided pair at 1 V
+alter rdn = 1e15
+alter v5u dc = 1
+alter v2u5 dc = 1
 op
-let open_5u = 100 * (-i(v5u_open) / (i(viref_open) / 2) - 1)
-let open_2u5 = 100 * (-i(v2u5_open) / (i(viref_open) / 4) - 1)
+let open_5u = 100 * (-i(v5u) / (i(viref) / 2) - 1)
+let open_2u5 = 100 * (-i(v2u5) / (i(viref) / 4) - 1)
 echo "open_dn_5u_pct = $&open_5u"
 echo "open_dn_2u5_pct = $&open_2u5"
+alter rdn = 1m
+alter v5u dc = 0.45
+alter v2u5 dc = 0.45
 
 * sweep each output from its compliance point to 1 V from its rail
 set wr_singlescale
