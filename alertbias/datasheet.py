@@ -491,11 +491,18 @@ def values_text(values):
     return " / ".join(number(value, 5) for value in values) if values else "nothing"
 
 
-def corners_check(macro, corners_record):
-    """Differences of the corners record from the sign-off run at the sign-off corners."""
+def corners_check(macro, corners_record, rows=None):
+    """Differences of the corners record from the sign-off run at the sign-off corners.
+
+    rows names the rows that the corners run holds; a row of the sign-off run outside them (the
+    DAC's mismatch rows, which run in signoff/alertbias.toml alone) is not compared. None compares
+    every row.
+    """
     differences = []
     keys = list(macro["values"]) + [key for key in corners_record["values"] if key not in macro["values"]]
     for key in keys:
+        if rows is not None and key[0] not in rows:
+            continue
         for corner in CORNERS:
             here = [value for where, value in macro["values"].get(key, []) if where == corner]
             there = [value for where, value in corners_record["values"].get(key, []) if where == corner]
@@ -860,7 +867,9 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     corners_record = read_corners(results / "corners.csv")
     mismatch = read_mismatch(results / "mc-lowv.csv")
     model = read_model(results / "model.csv")
-    checks = {"corners": corners_check(macro, corners_record), "mismatch": mismatch_check(mismatch, dc),
+    config = record.load_config("signoff/corners.toml", root)
+    corner_rows = {spec["name"] for spec in config.get("spec", [])}
+    checks = {"corners": corners_check(macro, corners_record, corner_rows), "mismatch": mismatch_check(mismatch, dc),
               "model": model_check(model, dc, results / "model.csv")}
     for name, check in checks.items():
         state = f"stale in {len(check['differences'])} figures" if stale(check) else "current"
@@ -868,8 +877,9 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     sweeps = read_model_sweep(results / "model_sweep.csv")
     if not layout_png.is_file():
         raise DatasheetError(f"no layout picture at {layout_png}")
-    config = record.load_config("signoff/corners.toml", root)
-    specs = {spec["name"]: spec for spec in config.get("spec", [])}
+    # every row: those of the corners run and the DAC's mismatch rows of the sign-off run
+    specs = {spec["name"]: spec for spec in record.load_config("signoff/alertbias.toml", root).get("spec", [])}
+    specs.update({spec["name"]: spec for spec in config.get("spec", [])})
     core_specs = {spec["name"]: spec for spec in record.load_config("signoff/up_core.toml", root).get("spec", [])}
     corner_settings = config.get("corner", [])
     if {corner["name"] for corner in corner_settings} != set(corners_record["corners"]):

@@ -696,6 +696,30 @@ def test_corners_record_missing_a_trim_row_fails(tmp_path):
         generate(folder, tmp_path)
 
 
+@pytest.mark.parametrize("value", ["0.031", "0.62"])
+def test_dac_mismatch_rows_are_not_compared_with_the_corners_record(tmp_path, value):
+    # the corners run does not hold the DAC's mismatch rows, so a record line of theirs, whatever
+    # its value, is neither compared nor missed
+    folder = case(tmp_path)
+    edit(folder, "corners.csv", "\nwake_pd,,tt,2.11,us\n",
+         f"\nwake_pd,,tt,2.11,us\nmismatch_dnl_trim,3sigma of 50 samples,ss_cold,{value},LSB\n")
+    text = generate(folder, tmp_path).read_text()
+    assert "stale:" not in text and "differs from" not in text and "| Record |" not in text
+    assert any(line.startswith("| DNL, mean -/+ 3 sigma, 50 mismatch samples |") for line in data_rows(text))
+
+
+def test_corners_check_compares_only_the_rows_it_is_given():
+    macro = {"values": {("error_up", ""): [("tt", 0.1), ("ss_cold", 0.2), ("ff_hot", 0.3)],
+                        ("mismatch_dnl_trim", "3sigma of 50 samples"): [("ss_cold", 0.1), ("ss_cold", 0.3)]}}
+    record = {"path": "corners.csv", "values": {("error_up", ""): [("tt", 0.1), ("ss_cold", 0.25),
+                                                                    ("ff_hot", 0.3)]}}
+    check = datasheet.corners_check(macro, record, {"error_up"})
+    assert [(difference["key"], difference["corner"]) for difference in check["differences"]] == \
+        [(("error_up", ""), "ss_cold")]
+    with pytest.raises(MeasurementError, match="holds no mismatch_dnl_trim"):
+        datasheet.corners_check(macro, record)
+
+
 def test_stale_trim_row_of_the_corners_record_is_named(tmp_path):
     folder = case(tmp_path)
     edit(folder, "corners.csv", "\nleak_trim,,ff_hot,0.031,nA\n", "\nleak_trim,,ff_hot,0.033,nA\n")

@@ -132,7 +132,7 @@ The `model` package computes each output's error from block runs, with no figure
 
 You need ngspice (with its d_cosim code model), Icarus Verilog, Yosys, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy. The make targets install pytest, gdstk and matplotlib with pip.
 
-You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`; it is not a sign-off. `signoff/up_core.toml` ends in SIGNOFF PASS. `signoff/alertbias.toml` and `signoff/corners.toml` end in SIGNOFF OPEN: `signoff/pending` lists the trim logic's flow and slack rows, whose OpenROAD flow is not built yet, the trim DAC's linearity, compliance and code-sequence rows, which the series stacks of its half and quarter miss (`doc/notes/trim-stack-deficit.md`), the kick of a code step on `iout_dn` and `iout_5u` (`doc/notes/trim-step-kicks.md`), and the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges. Each row gives its best figure.
+You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid, save the DAC's three mismatch rows, which run once at ss_cold in `signoff/alertbias.toml`; both include `signoff/macro.toml`, which holds the cells, benches, rows and faults) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`; it is not a sign-off. `signoff/up_core.toml` ends in SIGNOFF PASS. `signoff/alertbias.toml` and `signoff/corners.toml` end in SIGNOFF OPEN: `signoff/pending` lists the trim logic's flow and slack rows, whose OpenROAD flow is not built yet, the trim DAC's linearity, compliance and code-sequence rows, which the series stacks of its half and quarter miss (`doc/notes/trim-stack-deficit.md`), the kick of a code step on `iout_dn` and `iout_5u` (`doc/notes/trim-step-kicks.md`), and the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges. Each row gives its best figure.
 
 | Command | What it does |
 |---|---|
@@ -142,7 +142,7 @@ You also need `signoff`, the project's sign-off command. It runs the benches at 
 | `make extract` | extracts `up_core` with `signoff extract` into `build/extracted/up_core.spice` |
 | `make check` | builds the gm/ID tables, the layout and the trim logic, runs `signoff run` on `signoff/alertbias.toml`, `signoff/up_core.toml` and `signoff/corners.toml`, writes the datasheet and runs the pytest suite of the measurement code and the model; CI runs it as `make -j4 --output-sync=target check`, so that the three sign-off runs, the tables and the tests run side by side |
 | `make tables` | sweeps every device type at its lengths and at tt, ss_cold and ff_hot, and stores the tables under `build/tables` |
-| `make corners` | runs `signoff run signoff/corners.toml` (every row at the three sign-off corners and the 14 further corners of the grid) and records its table, failures too, in `doc/results/corners.md` and `doc/results/corners.csv` |
+| `make corners` | runs `signoff run signoff/corners.toml` (every row at the three sign-off corners and the 14 further corners of the grid, save the DAC's mismatch rows) and records its table, failures too, in `doc/results/corners.md` and `doc/results/corners.csv` |
 | `make mc-lowv` | runs 200 mismatch samples of the `dc` bench at ss_cold with `signoff sim`, and one run with mismatch off, and records the nominal, mean, sigma and 3 sigma of each output's error in `doc/results/mc-lowv.md`, and every sample in `doc/results/mc-lowv.csv` |
 | `make mc-grid` | runs 50 mismatch samples of the `dc` bench, and one run with mismatch off, at each of the two corners of `doc/results/corners.csv` whose smallest amplifier headroom (rows sat_up_pair to sat_dn_load) is least, and records the choice, the commands, the statistics and every sample in `doc/results/mc-grid.md` and `mc-grid.csv`; it stops if `corners.csv` holds no headroom rows |
 | `make model` | runs the `model` bench at tt, ss_cold and ff_hot with `signoff sim`, and once more at tt on a copy with the feed amplifier's loads narrowed, and records the model's figures and its supply sweeps against the transistors in `doc/results/model.md`, `model.csv` and `model_sweep.csv` |
