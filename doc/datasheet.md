@@ -113,7 +113,7 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 
 ### Over the corner grid
 
-`make corners` runs `signoff run signoff/corners.toml`. Every row of the specification is run at the three sign-off corners and at the 14 corners of the grid. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner, and `ss_hot_rclow` and `ff_cold_rchigh` set the resistors and capacitors against their transistors. The table gives the least and greatest value over those 17 corners (source: schematic, up_core extracted). The supply rows are run at the temperature that the row names, so their corner gives the process, supply range and passives only.
+`make corners` runs `signoff run signoff/corners.toml`. Every row of the specification is run at the three sign-off corners and at the 14 corners of the grid, each at the corners that it names, save the DAC's three mismatch rows, whose 50-sample run at ss_cold is made once, in `signoff run signoff/alertbias.toml`. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner, and `ss_hot_rclow` and `ff_cold_rchigh` set the resistors and capacitors against their transistors. The table gives the least and greatest value over those 17 corners (source: schematic, up_core extracted). The supply rows are run at the temperature that the row names, so their corner gives the process, supply range and passives only.
 
 | Corner | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
