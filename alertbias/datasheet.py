@@ -869,17 +869,16 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     model = read_model(results / "model.csv")
     config = record.load_config("signoff/corners.toml", root)
     corner_rows = {spec["name"] for spec in config.get("spec", [])}
-    checks = {"corners": corners_check(macro, corners_record, corner_rows), "mismatch": mismatch_check(mismatch, dc),
-              "model": model_check(model, dc, results / "model.csv")}
+    checks = {"corners": corners_check(macro, corners_record, corner_rows),
+              "mismatch": mismatch_check(mismatch, dc), "model": model_check(model, dc, results / "model.csv")}
     for name, check in checks.items():
         state = f"stale in {len(check['differences'])} figures" if stale(check) else "current"
         print(f"datasheet: the {name} record is {state}", flush=True)
     sweeps = read_model_sweep(results / "model_sweep.csv")
     if not layout_png.is_file():
         raise DatasheetError(f"no layout picture at {layout_png}")
-    # every row: those of the corners run and the DAC's mismatch rows of the sign-off run
+    # the sign-off run holds every row, the DAC's mismatch rows among them
     specs = {spec["name"]: spec for spec in record.load_config("signoff/alertbias.toml", root).get("spec", [])}
-    specs.update({spec["name"]: spec for spec in config.get("spec", [])})
     core_specs = {spec["name"]: spec for spec in record.load_config("signoff/up_core.toml", root).get("spec", [])}
     corner_settings = config.get("corner", [])
     if {corner["name"] for corner in corner_settings} != set(corners_record["corners"]):

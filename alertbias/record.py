@@ -127,9 +127,10 @@ def grid_text(corners):
         raise MeasurementError(f"the configuration lacks the sign-off corners {missing}")
     passives = [f"`{corner['name']}`" for corner in grid if "res" in corner or "cap" in corner]
     text = (f"Every row of the specification is run at the three sign-off corners and at the {len(grid)} "
-            "corners of the grid, each at the corners that it names, save the DAC's three mismatch rows, whose "
-            "50-sample run at ss_cold is made once, in `signoff run signoff/alertbias.toml`. The grid holds every combination of the kit's `ss`, `ff`, `sf` and `fs` "
-            "with -40 C and 85 C and with 1.62 V and 1.98 V that is not already a sign-off corner")
+            "corners of the grid, each at the corners that it names, save the DAC's three mismatch rows, "
+            "whose 50-sample run at ss_cold is made once, in `signoff run signoff/alertbias.toml`. The grid "
+            "holds every combination of the kit's `ss`, `ff`, `sf` and `fs` with -40 C and 85 C and with "
+            "1.62 V and 1.98 V that is not already a sign-off corner")
     if passives:
         text += (f", and {', '.join(passives[:-1]) + ' and ' if len(passives) > 1 else ''}{passives[-1]} "
                  "set the resistors and capacitors against their transistors")

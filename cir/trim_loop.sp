@@ -34,8 +34,9 @@ xload_diode mirror mirror vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=10 ad=0.638 as
 xload_out ga_trim mirror vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=10 ad=0.638 as=0.638 pd=5.78 ps=5.78
 
 * compensation
-* The array's cascode gates on ga_trim set the crossover, 0.4 MHz to 0.9 MHz with 83 deg or
-* more at every corner and crossing. This small MIM only keeps a floor under them. More
+* The array's cascode gates on gc_trim set the crossover, 1.4 MHz to 3.8 MHz with 68 deg or
+* more over the 17 corners of the grid (stab bench, signoff run signoff/corners.toml,
+* schematic, up_core extracted). This small MIM only keeps a floor under them. More
 * capacitance would hold gc_trim closer on a code step, but the tail charges all of it
 * from vss at wake-up, and 7.2 pF more cost 2 us there.
 xcomp ga_trim vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

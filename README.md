@@ -132,7 +132,7 @@ The `model` package computes each output's error from block runs, with no figure
 
 You need ngspice (with its d_cosim code model), Icarus Verilog, Yosys, Magic, netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3 with numpy. The make targets install pytest, gdstk and matplotlib with pip.
 
-You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid, save the DAC's three mismatch rows, which run once at ss_cold in `signoff/alertbias.toml`; both include `signoff/macro.toml`, which holds the cells, benches, rows and faults) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`; it is not a sign-off. `signoff/up_core.toml` ends in SIGNOFF PASS. `signoff/alertbias.toml` and `signoff/corners.toml` end in SIGNOFF OPEN: `signoff/pending` lists the trim logic's flow and slack rows, whose OpenROAD flow is not built yet, the trim DAC's linearity, compliance and code-sequence rows, which the series stacks of its half and quarter miss (`doc/notes/trim-stack-deficit.md`), the kick of a code step on `iout_dn` and `iout_5u` (`doc/notes/trim-step-kicks.md`), and the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges. Each row gives its best figure.
+You also need `signoff`, the project's sign-off command. It runs the benches at the corners and judges every row of `signoff/alertbias.toml` (the whole macro at the sign-off corners, which includes the locked limits of the specification), of `signoff/corners.toml` (the same rows at all 17 corners of the grid, save the DAC's three mismatch rows, which run once at ss_cold in `signoff/alertbias.toml`; both include `signoff/macro.toml`, which holds the cells, benches, rows and faults) and of `signoff/up_core.toml` (the drawn core, with DRC, LVS and extraction). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`; it is not a sign-off. `signoff/up_core.toml` ends in SIGNOFF PASS. `signoff/alertbias.toml` and `signoff/corners.toml` end in SIGNOFF OPEN: `signoff/pending` lists the trim logic's flow and slack rows, whose OpenROAD flow is not built yet, the trim DAC's linearity, compliance and code-sequence rows, which the series stacks of its half and quarter miss (`doc/notes/trim-stack-deficit.md`), the kick of a code step on `iout_dn` and `iout_5u` (`doc/notes/trim-step-kicks.md`), and the plan's 50 dB rule for the loop amplifiers' gain, which no locked row judges. Each row gives its best figure. It also lists, under keys of the project's own, the parts not built yet: the drawing of every block but `up_core` (with `n_units`, the one array of matched NMOS units), the macro's assembly, the centroid rows with their planted layout fault, and the trim DAC in the model.
 
 | Command | What it does |
 |---|---|
