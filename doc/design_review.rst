@@ -6,8 +6,12 @@ later on a second reading of the plan and the specification. The first cut was
 then read as netlists, benches and waveforms and run at the sign-off corners and
 the crossings (rows 11 to 13). The landed design was later run at skewed process
 at 85 C, and its model and datasheet code were read (rows 14 to 19). The plan's
-Trim DAC section was reviewed by reading (rows 26 to 36); rows 20 to 25 of that
-review concern the drawing of the blocks and are not kept here yet. Each finding that held is kept here with its
+Trim DAC section was reviewed by reading (rows 26 to 36). Rows 20 to 25 concern
+the drawing of the blocks; their fixes are not built yet and stand in
+``signoff/pending``. In rows 26 to 36 the failing case quotes the figures of
+that reading; the figures in the last column come from ``signoff run
+signoff/corners.toml`` (``make corners``, schematic with the extracted
+``up_core``), save where a row names another run. Each finding that held is kept here with its
 failing case, its severity, the fix and the test or run that covers it. A covering item that does not exist yet is listed in
 ``signoff/pending`` with its reason.
 
@@ -272,6 +276,64 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        marks every row taken from it as stale.
      - the datasheet's tests with a current record, a stale record in both
        directions and a record that lacks a figure.
+   * - 20
+     - In the drawn ``up_core`` the amplifier's loads are drawn A A B B
+       (centroids 16.6 um apart) and its pair as two mirrored fingers 7.3 um
+       apart, with no dummies. Their offset lands on the mirror's VDS at about
+       0.04% of output per mV.
+     - medium
+     - Not done yet: the pair and the loads are to be drawn ABBA with end
+       dummies, every finger in one orientation, when the other blocks are
+       drawn.
+     - Not built yet; listed in ``signoff/pending`` under ``up_core_redraw``
+       and ``layout_centroids``. The mismatch rows run on the drawn core as
+       it is.
+   * - 21
+     - The layout bench takes each strap's group from the script's pattern
+       letter. Swapping the drains of two top-row columns passes DRC, LVS and
+       every row, while the true A centroid moves 10.7 um.
+     - medium
+     - Not done yet: groups and centroids are to come from the extraction's
+       device positions and drain nets.
+     - Not built yet; listed in ``signoff/pending`` under
+       ``layout_centroids`` and, for the drain-swap fault that LVS accepts
+       and the centroid row must refuse, ``n_units_drains_swapped``.
+   * - 22
+     - The loads' n-well merges with the main well under one mirror unit,
+       which has no well edge below it for 13.2 of 20.6 um while every other
+       unit has one 3 um away. One p-tap strip serves the cell, with no ring.
+     - medium
+     - Not done yet: every matched unit is to see the same well edge, with a
+       substrate tap ring on ``vss`` and a tap strip between wells on
+       different nets.
+     - Not built yet; listed in ``signoff/pending`` under
+       ``up_core_redraw``. DRC of the drawn core passes as it is.
+   * - 23
+     - The NMOS copies sit in three leaves (``ref_cell``, ``up_feed``,
+       ``div_array``) that no layout can draw common-centroid; an assumed
+       gradient of 1 uV/um over 200 um moves a copy by 0.16% at gm/ID 8.
+     - high
+     - Not done yet: every matched NMOS unit, the 14 trim units among them,
+       is to move into one leaf, ``n_units``, drawn as one common-centroid
+       array.
+     - Not built yet; listed in ``signoff/pending`` under ``n_units`` and
+       ``layout_centroids``.
+   * - 24
+     - With the units moved, ``ref_cell`` and ``up_feed`` cannot run alone,
+       so the model bench and the block-alone rows would fail.
+     - medium
+     - Not done yet: every NMOS block run is to include the extracted
+       ``n_units``, with bench sources holding the other groups' drains.
+     - Not built yet; comes with ``n_units`` (``signoff/pending``). The
+       model bench runs the blocks as they are today.
+   * - 25
+     - A 1 um centroid bound cannot be met by a single-unit group
+       (``iout_2u5``, each trim segment).
+     - high
+     - Not done yet: 1 um for groups of two or more units; a single unit is
+       to be held by its gradient error, under 0.02%.
+     - Not built yet; listed in ``signoff/pending`` under
+       ``layout_centroids``.
    * - 26
      - Trim DAC: LSBs made by halving a unit and halving one half again stack
        two split levels. At ``ff_hot`` only 0.09 V lies between ``vdn_ref``
@@ -324,7 +386,9 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
      - The half and the quarter are two and four whole units in series, each
        with its own cascode at the unit's current density.
      - the ``trim`` bench's half_trim and quarter_trim rows and the
-       ``trim_stack`` bench; in the kit's models a stack carries 0.90 to 0.97 (three sign-off corners)
+       ``trim_stack`` bench; in the kit's models a stack carries 0.90 to 0.97
+       of its share at the three sign-off corners (``signoff sim
+       signoff/alertbias.toml trim_stack``, schematic)
        of its share, so the rows are unmet and listed in
        ``signoff/pending``, with the attempts in
        ``doc/notes/trim-stack-deficit.md``.
