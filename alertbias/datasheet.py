@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alertbias import figures, post, record
+from alertbias import figures, measure, post, record
 from model import catalogue
 from alertbias.measure import MeasurementError, finite
 
@@ -419,6 +419,36 @@ def read_waves(out):
     return waves
 
 
+def full_scale_step(table, before=0.5e-6):
+    """The write from code 0 to 31 of the trim_step bench, from half a microsecond before it
+    to the next write: time after trim_we rises, iout_trim and the change of iout_dn in %."""
+    time = table["time"]
+    writes = measure.pulses(time, table["we"], 0.5 * table["vdd"][-1])
+    if len(writes) != len(post.STEP_WRITES):
+        raise DatasheetError(f"found {len(writes)} write pulses on we, not the {len(post.STEP_WRITES)} "
+                             f"of the codes {post.STEP_WRITES}")
+    edge, stop = writes[1][0], writes[2][0]
+    if edge - before < time[0]:
+        raise DatasheetError(f"the table starts less than {before * 1e6} us before the write at {edge * 1e6:.4f} us")
+    reference = measure.interval_mean(time, table["dn"], edge - before, edge)
+    if not reference > 0:
+        raise DatasheetError(f"iout_dn is not positive before the write at {edge * 1e6:.4f} us")
+    keep = (time >= edge - before) & (time < stop)
+    return {"time": time[keep] - edge, "trim": table["trim"][keep], "dn": 100 * (table["dn"][keep] / reference - 1)}
+
+
+def read_dac(out):
+    """The trim bench's code sweep and the trim_step bench's full-scale write at each corner."""
+    dac = {"transfer": {}, "step": {}}
+    for corner in CORNERS:
+        folder = bench_folder(out, "trim", corner)
+        dac["transfer"][corner] = post.trim_curves(post.read_table(folder / "trim.txt", ["code", "iref", "trim"]))
+        folder = bench_folder(out, "trim_step", corner)
+        table = post.read_table(folder / "trim_step.txt", ["time", "vdd", "we", "trim", "dn"])
+        dac["step"][corner] = full_scale_step(table)
+    return dac
+
+
 # tables
 
 def limit_text(spec, siblings=()):
@@ -812,6 +842,39 @@ def plot_mismatch(plt, samples, path):
     save(plt, figure, path)
 
 
+def plot_dac_linearity(plt, transfer, limit, path):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    codes = np.arange(post.TRIM_CODES)
+    for corner in CORNERS:
+        top.plot(codes[1:], transfer[corner]["dnl"], drawstyle="steps-mid", color=COLOURS[corner], label=corner)
+        bottom.plot(codes, transfer[corner]["inl"], drawstyle="steps-mid", color=COLOURS[corner], label=corner)
+    for axis, name in ((top, "DNL"), (bottom, "INL")):
+        for level in (-limit, limit):
+            axis.axhline(level, linestyle="--", color="grey", linewidth=0.8)
+        axis.set_ylabel(f"{name} (LSB)")
+    top.set_title("DNL of each step (at its upper code) and INL of each code")
+    bottom.set_xlabel("code")
+    top.legend(loc="lower right")
+    save(plt, figure, path)
+
+
+def plot_trim_step(plt, steps, limit, path):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
+    for corner in CORNERS:
+        step = steps[corner]
+        top.plot(step["time"] * 1e6, step["trim"] * 1e6, color=COLOURS[corner], label=corner)
+        bottom.plot(step["time"] * 1e6, step["dn"], color=COLOURS[corner], label=corner)
+    for level in (-limit, limit):
+        bottom.axhline(level, linestyle="--", color="grey", linewidth=0.8)
+    top.set_ylim(-2, 25)
+    top.set_ylabel("iout_trim (uA)")
+    top.set_title("Write from code 0 to 31, switching spikes clipped")
+    bottom.set_ylabel("change of iout_dn (%)")
+    bottom.set_xlabel("time after trim_we rises (us)")
+    top.legend(loc="lower right")
+    save(plt, figure, path)
+
+
 def plot_loop(plt, stab, loop, path):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True)
     for corner in CORNERS:
@@ -862,6 +925,7 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     area = read_area(core_out)
     print("datasheet: reading the waveforms", flush=True)
     waves = read_waves(macro_out)
+    dac = read_dac(macro_out)
     dc = read_dc(macro_out)
     print("datasheet: reading the records", flush=True)
     corners_record = read_corners(results / "corners.csv")
@@ -897,7 +961,9 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
             ("loop_up", lambda path: plot_loop(plt, waves["stab"], "up", path)),
             ("loop_feed", lambda path: plot_loop(plt, waves["stab"], "feed", path)),
             ("loop_dn", lambda path: plot_loop(plt, waves["stab"], "dn", path)),
-            ("loop_trim", lambda path: plot_loop(plt, waves["stab"], "trim", path))):
+            ("loop_trim", lambda path: plot_loop(plt, waves["stab"], "trim", path)),
+            ("dac_linearity", lambda path: plot_dac_linearity(plt, dac["transfer"], specs["dnl_trim"]["max"], path)),
+            ("dac_step", lambda path: plot_trim_step(plt, dac["step"], specs["kick_trim_dn"]["max"], path))):
         path = plots / f"{name}.png"
         draw(path)
         pictures[name] = relative(path, output.parent)
@@ -908,7 +974,7 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     data = {"macro": macro, "core": core, "model": model, "mismatch": mismatch, "specs": specs,
             "core_specs": core_specs, "extracted": extracted, "macro_source": macro_source, "waves": waves,
             "pictures": pictures, "corners_record": corners_record, "corner_settings": corner_settings,
-            "area": area, "inputs": inputs, "layout_png": layout_png, "output": output, "dc": dc,
+            "area": area, "inputs": inputs, "layout_png": layout_png, "output": output, "dc": dc, "dac": dac,
             "checks": checks}
     text = document(data)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -1069,8 +1135,28 @@ def grid_section(data):
     return lines
 
 
+def transfer_lines(transfer):
+    lines = ["| Code | Share of iref | " + " | ".join(f"{corner}: uA (INL, LSB)" for corner in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for code in range(post.TRIM_CODES):
+        cells = [f"{transfer[corner]['current'][code] * 1e6:.4f} ({transfer[corner]['inl'][code]:+.3f})"
+                 for corner in CORNERS]
+        lines.append(f"| {code} | {post.TRIM_OFFSET + code}/{post.TRIM_STEPS} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def spike_text(steps):
+    """The largest magnitude of iout_trim during the write, with its sign and corner."""
+    worst = max(CORNERS, key=lambda corner: float(np.max(np.abs(steps[corner]["trim"]))))
+    trim = steps[worst]["trim"]
+    peak = trim[int(np.argmax(np.abs(trim)))]
+    return f"{number(peak * 1e6)} uA at {worst}"
+
+
 def dac_section(data):
-    macro, specs = data["macro"], data["specs"]
+    macro, specs, dac, pictures = data["macro"], data["specs"], data["dac"], data["pictures"]
+    macro_source = data["macro_source"]
+    iref = ", ".join(f"{number(dac['transfer'][corner]['iref'][0] * 1e6, 5)} uA at {corner}" for corner in CORNERS)
     lines = [
         "",
         "## Trim DAC",
@@ -1079,6 +1165,33 @@ def dac_section(data):
         "0.625 uA (one LSB), and 10 uA at the reset code 12. The code is written through `trim_code` and "
         "`trim_we` on a rising edge of `clk` and is held through sleep. The rows below come from the same "
         "sign-off run as the table above.",
+        "",
+        "### Transfer",
+        "",
+        f"The `trim` bench of `{MACRO_RUN}` ({macro_source}) sweeps the code with the nine switch bits "
+        "driven from bench sources through the kit's buffers, and `iout_trim` held at 0.45 V. The reference "
+        f"current that enters `iref` is {iref}, and each INL is taken against (4 + code) x iref / 16 in LSB "
+        "of iref / 16.",
+        "",
+    ]
+    lines += transfer_lines(dac["transfer"])
+    lines += [
+        "",
+        "The half and the quarter are stacks of two and four units, which carry less than their share of a "
+        "unit in the kit's models, so the codes that use them read low.",
+        "",
+        f"![DNL and INL against code]({pictures['dac_linearity']})",
+        "",
+        "### Code writes",
+        "",
+        f"A write from code 0 to 31 at the three sign-off corners (`trim_step` bench of `{MACRO_RUN}`, "
+        f"{macro_source}), with the logic in d_cosim and `clk` at 50 MHz in a burst around the write. The "
+        "lower plot shows how far `iout_dn` moves while the trim loop settles. The upper plot is clipped: "
+        f"while the steering pairs switch, `iout_trim` spikes to {spike_text(dac['step'])}.",
+        "",
+        f"![Write from code 0 to 31]({pictures['dac_step']})",
+        "",
+        "### Rows",
         "",
         "| Figure | Min | Typ | Max | Unit | Limit | Source | Run |",
         "|---|---|---|---|---|---|---|---|",

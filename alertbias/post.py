@@ -202,8 +202,11 @@ def code_at(time, code, instant):
     return int(nearest)
 
 
-def trim_linearity(table):
-    """Linearity of the trim DAC over a dc sweep of its code, in LSB of iref/16 at each point."""
+def trim_curves(table):
+    """Signed DNL of each step and INL of each code over a dc sweep of the code, in LSB of iref/16.
+
+    Each step is judged in the LSB of its upper code, so dnl[k] belongs to code k + 1.
+    """
     code, iref, current = (np.asarray(table[name], dtype=float) for name in ("code", "iref", "trim"))
     if not all(np.all(np.isfinite(column)) for column in (code, iref, current)):
         raise measure.MeasurementError("the code sweep holds a value that is not finite")
@@ -213,10 +216,15 @@ def trim_linearity(table):
         raise measure.MeasurementError("iref is not positive over the sweep")
     lsb = iref / TRIM_STEPS
     ideal = trim_share(np.arange(TRIM_CODES)) * iref
+    return {"current": current, "iref": iref, "ideal": ideal,
+            "dnl": np.diff(current) / lsb[1:] - 1, "inl": (current - ideal) / lsb}
 
-    # each step is judged in the LSB of its upper code
-    dnl = np.abs(np.diff(current) / lsb[1:] - 1)
-    inl = np.abs(current - ideal) / lsb
+
+def trim_linearity(table):
+    """Linearity of the trim DAC over a dc sweep of its code, in LSB of iref/16 at each point."""
+    curves = trim_curves(table)
+    current, lsb, ideal = curves["current"], curves["iref"] / TRIM_STEPS, curves["ideal"]
+    dnl, inl = np.abs(curves["dnl"]), np.abs(curves["inl"])
     dnl_code = int(np.argmax(dnl)) + 1
     inl_code = int(np.argmax(inl))
     return {

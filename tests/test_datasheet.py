@@ -61,6 +61,38 @@ def compliance_columns(swept):
     return columns
 
 
+def trim_columns(corner_index):
+    """A code sweep whose codes 1 to 3 read low by the stacks' deficit, growing with the corner."""
+    code = np.arange(32.0)
+    iref = np.full(32, 10e-6 * (1 + 1e-3 * corner_index))
+    deficit = 0.1 * (1 + corner_index) * np.array([0, 0.5, 0.5, 1.0])[code.astype(int) % 4]
+    return {"v-sweep": code, "code": code, "iref": iref, "trim": (4 + code - deficit) * iref / 16}
+
+
+# writes of 0, 31, 0, 15 and 16 from the reset code, each a 40 ns pulse on we, 3 us apart
+STEP_CODES = (12, 0, 31, 0, 15, 16)
+
+
+def trim_step_columns(corner_index, spike=-50e-6):
+    """Code writes whose iout_trim jumps at each write, with one spike, and iout_dn dipping after the 0 to 31 write."""
+    time = np.linspace(0, 16e-6, 1601)
+    starts = [1e-6 + 3e-6 * index for index in range(5)]
+    we = np.zeros_like(time)
+    trim = np.full_like(time, STEP_CODES[0] + 4.0)
+    for index, start in enumerate(starts):
+        we[(time >= start) & (time < start + 40e-9)] = 1.8
+        trim[time >= start + 50e-9] = STEP_CODES[index + 1] + 4.0
+    trim *= 10e-6 / 16
+    trim[np.argmin(np.abs(time - (starts[1] + 50e-9)))] = spike
+    dip = 0.001 * (1 + corner_index) * np.exp(-np.clip(time - starts[1], 0, None) / 0.2e-6) * (time >= starts[1])
+    columns = {"time": time, "vdd": np.full_like(time, 1.8), "we": we, "trim": trim,
+               "iref": np.full_like(time, 10e-6)}
+    for name, share in (("up", 1.0), ("dn", 1.0), ("five", 0.5), ("two", 0.25)):
+        columns[name] = share * 10e-6 * (1 - (dip if name == "dn" else np.zeros_like(time)))
+    columns["vgn"] = np.full_like(time, 0.8)
+    return columns
+
+
 def case(tmp_path):
     """The made-up inputs with waveforms of known shape in every run folder."""
     folder = tmp_path / "case"
@@ -74,6 +106,10 @@ def case(tmp_path):
         (spec / "compliance" / corner).mkdir(parents=True, exist_ok=True)
         for output, column in (("up", "up"), ("dn", "dn"), ("5u", "five"), ("2u5", "two"), ("trim", "trim")):
             write_table(spec / "compliance" / corner / f"compliance_v{output}", compliance_columns(column))
+        for bench in ("trim", "trim_step"):
+            (spec / bench / corner).mkdir(parents=True, exist_ok=True)
+        write_table(spec / "trim" / corner / "trim.txt", trim_columns(index))
+        write_table(spec / "trim_step" / corner / "trim_step.txt", trim_step_columns(index))
     return folder
 
 
@@ -314,8 +350,8 @@ def test_generation_from_the_case(tmp_path):
     # the wake-up plot shows tt and the slowest corner
     assert "Wake-up after `pd` falls at tt and ff_hot; ff_hot settles last" in text
     pictures = sorted(path.name for path in (output.parent / "datasheet").iterdir())
-    assert pictures == ["compliance.png", "loop_dn.png", "loop_feed.png", "loop_trim.png", "loop_up.png",
-                        "mismatch.png", "model_sweep.png", "ramp.png", "wake.png"]
+    assert pictures == ["compliance.png", "dac_linearity.png", "dac_step.png", "loop_dn.png", "loop_feed.png",
+                        "loop_trim.png", "loop_up.png", "mismatch.png", "model_sweep.png", "ramp.png", "wake.png"]
     for name in pictures:
         assert f"(datasheet/{name})" in text
         assert (output.parent / "datasheet" / name).stat().st_size < 80_000
@@ -336,7 +372,8 @@ def test_generation_repeats_exactly(tmp_path):
     "runs/alertbias/spec/wake/ss_cold/wake.txt", "runs/alertbias/spec/ramp/tt",
     "runs/alertbias/spec/stab/ff_hot/post.log", "runs/alertbias/spec/compliance/tt/compliance_v2u5",
     "runs/alertbias/spec/dc/tt/cells.spice", "results/corners.csv", "results/mc-lowv.csv",
-    "results/model.csv", "results/model_sweep.csv",
+    "results/model.csv", "results/model_sweep.csv", "runs/alertbias/spec/trim/ss_cold/trim.txt",
+    "runs/alertbias/spec/trim_step/ff_hot",
 ])
 def test_missing_input_fails(tmp_path, missing):
     folder = case(tmp_path)
@@ -643,7 +680,7 @@ def section(text, heading):
 
 def test_trim_rows_fill_their_own_table(tmp_path):
     text = generate(case(tmp_path), tmp_path).read_text()
-    table = data_rows(section(text, "## Trim DAC"))
+    table = data_rows(section(text, "### Rows"))
     labels = [line.split(" | ")[0][2:] for line in table[1:]]
     expected = []
     for name, label in datasheet.TRIM_ROWS:
@@ -775,3 +812,45 @@ def test_unknown_netlist_fails(tmp_path):
     run = logic_run(tmp_path, "nokit")
     with pytest.raises(datasheet.DatasheetError, match="unknown netlist 'nokit'"):
         datasheet.signoff_lines(run, [("logic_bench", "Failures")], LOGIC_SPECS, [], "run")
+
+
+# the DAC section
+
+def test_transfer_table_gives_each_code_with_its_signed_inl(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    transfer = section(text, "### Transfer").split("### Code writes")[0]
+    rows = data_rows(transfer)
+    assert rows[0] == "| Code | Share of iref | tt: uA (INL, LSB) | ss_cold: uA (INL, LSB) | ff_hot: uA (INL, LSB) |"
+    assert len(rows) == 1 + 32
+    # code 3 uses the half and the quarter: 0.1, 0.2 and 0.3 LSB low at the three corners
+    assert rows[1 + 3] == "| 3 | 7/16 | 4.3125 (-0.100) | 4.2542 (-0.200) | 4.1959 (-0.300) |"
+    assert rows[1 + 12].startswith("| 12 | 16/16 | 10.0000 (+0.000) | 10.0100 (+0.000) |")
+    assert "is 10 uA at tt, 10.01 uA at ss_cold, 10.02 uA at ff_hot" in transfer
+
+
+def test_full_scale_step_known_answer():
+    table = trim_step_columns(1)
+    step = datasheet.full_scale_step(table)
+    # the window opens half a microsecond before the 0 to 31 write and closes at the next write
+    assert step["time"][0] == pytest.approx(-0.5e-6, rel=2e-2)
+    assert step["time"][-1] == pytest.approx(3e-6, rel=1e-2)
+    assert step["trim"][0] == pytest.approx(4 * 10e-6 / 16, rel=1e-9)
+    assert step["trim"][-1] == pytest.approx(35 * 10e-6 / 16, rel=1e-9)
+    # iout_dn dips 0.2% at the write and recovers; the half-sample of the dip in the mean before the write
+    # leaves 0.0005% above it
+    assert float(np.min(step["dn"])) == pytest.approx(-0.2, rel=1e-2)
+    assert float(np.max(step["dn"])) == pytest.approx(0.0005, rel=1e-2)
+
+
+def test_full_scale_step_without_every_write_fails():
+    table = trim_step_columns(0)
+    table["we"][table["time"] > 12e-6] = 0.0
+    with pytest.raises(MeasurementError, match="found 4 write pulses on we, not the 5"):
+        datasheet.full_scale_step(table)
+
+
+@pytest.mark.parametrize("spikes", [(-50e-6, -80e-6, 30e-6), (30e-6, -80e-6, -50e-6)])
+def test_spike_text_gives_the_largest_magnitude_with_its_sign(spikes):
+    steps = {corner: datasheet.full_scale_step(trim_step_columns(index, spike))
+             for index, (corner, spike) in enumerate(zip(CORNERS, spikes))}
+    assert datasheet.spike_text(steps) == "-80 uA at ss_cold"

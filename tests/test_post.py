@@ -579,6 +579,17 @@ def test_trim_linearity_follows_iref_at_each_code():
     assert figures["dnl_worst_code"] == 31
 
 
+def test_trim_curves_keep_their_signs():
+    curves = post.trim_curves(trim_sweep(TRIM_ERRORS))
+    assert len(curves["dnl"]) == 31 and len(curves["inl"]) == 32
+    # the step into code 21 is short and the step into 20 long
+    assert curves["dnl"][20] == pytest.approx(-0.12, rel=1e-6)
+    assert curves["dnl"][19] == pytest.approx(0.07, rel=1e-6)
+    assert curves["inl"][2] == pytest.approx(-0.03, rel=1e-6)
+    assert curves["inl"][31] == pytest.approx(0.035, rel=1e-6)
+    assert curves["ideal"][12] == pytest.approx(10e-6, rel=1e-9)
+
+
 def test_trim_linearity_counts_falling_codes():
     assert post.trim_linearity(trim_sweep({10: -1.2}))["nonmonotonic"] == 1
     assert post.trim_linearity(trim_sweep({10: -1.2, 25: -1.5}))["nonmonotonic"] == 2
