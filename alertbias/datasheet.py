@@ -996,7 +996,8 @@ def intro_section(data):
         "",
         "alertbias is a bias-distribution macro for the receive front end of an optical-link "
         "transceiver, built from the 1.8 V devices of SKY130. From one 10 uA reference current it "
-        "sources a 10 uA copy and sinks copies of 10 uA, 5 uA and 2.5 uA, with no trim. Every copy is a "
+        "sources a 10 uA copy and sinks copies of 10 uA, 5 uA and 2.5 uA, with no trim, and a fifth output, "
+        "`iout_trim`, sinks a current that a 5-bit code in a small register sets. Every copy is a "
         "regulated-drain mirror, in which a five-transistor amplifier senses the mirror device's drain "
         "and drives its output cascode, so the mirror device sees the VGS and VDS of the reference device. "
         "A power-down pin puts the macro to sleep between bursts.",
@@ -1004,23 +1005,25 @@ def intro_section(data):
         "## Block diagram",
         "",
         "```",
-        "  iref --> [ ref_cell ] -- vgn --+-------------------------+",
-        "                                 |                         |",
-        "                           [ up_feed ]  NMOS feed     [ dn_loop ] -- gc_dn --+",
-        "                                 |      and loop           |                 |",
-        "  vdd --> [ up_core ] <-- vgp ---+                   [ div_array ] 4:2:1 <---+",
-        "            PMOS mirror and loop                      |      |       |",
-        "            |                                      iout_dn iout_5u iout_2u5",
-        "          iout_up",
+        "  iref --> [ ref_cell ] -- vgn --+-------------------------+---------------------------+",
+        "                                 |                         |                           |",
+        "                           [ up_feed ]  NMOS feed     [ dn_loop ] -- gc_dn --+    [ trim_loop ] -- gc_trim --+",
+        "                                 |      and loop           |                 |         |                    |",
+        "  vdd --> [ up_core ] <-- vgp ---+                   [ div_array ] 4:2:1 <---+    [ trim_array ] 14 units <--+",
+        "            PMOS mirror and loop                      |      |       |            |      ^ steering pairs",
+        "            |                                      iout_dn iout_5u iout_2u5   iout_trim   |",
+        "          iout_up                                                        [ trim_drive ] <-- steer[8:0]",
         "",
-        "  pd --> [ pd_startup ] shunts the loop gates and the bias in sleep, start-up leg on vgp",
+        "  clk, rst_n, trim_we, trim_code[4:0] --> [ trim_ctrl ] register and decoder, kit cells",
+        "  pd --> [ pd_startup ] shunts the loop gates and the bias in sleep, start-up leg on vgp, clock stop",
         "```",
         "",
         "The reference current enters `iref`, the gate line of a self-cascoded NMOS reference. Every NMOS "
         "copy is made of the same unit and hangs on that line. The sourced output passes a regulated NMOS "
         "feed into a self-cascoded PMOS diode and a regulated PMOS mirror of it. The sunk outputs come "
         "from one 4:2:1 array, whose four-unit group carries `iout_dn` inside the down loop while the "
-        "divided pair shares the loop's cascode gate.",
+        "divided pair shares the loop's cascode gate. The trim DAC steers units of the same kind, each "
+        "through its own cascode on the trim loop's gate, to `iout_trim` or to the supply.",
         "",
         "## Pins",
         "",
@@ -1035,6 +1038,11 @@ def intro_section(data):
         "| iout_dn | output | 10 uA sunk, held 0.45 V or more above vss |",
         "| iout_5u | output | 5 uA sunk, held 0.45 V or more above vss while `iout_dn` is loaded |",
         "| iout_2u5 | output | 2.5 uA sunk, held 0.45 V or more above vss while `iout_dn` is loaded |",
+        "| clk | input | 1.8 V CMOS, up to 50 MHz, stopped at the pin in sleep |",
+        "| rst_n | input | low resets the code to 12 asynchronously, released through two flops |",
+        "| trim_we | input | high loads `trim_code` on a rising edge of `clk` |",
+        "| trim_code0 to trim_code4 | input | the code, binary, `trim_code0` the least significant bit |",
+        "| iout_trim | output | (4 + code) x Iref / 16 sunk, held 0.45 V or more above vss |",
     ]
 
 
