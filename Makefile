@@ -3,7 +3,7 @@
 PYTHON ?= python3
 export OMP_NUM_THREADS := 1
 
-.PHONY: setup rtl tables sim-typ corners mc-lowv mc-grid layout extract model datasheet check test signoff
+.PHONY: setup rtl flow tables sim-typ corners mc-lowv mc-grid mc-trim layout extract model datasheet check test signoff
 .PHONY: signoff-alertbias signoff-up_core signoff-corners
 
 setup:
@@ -32,23 +32,33 @@ build/rtl/trim_ctrl_gates.v: rtl/trim_ctrl.sv
 build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v alertbias/gates.py
 	$(PYTHON) -m alertbias.gates $< --spice $(SC_HD_SPICE) -o $@
 
+# trim logic placed and routed by the kit's OpenROAD flow, typed for the benches
+flow: build/flow/trim_ctrl_routed.sp
+
+build/flow/trim_ctrl_routed.sp: rtl/trim_ctrl.sv flow/config.mk flow/constraint.sdc alertbias/flow.py alertbias/gates.py
+	$(PYTHON) -m alertbias.flow --dir build/flow
+
 tables: setup
 	$(PYTHON) -m alertbias.gmid
 
-sim-typ: setup layout rtl
+sim-typ: setup layout rtl flow
 	signoff sim signoff/alertbias.toml dc --corner tt --samples 0 -j 2 --out build/sim-typ/dc
 	signoff sim signoff/alertbias.toml wake --corner tt --samples 0 -j 2 --out build/sim-typ/wake
 	$(PYTHON) -m alertbias.typical build/sim-typ
 
 # these record failures too, and stop only when the run cannot be made or read
-corners: setup layout rtl
+corners: setup layout rtl flow
 	$(PYTHON) -m alertbias.record corners
 
-mc-lowv: setup layout rtl
+mc-lowv: setup layout rtl flow
 	$(PYTHON) -m alertbias.record mc-lowv
 
+# the DAC's 50 mismatch samples at ss_cold, which the model's agreement row reads
+mc-trim: setup layout rtl flow
+	$(PYTHON) -m alertbias.record mc-trim
+
 # mismatch at the two corners of doc/results/corners.csv with the least amplifier headroom
-mc-grid: setup layout rtl
+mc-grid: setup layout rtl flow
 	$(PYTHON) -m alertbias.record mc-grid
 
 layout: setup
@@ -58,19 +68,19 @@ extract: layout
 	signoff extract signoff/up_core.toml up_core
 
 # model against the transistors at tt, ss_cold and ff_hot
-model: setup layout rtl
+model: setup layout rtl flow
 	$(PYTHON) -m model.record
 
 # the three runs are independent; make -j runs them side by side
 signoff: signoff-alertbias signoff-up_core signoff-corners
 
-signoff-alertbias: setup layout rtl
+signoff-alertbias: setup layout rtl flow
 	signoff run signoff/alertbias.toml
 
-signoff-up_core: setup layout rtl
+signoff-up_core: setup layout rtl flow
 	signoff run signoff/up_core.toml
 
-signoff-corners: setup layout rtl
+signoff-corners: setup layout rtl flow
 	signoff run signoff/corners.toml
 
 # reads the tables that signoff leaves and the records in doc/results

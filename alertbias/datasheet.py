@@ -100,6 +100,11 @@ TRIM_ROWS = [
     ("trim_sequence", "Codes through the logic outside 1% of their share in the macro run"),
     ("logic_bench", "Failures of the trim logic's self-checking bench"),
     ("logic_reset", "Unknown or floating outputs of the trim logic after reset"),
+    ("flow_violations", "Routing, antenna and unrouted-net violations of the placed and routed logic"),
+    ("setup_slack_slow", "Worst setup slack of the logic at 50 MHz, slow Liberty"),
+    ("hold_slack_slow", "Worst hold slack of the logic at 50 MHz, slow Liberty"),
+    ("setup_slack_fast", "Worst setup slack of the logic at 50 MHz, fast Liberty"),
+    ("hold_slack_fast", "Worst hold slack of the logic at 50 MHz, fast Liberty"),
 ]
 CORE_ROWS = [
     ("error_up_extracted", "Systematic error of iout_up, up path with the extracted up_core"),
@@ -114,8 +119,10 @@ SHOWN_ELSEWHERE = {"function_typ": "function", "error_up_stretch": "error_up",
                    "error_dn_stretch": "error_dn", "error_5u_stretch": "error_5u",
                    "error_2u5_stretch": "error_2u5", "error_trim_stretch": "error_trim"}
 # rows that a run may lack while they stand in the pending list
-OPTIONAL_ROWS = {"model_agreement", "flow_violations", "setup_slack_slow", "setup_slack_fast",
-                 "hold_slack_slow", "hold_slack_fast"}
+OPTIONAL_ROWS = {"model_agreement"}
+# rows of the flow bench, timed by OpenSTA on the routed logic with its extracted parasitics
+FLOW_ROWS = {"flow_violations", "setup_slack_slow", "setup_slack_fast", "hold_slack_slow", "hold_slack_fast"}
+FLOW_SOURCE = "routed logic, OpenSTA with its extracted parasitics"
 MODEL_ROWS = {"model_agreement", "model_tracking"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5",
                "compliance_point_trim"}
@@ -419,6 +426,21 @@ def read_waves(out):
     return waves
 
 
+FLOW_FIGURES = ["violations", "drc_violations", "antenna_violations", "unrouted_nets", "cells", "instances",
+                "tap_cells", "fill_cells", "area_um2", "die_width_um", "die_height_um"] + [
+    f"{name}_{corner}_{unit}" for corner in ("slow", "fast") for name, unit in (
+        ("setup_slack", "ns"), ("hold_slack", "ns"), ("trim_code_setup", "ns"), ("trim_code_hold", "ns"),
+        ("trim_we_setup", "ns"), ("trim_we_hold", "ns"), ("fmax", "mhz"))]
+
+
+def read_flow(out):
+    """Figures of the flow bench, which runs once, in the tt folder of a sign-off run."""
+    path = bench_folder(out, "flow", "tt") / "figures.txt"
+    if not path.is_file():
+        raise DatasheetError(f"no flow figures at {path}")
+    return figures.require(figures.parse(path.read_text(), str(path)), FLOW_FIGURES, path)
+
+
 def full_scale_step(table, before=0.5e-6):
     """The write from code 0 to 31 of the trim_step bench, from half a microsecond before it
     to the next write: time after trim_we rises, iout_trim and the change of iout_dn in %."""
@@ -631,6 +653,8 @@ def signoff_lines(run, catalogue, specs, extracted, command):
             # the wiring figure is computed from the drawn geometry, which the extraction cannot see
             if name == "source_wiring":
                 source = "drawn layout"
+            if name in FLOW_ROWS:
+                source = FLOW_SOURCE
 
             # the model bench compares the model with the transistors that it runs itself
             if name in MODEL_ROWS:
@@ -926,6 +950,7 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     print("datasheet: reading the waveforms", flush=True)
     waves = read_waves(macro_out)
     dac = read_dac(macro_out)
+    dac["flow"] = read_flow(macro_out)
     dc = read_dc(macro_out)
     print("datasheet: reading the records", flush=True)
     corners_record = read_corners(results / "corners.csv")
@@ -1153,6 +1178,47 @@ def transfer_lines(transfer):
     return lines
 
 
+def logic_lines(flow):
+    """Size and write timing of the routed logic at the kit's slow and fast Liberty."""
+    def pair(name):
+        return " | ".join(number(flow[name.format(corner=corner)]) for corner in ("slow", "fast"))
+
+    return [
+        f"The register, decoder and clock gate of `rtl/trim_ctrl.sv` are placed and routed by the kit's OpenROAD "
+        f"flow (`make flow`, and the `flow` bench of `{MACRO_RUN}`) in {int(flow['cells'])} cells of "
+        f"`sky130_fd_sc_hd`, clock buffers and hold buffers included, with {number(flow['area_um2'], 4)} um2 of "
+        f"cell area on a die of {number(flow['die_width_um'], 4)} um by {number(flow['die_height_um'], 4)} um "
+        f"({int(flow['instances'])} instances with {int(flow['tap_cells'])} tap and {int(flow['fill_cells'])} "
+        f"fill cells). Detailed routing leaves {int(flow['drc_violations'])} violations, the antenna check "
+        f"{int(flow['antenna_violations'])} and {int(flow['unrouted_nets'])} nets unrouted.",
+        "",
+        "Inside the macro the logic is clocked by `clk_gated`, the pin clock inverted by the clock stop, so every "
+        "register takes its data on the rising edge of `clk`. The timing below is taken by OpenSTA on the routed "
+        "logic with its extracted parasitics, one Liberty loaded at a time (`ss_n40C_1v60` as slow, "
+        "`ff_n40C_1v95` as fast), with a 5% derate. Setup and hold are given at the logic's ports against that "
+        "edge of `clk_gated`, so the delay of the clock stop from `clk` adds to each hold and comes off each "
+        "setup. A negative hold means that the input may change that long before the edge.",
+        "",
+        "| Figure | Slow | Fast | Unit |",
+        "|---|---|---|---|",
+        f"| Setup of trim_code before the clock edge | {pair('trim_code_setup_{corner}_ns')} | ns |",
+        f"| Hold of trim_code after the clock edge | {pair('trim_code_hold_{corner}_ns')} | ns |",
+        f"| Setup of trim_we before the clock edge | {pair('trim_we_setup_{corner}_ns')} | ns |",
+        f"| Hold of trim_we after the clock edge | {pair('trim_we_hold_{corner}_ns')} | ns |",
+        f"| Highest clock frequency | {pair('fmax_{corner}_mhz')} | MHz |",
+        f"| Worst setup slack at 50 MHz | {pair('setup_slack_{corner}_ns')} | ns |",
+        f"| Worst hold slack at 50 MHz | {pair('hold_slack_{corner}_ns')} | ns |",
+        "",
+        "The highest clock frequency is the shortest period at which every setup, hold, recovery, clock-gating "
+        "and pulse-width check still passes, with the input budgets scaled with the period. A setup slack of "
+        "exactly 0 is a path into the clock gate's latch, which borrows time while it is open.",
+        "",
+        "`trim_we` must be low from one clock period before `pd` rises until one period after it falls. `pd` is "
+        "asynchronous to `clk`, and the clock stop can cut a clock pulse short, which a register whose input "
+        "equals its output survives but a write can lose. A code written before sleep is held through it.",
+    ]
+
+
 def spike_text(steps):
     """The largest magnitude of iout_trim during the write, with its sign and corner."""
     worst = max(CORNERS, key=lambda corner: float(np.max(np.abs(steps[corner]["trim"]))))
@@ -1198,6 +1264,12 @@ def dac_section(data):
         f"while the steering pairs switch, `iout_trim` spikes to {spike_text(dac['step'])}.",
         "",
         f"![Write from code 0 to 31]({pictures['dac_step']})",
+        "",
+        "### Logic and write timing",
+        "",
+    ]
+    lines += logic_lines(dac["flow"])
+    lines += [
         "",
         "### Rows",
         "",

@@ -5,6 +5,8 @@ import csv
 import datetime
 import io
 import json
+import re
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -235,9 +237,9 @@ def record_corners(config, output, table=None):
     return verdict
 
 
-def sim_command(config, bench, corner, count, out):
+def sim_command(config, bench, corner, count, out, jobs=2):
     return ["signoff", "sim", config, bench, "--corner", corner, "--samples", str(count),
-            "-j", "2", "--out", out]
+            "-j", str(jobs), "--out", out]
 
 
 def sample_run(config, bench, corner, count, out):
@@ -454,6 +456,104 @@ def record_mismatch_grid(config, bench, corners_table, count, output, table=None
         write_text(table, csv_text(comments, ["corner", "sample", *output_names], values))
 
 
+TRIM_FIGURES = ("dnl_lsb", "inl_lsb", "nonmonotonic")
+TRIM_SPREAD = ("dnl_lsb", "inl_lsb")
+TRIM_ROWS = {"mismatch_dnl_trim": "dnl_lsb", "mismatch_inl_trim": "inl_lsb",
+             "mismatch_monotonic_trim": "nonmonotonic"}
+TRIM_COLUMNS = ["corner", "sample", *TRIM_FIGURES]
+TRIM_THREE_SIGMA = "Three sigma:"
+ROW_FIGURE = re.compile(rf"^row (\w+), [^:]*: ({mismatch.NUMBER}) ")
+
+
+def three_sigma(values):
+    """Mean plus three sample sigmas, as signoff's 3sigma statistic of a figure with a max."""
+    values = [finite(value, "a sample figure") for value in values]
+    if len(values) < 2:
+        raise MeasurementError(f"a 3-sigma figure needs two samples or more, not {len(values)}")
+    return statistics.fmean(values) + 3 * statistics.stdev(values)
+
+
+def trim_verdicts(text):
+    """signoff's line and figure of each of the DAC's mismatch rows."""
+    found = {}
+    for row in TRIM_ROWS:
+        lines = [line.strip() for line in text.splitlines() if line.strip().startswith(f"row {row},")]
+        if len(lines) != 1:
+            raise MeasurementError(f"signoff sim printed {len(lines)} verdicts of the {row} row, expected one")
+        match = ROW_FIGURE.match(lines[0])
+        if not match or match.group(1) != row:
+            raise MeasurementError(f"verdict not understood: {lines[0]!r}")
+        found[row] = (lines[0], float(match.group(2)))
+    return found
+
+
+def record_trim_mismatch(config, bench, corner, count, output, table):
+    date = datetime.date.today().isoformat()
+    out = "build/mc-trim"
+    command = sim_command(config, bench, corner, count, out, jobs=3)
+
+    # a missed row ends the run in 1, and is recorded like a met one
+    code, text = run(command)
+    if code not in (0, 1):
+        raise MeasurementError(f"signoff sim exited with {code}, so no record is written")
+    verdicts = trim_verdicts(text)
+    folders = figures.sample_runs(ROOT / out, bench, corner)
+    if len(folders) != count:
+        raise MeasurementError(f"{len(folders)} sample runs, {count} asked for")
+    samples = [figures.require(figures.read_run(folder), TRIM_FIGURES, str(folder)) for folder in folders]
+    for folder, sample in zip(folders, samples):
+        if sample["nonmonotonic"] != int(sample["nonmonotonic"]) or sample["nonmonotonic"] < 0:
+            raise MeasurementError(f"{folder}: nonmonotonic is {sample['nonmonotonic']!r}, not a count")
+    rows = figures.read_values(ROOT / out)
+    source = figures.sources(rows, figures.extracted_cells(ROOT / out))
+
+    # the samples' own 3 sigma must be signoff's
+    spread = {name: three_sigma([sample[name] for sample in samples]) for name in TRIM_SPREAD}
+    worst = max(int(sample["nonmonotonic"]) for sample in samples)
+    for row, name in TRIM_ROWS.items():
+        mine = spread.get(name, worst)
+        theirs = verdicts[row][1]
+        if abs(mine - theirs) > 1e-4 * max(abs(theirs), 1e-3):
+            raise MeasurementError(f"the samples give {name} {mine:.6g}, signoff's {row} row {theirs:.6g}")
+
+    # write the record
+    lines = []
+    header("Mismatch of the trim DAC", "mc-trim", command, date, source, lines)
+    lines += [
+        f"The `{bench}` bench sweeps the trim code from 0 to 31 in each of {count} fixed-seed mismatch samples "
+        f"at {corner} (1.62 V, -40 C, slow). DNL is each step's error in the LSB of its upper code, INL each "
+        "code's error against (4 + code) x Iref / 16, and each sample's figure is the largest magnitude over "
+        "the codes. The 3-sigma figure is the samples' mean plus three sample sigmas, which is the figure that "
+        "signoff judges for these rows, and the mismatch runs of the sign-off configuration use the same seeds. "
+        "`doc/results/mc-trim.csv` holds every sample.",
+        "",
+        "| Figure | Mean (LSB) | Sigma (LSB) | 3 sigma (LSB) | Least (LSB) | Greatest (LSB) |",
+        "|---|---|---|---|---|---|",
+    ]
+    for name in TRIM_SPREAD:
+        values = [sample[name] for sample in samples]
+        lines.append(f"| `{name}` | {statistics.fmean(values):.5f} | {statistics.stdev(values):.5f} | "
+                     f"{spread[name]:.5f} | {min(values):.5f} | {max(values):.5f} |")
+    falling = sum(1 for sample in samples if sample["nonmonotonic"] > 0)
+    lines += ["", f"Samples with a falling code: {falling} of {count}, with at most {worst} such codes in one.",
+              "", "signoff's verdicts of the rows:", ""]
+    lines += [f"    {verdicts[row][0]}" for row in TRIM_ROWS]
+    write(output, lines)
+
+    # write every sample beside it
+    comments = ["Generated by make mc-trim (python3 -m alertbias.record mc-trim), do not edit.",
+                f"Command: {' '.join(command)}, run {date}.",
+                f"Source: {source}.",
+                f"{TRIM_THREE_SIGMA} " + ", ".join(f"{name}={spread[name]!r}" for name in TRIM_SPREAD)
+                + " (mean plus three sample sigmas)."]
+    comments += [f"Verdict: {verdicts[row][0]}" for row in TRIM_ROWS]
+    comments.append(f"One line per mismatch sample of the {bench} bench at {corner}; dnl_lsb and inl_lsb are "
+                    "the largest magnitudes over the codes in LSB, nonmonotonic the count of falling codes.")
+    values = [[corner, index, repr(sample["dnl_lsb"]), repr(sample["inl_lsb"]), int(sample["nonmonotonic"])]
+              for index, sample in enumerate(samples, start=1)]
+    write_text(table, csv_text(comments, TRIM_COLUMNS, values))
+
+
 def write(output, lines):
     write_text(output, "\n".join(lines) + "\n")
 
@@ -467,7 +567,7 @@ def write_text(output, text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("what", choices=["corners", "mc-lowv", "mc-grid"])
+    parser.add_argument("what", choices=["corners", "mc-lowv", "mc-grid", "mc-trim"])
     args = parser.parse_args(argv)
     try:
         if args.what == "corners":
@@ -477,6 +577,9 @@ def main(argv=None):
         elif args.what == "mc-lowv":
             record_mismatch("signoff/alertbias.toml", "dc", "ss_cold", 200, "doc/results/mc-lowv.md",
                             "doc/results/mc-lowv.csv")
+        elif args.what == "mc-trim":
+            record_trim_mismatch("signoff/alertbias.toml", "trim", "ss_cold", 50, "doc/results/mc-trim.md",
+                                 "doc/results/mc-trim.csv")
         else:
             record_mismatch_grid("signoff/corners.toml", "dc", "doc/results/corners.csv", 50,
                                  "doc/results/mc-grid.md", "doc/results/mc-grid.csv")

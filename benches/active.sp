@@ -3,7 +3,7 @@ alertbias active supply current
 .include ../cir/up_mirror.sp
 .include ../cir/trim_dac.sp
 .include ../cir/alertbias.sp
-.include ../build/rtl/trim_ctrl_gates.sp
+.include ../build/flow/trim_ctrl_routed.sp
 .include fixture.sp
 
 * supply

@@ -3,10 +3,15 @@
 import csv
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from alertbias.measure import MeasurementError
+from alertbias.mismatch import NUMBER
+from alertbias.post import TRIM_STEPS, trim_linearity
 
 from model import blocks, sizes
 from model import equations as eq
@@ -145,20 +150,188 @@ def array_parameters(data):
     return found
 
 
-def down_parameters(data, gate_needed):
-    """Gain, offset and output shift of the down loop's amplifier run alone."""
+def down_parameters(data, gate_needed, name="dn_loop"):
+    """Gain, offset and output shift of the down or trim loop's amplifier run alone."""
     gain = -(data["ga_up"] - data["ga_down"]) / (data["vin_up"] - data["vin_down"])
     balance_gap = data["ga_bal"] - data["diode_bal"]
     target_gap = data["ga_op"] - gate_needed
     load_to_pair = load_over_pair(data, "op")
-    refuse("dn_loop", data["supply"], np.isfinite(gain) & (gain > 1), "no loop gain")
-    refuse("dn_loop", data["supply"], np.abs(balance_gap) < GAP, "the amplifier output far from its balance point")
-    refuse("dn_loop", data["supply"], np.abs(target_gap) < GAP, "the amplifier short of the gate that the array needs")
-    refuse("dn_loop", data["supply"], np.isfinite(load_to_pair), "no load-to-pair ratio")
+    refuse(name, data["supply"], np.isfinite(gain) & (gain > 1), "no loop gain")
+    refuse(name, data["supply"], np.abs(balance_gap) < GAP, "the amplifier output far from its balance point")
+    refuse(name, data["supply"], np.abs(target_gap) < GAP, "the amplifier short of the gate that the array needs")
+    refuse(name, data["supply"], np.isfinite(load_to_pair), "no load-to-pair ratio")
     offset = data["vin_bal"] + balance_gap / gain
     shift = data["diode_bal"] - gate_needed
     return {"gain": gain, "offset": offset, "shift": shift, "vin": eq.vds_error(offset, shift, gain),
             "vin_op": data["vin_op"], "load_to_pair": load_to_pair}
+
+
+# the DAC's spread is judged where the specification judges mismatch, against the record of
+# the transistors' own samples there
+SPREAD_CORNER = "ss_cold"
+SPREAD_DRAWS = 10000
+SPREAD_SEED = 7
+TRIM_RECORD = blocks.ROOT / "doc" / "results" / "mc-trim.csv"
+TRIM_RECORD_COLUMNS = ["corner", "sample", "dnl_lsb", "inl_lsb", "nonmonotonic"]
+TRIM_RECORD_SPREAD = ("dnl_lsb", "inl_lsb")
+SAMPLES_ASKED = re.compile(r"--samples (\d+)\b")
+
+
+def trim_parameters(data, reference):
+    """Sensed unit, each bit's source against its share of the unit, and the gate that holds vd_trim.
+
+    Each case holds its own vd_trim by a servo, so a source's current is its
+    case's output less the sensed unit's at that case's VDS error.
+    """
+    held(data, "trim_array", "vin_zero", "vin_slope")
+    unit_zero = data["out_zero"] / (reference / eq.TRIM_UNIT_LSB) - 1
+    unit_slope = data["out_slope"] / (reference / eq.TRIM_UNIT_LSB) - 1
+    slope, residual = drain_terms(unit_zero, unit_slope, data["vin_zero"], data["vin_slope"])
+    unit = reference / eq.TRIM_UNIT_LSB
+    measured = {}
+    for source, bit in blocks.TRIM_SOURCES.items():
+        vin = data[f"vin_{source}"]
+        if np.abs(vin).max() > HOLD:
+            raise BlockError(f"trim_array: the servo left vd_trim {np.abs(vin).max() * 1e6:.1f} uV from target "
+                             f"with the {source} steered in")
+        alone = data[f"out_{source}"] - unit * (1 + residual + slope * vin)
+        measured[source] = alone / (1 + slope * vin) / (blocks.TRIM_SHARES[bit] * unit * (1 + residual))
+    segments = len(blocks.TRIM_SHARES) - 2
+    ratios = np.stack([measured["quarter"], measured["half"]] + [measured["segment"]] * segments, axis=-1)
+    refuse("trim_array", data["supply"], np.all((ratios > 0.5) & (ratios < 1.5), axis=-1),
+           "a source far from its share of the unit")
+    gate_slope = (data["gc_slope"] - data["gc_zero"]) / (data["vin_slope"] - data["vin_zero"])
+    return {"gds_per_id": slope, "residual": residual, "ratios": ratios,
+            "gate_needed": data["gc_zero"] - gate_slope * data["vin_zero"]}
+
+
+def linearity(currents):
+    """DNL, INL and falling codes of code currents in LSB, as the trim bench takes them."""
+    currents = np.asarray(currents, dtype=float)
+    codes = np.arange(currents.shape[-1])
+    iref = np.full(codes.size, float(TRIM_STEPS))
+    try:
+        found = trim_linearity({"code": codes, "iref": iref, "trim": currents})
+    except MeasurementError as error:
+        raise ModelError(f"model code currents: {error}") from None
+    return found
+
+
+def trim_systematic(trim, loop, index):
+    """Code currents at one supply point, and the unit's error e0 = residual + gds/ID x dVDS."""
+    unit_error = float(trim["residual"][index] + trim["gds_per_id"][index] * loop["vin"][index])
+    currents = eq.trim_currents(1 + unit_error, 1.0, trim["ratios"][index], blocks.TRIM_SHARES)
+    return currents, unit_error
+
+
+def mismatch_sigmas(found, sources, count):
+    """Relative sigma of a trim source of each kind and of the reference group's current.
+
+    found holds each probe's current by name (drain_sample and ref_sample),
+    sources each source's top drain with its count of units in series.
+    """
+    def column(name):
+        return np.array([found[f"{name}_{sample}"] for sample in range(1, count + 1)])
+
+    kinds = {1: [], 2: [], 4: []}
+    for drain, depth in sources.items():
+        if depth not in kinds:
+            raise BlockError(f"trim_array: the source at {drain} stacks {depth} units")
+        kinds[depth].append(column(drain))
+
+    # the sensed unit is a unit too
+    shares = list(blocks.TRIM_SHARES)
+    expected = {1: shares.count(1) + 1, 2: shares.count(0.5), 4: shares.count(0.25)}
+    for depth, columns in kinds.items():
+        if len(columns) != expected[depth]:
+            raise BlockError(f"trim_array holds {len(columns)} sources of {depth} units, the model {expected[depth]}")
+    sigma = {name: eq.relative_sigma(np.stack(kinds[depth], axis=1))
+             for name, depth in (("unit", 1), ("half", 2), ("quarter", 4))}
+    sigma["reference"] = eq.relative_sigma(column("ref")[:, None])
+    return sigma
+
+
+def read_trim_record(path=None):
+    """The transistors' 3-sigma DNL and INL from the record of their mismatch run."""
+    path = Path(TRIM_RECORD if path is None else path)
+    if not path.is_file():
+        raise ModelError(f"no record of the DAC's mismatch run at {path}; make mc-trim writes it")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    table = [line for line in lines if line.strip() and not line.startswith("#")]
+    rows = list(csv.reader(table))
+    if not rows or rows[0] != TRIM_RECORD_COLUMNS:
+        raise ModelError(f"{path}: columns are {rows[0] if rows else None}, expected {TRIM_RECORD_COLUMNS}")
+    made = [comment for comment in comments if comment.startswith("Command:")]
+    asked = SAMPLES_ASKED.search(made[0]) if len(made) == 1 else None
+    if asked is None or f"trim --corner {SPREAD_CORNER} " not in made[0]:
+        raise ModelError(f"{path}: no single '# Command:' line of the trim bench at {SPREAD_CORNER} with its samples")
+    count = int(asked.group(1))
+    body = rows[1:]
+    if count < 2 or len(body) != count:
+        raise ModelError(f"{path}: {len(body)} samples, the command asked for {count}")
+    values = {name: [] for name in TRIM_RECORD_COLUMNS[2:]}
+    for number, row in enumerate(body, start=1):
+        where = f"{path}: sample line {number}"
+        if len(row) != len(TRIM_RECORD_COLUMNS) or row[0] != SPREAD_CORNER or row[1] != str(number):
+            raise ModelError(f"{where} is {row}, expected {SPREAD_CORNER}, sample {number} and three figures")
+        for name, text in zip(TRIM_RECORD_COLUMNS[2:], row[2:]):
+            try:
+                value = float(text)
+            except ValueError:
+                raise ModelError(f"{where}: {name} is {text!r}, not a number") from None
+            if not math.isfinite(value) or value < 0:
+                raise ModelError(f"{where}: {name} is {text}")
+            values[name].append(value)
+    if any(value != int(value) for value in values["nonmonotonic"]):
+        raise ModelError(f"{path}: a nonmonotonic count is not a whole number")
+    found = {name: eq.three_sigma(values[name]) for name in TRIM_RECORD_SPREAD}
+
+    # the record's own 3-sigma line must follow from its samples
+    stated = [comment for comment in comments if comment.startswith("Three sigma:")]
+    if len(stated) != 1:
+        raise ModelError(f"{path}: no single '# Three sigma:' line")
+    for name in TRIM_RECORD_SPREAD:
+        match = re.search(rf"\b{name}=({NUMBER})", stated[0])
+        if not match or abs(float(match.group(1)) - found[name]) > 1e-9 * max(found[name], 1e-12):
+            raise ModelError(f"{path}: the 3-sigma {name} of the '# Three sigma:' line is not that of the samples")
+    found["samples"] = count
+    found["nonmonotonic"] = max(values["nonmonotonic"])
+    return found
+
+
+def trim_spread(settings, runs, trim, loop, index, unit_error):
+    """3-sigma DNL and INL and the yield of the model's DAC over mismatch draws."""
+    folder = Path(settings["SIGNOFF_DIR"])
+    text = Path(settings["SIGNOFF_NETLIST"]).read_text()
+    groups = sizes.trim_groups(text)
+    header = folder / "mismatch_header.spice"
+    header.write_text(blocks.mismatch_header(Path(settings["SIGNOFF_HEADER"]).read_text()))
+    deck, sources, probes = blocks.mismatch_deck(header, groups, float(runs["ref"]["vgn"][index]),
+                                                 float(runs["ref"]["vdn_ref"][index]))
+    raw = folder / "trim_mismatch.raw"
+    raw.unlink(missing_ok=True)
+    blocks.run(deck, folder, "trim_mismatch")
+    found = blocks.raw_point(raw, probes)
+    sigma = mismatch_sigmas(found, sources, blocks.MISMATCH_SAMPLES)
+    offset = eq.amplifier_offset_sigma(groups["trim_pair"], groups["trim_load"], float(loop["load_to_pair"][index]))
+    sigma["common"] = abs(float(trim["gds_per_id"][index])) * offset
+
+    currents = eq.trim_draws(1 + unit_error, trim["ratios"][index], blocks.TRIM_SHARES, sigma, SPREAD_DRAWS,
+                             SPREAD_SEED)
+    figures = [linearity(draw) for draw in currents]
+    dnl = np.array([item["dnl_lsb"] for item in figures])
+    inl = np.array([item["inl_lsb"] for item in figures])
+    falling = np.array([item["nonmonotonic"] for item in figures])
+    return {"three_sigma_dnl": eq.three_sigma(dnl), "three_sigma_inl": eq.three_sigma(inl),
+            "yield": eq.trim_yield(dnl, inl, falling), "sigma": sigma, "offset": offset}
+
+
+def agreement_ratio(model, transistors):
+    """|model - transistors| / transistors"""
+    if not (math.isfinite(transistors) and transistors > 0):
+        raise ModelError(f"the transistors' figure is {transistors}, so no agreement can be taken")
+    return abs(model - transistors) / transistors
 
 
 def run_blocks(settings):
@@ -186,10 +359,17 @@ def run_blocks(settings):
     blocks.run(blocks.dn_deck(header, netlist, runs["ref"], array["gate_needed"]), folder, "dn")
     runs["dn"] = blocks.sweep(folder / "dn.txt", blocks.DN_COLUMNS)
 
+    blocks.run(blocks.trim_deck(header, netlist, runs["ref"]), folder, "trim")
+    runs["trim"] = blocks.sweep(folder / "trim.txt", blocks.TRIM_COLUMNS)
+    trim = trim_parameters(runs["trim"], runs["ref"]["reference"])
+    blocks.run(blocks.dn_deck(header, netlist, runs["ref"], trim["gate_needed"], "trim_loop", "trim_loop"),
+               folder, "trim_loop")
+    runs["trim_loop"] = blocks.sweep(folder / "trim_loop.txt", blocks.DN_COLUMNS)
+
     gates = {"gc_up": runs["core"]["gc_c"], "gc_feed": runs["feed"]["gc_c"], "gc_dn": array["gate_needed"]}
     blocks.run(blocks.pd_deck(header, netlist, runs["ref"], runs["core"]["vgp_c"], gates), folder, "pd")
     runs["pd"] = blocks.sweep(folder / "pd.txt", blocks.PD_COLUMNS)
-    return runs, array
+    return runs, array, trim
 
 
 def check_operating_point(name, swept, noise_run):
@@ -300,7 +480,7 @@ def write_sweep(path, supply, transistor, model):
 
 def figures(settings):
     sigma = sizes.matched_groups(Path(settings["SIGNOFF_NETLIST"]).read_text())
-    runs, array = run_blocks(settings)
+    runs, array, trim = run_blocks(settings)
     supply = runs["ref"]["supply"]
     index = corner_index(supply, settings["SIGNOFF_VDD"])
     folder = Path(settings["SIGNOFF_DIR"])
@@ -383,6 +563,49 @@ def figures(settings):
         found[f"model_err_{output}_1v_pct"] = 100 * (array[output]["gds_per_id"][index] * raised + base)
     for output in ("dn", "5u", "2u5"):
         found[f"model_noise_{output}_pa"] = 1e12 * noise[output]
+    found.update(trim_figures(settings, runs, trim, index))
+    return found
+
+
+def trim_figures(settings, runs, trim, index):
+    """The DAC's systematic linearity at this corner, and its spread where mismatch is judged."""
+    loop = down_parameters(runs["trim_loop"], trim["gate_needed"], "trim_loop")
+    currents, unit_error = trim_systematic(trim, loop, index)
+    systematic = linearity(currents)
+    ratios = trim["ratios"][index]
+    found = {"model_dnl_trim_lsb": systematic["dnl_lsb"], "model_inl_trim_lsb": systematic["inl_lsb"],
+             "model_half_trim_lsb": systematic["half_lsb"], "model_quarter_trim_lsb": systematic["quarter_lsb"],
+             "model_nonmonotonic_trim": systematic["nonmonotonic"],
+             "model_trim_half_ratio": float(ratios[1]), "model_trim_quarter_ratio": float(ratios[0]),
+             "model_trim_segment_ratio": float(ratios[2]),
+             "model_err_trim_unit_pct": 100 * unit_error,
+             "model_gain_trim_db": 20 * math.log10(abs(float(loop["gain"][index]))),
+             "model_offset_trim_uv": 1e6 * float(loop["offset"][index]),
+             "model_shift_trim_mv": 1e3 * float(loop["shift"][index]),
+             "model_vds_trim_uv": 1e6 * float(loop["vin"][index]),
+             "model_gds_id_trim": float(trim["gds_per_id"][index])}
+    if settings["SIGNOFF_CORNER"] != SPREAD_CORNER:
+        log(f"the DAC's spread is taken at {SPREAD_CORNER} only, not at {settings['SIGNOFF_CORNER']}")
+        return found
+
+    # spread, and the transistors' own from their record
+    transistors = read_trim_record()
+    spread = trim_spread(settings, runs, trim, loop, index, unit_error)
+    found.update({
+        "model_3sigma_dnl_trim_lsb": spread["three_sigma_dnl"],
+        "model_3sigma_inl_trim_lsb": spread["three_sigma_inl"],
+        "model_yield_trim_pct": 100 * spread["yield"],
+        "tran_3sigma_dnl_trim_lsb": transistors["dnl_lsb"],
+        "tran_3sigma_inl_trim_lsb": transistors["inl_lsb"],
+        "agree_dnl_trim_ratio": agreement_ratio(spread["three_sigma_dnl"], transistors["dnl_lsb"]),
+        "agree_inl_trim_ratio": agreement_ratio(spread["three_sigma_inl"], transistors["inl_lsb"]),
+        "model_sigma_trim_unit_pct": 100 * spread["sigma"]["unit"],
+        "model_sigma_trim_half_pct": 100 * spread["sigma"]["half"],
+        "model_sigma_trim_quarter_pct": 100 * spread["sigma"]["quarter"],
+        "model_sigma_trim_ref_pct": 100 * spread["sigma"]["reference"],
+        "model_sigma_trim_common_pct": 100 * spread["sigma"]["common"],
+        "model_offset_sigma_trim_mv": 1e3 * spread["offset"],
+    })
     return found
 
 
@@ -393,7 +616,7 @@ def main():
         bad = [name for name, value in found.items() if not math.isfinite(value)]
         if bad:
             raise ModelError(f"not finite: {', '.join(bad)}")
-    except (ModelError, BlockError, OSError) as error:
+    except (ModelError, MeasurementError, OSError) as error:
         log(str(error))
         return 1
     for name, value in found.items():

@@ -302,28 +302,29 @@ DN_CASES = ("op", "bal", "up", "down", "tail", "inject")
 DN_COLUMNS = ["supply"] + [f"{kind}_{case}" for case in DN_CASES for kind in ("vin", "ga", "diode", "tail")]
 
 
-# down loop amplifier alone, its sense input servoed to put its output at a target
-def dn_deck(header, netlist, ref, gate):
+# down or trim loop amplifier alone, its sense input servoed to put its output at a target
+def dn_deck(header, netlist, ref, gate, cell="dn_loop", name="dn"):
     supply = ref["supply"]
-    lines = head("dn_loop", header, netlist)
+    lines = head(cell, header, netlist)
     lines += table("vdn_ref", "vdn_ref", supply, ref["vdn_ref"])
     lines += table("vbp", "vbp", supply, ref["vbp"])
-    lines += table("gc_dn", "gc_dn", supply, gate)
-    middle = "(v(gc_dn) + v(xbal.mirror)) / 2"
-    targets = {"op": "v(gc_dn)", "bal": "v(xbal.mirror)", "up": f"{middle} + {GAIN_STEP:g}",
-               "down": f"{middle} - {GAIN_STEP:g}", "tail": "v(gc_dn)", "inject": "v(gc_dn)"}
+    node = f"gc_{name}"
+    lines += table(node, node, supply, gate)
+    middle = f"(v({node}) + v(xbal.mirror)) / 2"
+    targets = {"op": f"v({node})", "bal": "v(xbal.mirror)", "up": f"{middle} + {GAIN_STEP:g}",
+               "down": f"{middle} - {GAIN_STEP:g}", "tail": f"v({node})", "inject": f"v({node})"}
     lines += [f"bvbp_tail vbp_tail 0 v = v(vbp) + {TAIL_STEP:g}", f"iinject 0 ga_inject dc {INJECTION:g}"]
     for case, target in targets.items():
         bias = "vbp_tail" if case == "tail" else "vbp"
         lines += [f"bsense_{case} vd_{case} 0 v = "
                   + servo("v(vdn_ref)", INPUT_SERVO, f"v(ga_{case}) - ({target})"),
                   f"vvdd_{case} vdd vdd_{case} 0",
-                  f"x{case} vdd_{case} 0 {bias} vdn_ref vd_{case} ga_{case} dn_loop"]
+                  f"x{case} vdd_{case} 0 {bias} vdn_ref vd_{case} ga_{case} {cell}"]
     vectors = ["let supply = v(vdd)"]
     for case in targets:
         vectors += [f"let vin_{case} = v(vd_{case}) - v(vdn_ref)", f"let ga_{case} = v(ga_{case})",
                     f"let diode_{case} = v(x{case}.mirror)", f"let tail_{case} = i(vvdd_{case})"]
-    lines.append(control([supply_sweep(), *vectors, "wrdata dn.txt " + " ".join(DN_COLUMNS)]))
+    lines.append(control([supply_sweep(), *vectors, f"wrdata {name}.txt " + " ".join(DN_COLUMNS)]))
     return "\n".join(lines)
 
 
@@ -346,6 +347,163 @@ def dn_noise_deck(header, netlist, ref, vin):
         'echo "dn_input_noise = $&inoise_spectrum"',
     ]))
     return "\n".join(lines)
+
+
+# share of a unit of each steering bit's source: quarter, half, then the seven segments
+TRIM_SHARES = (0.25, 0.5, 1, 1, 1, 1, 1, 1, 1)
+
+# Each measured source is steered in by its bit. One segment stands for all seven, since
+# they differ by at most 2e-6 of a unit in the schematic, and each case costs 0.5 s.
+TRIM_SOURCES = {"quarter": 0, "half": 1, "segment": 2}
+TRIM_CASES = ("zero", "slope", *TRIM_SOURCES)
+DUMP_GATE = 1.0
+
+# A servo gain of 1000 on gc_trim left Newton's steps failing at 28 of the 37 supply
+# points at tt. At 100, from the middle of gc_trim's range (0.81 V to 0.87 V over the
+# grid), vd_trim sits within 0.3 mV of its target, and the terms are taken at zero VDS
+# error from the drain step, as for the other arrays.
+TRIM_SERVO = 100
+TRIM_GATE = 0.84
+TRIM_COLUMNS = ["supply"] + [f"{kind}_{case}" for case in TRIM_CASES for kind in ("vin", "out")] + [
+    "gc_zero", "gc_slope"]
+
+
+# trim array: the sensed unit alone, and with each source steered in, gc_trim from a servo on vd_trim
+def trim_deck(header, netlist, ref):
+    supply = ref["supply"]
+    lines = head("trim_array", header, netlist)
+    lines += table("vgn", "vgn", supply, ref["vgn"])
+    lines += table("vdn_ref", "vdn_ref", supply, ref["vdn_ref"])
+
+    # A source steered off is not measured, and at DC its drain moves no shared node. Its dump
+    # gate is held at 1 V, near vdump, which puts its drain near 0.5 V as in the macro. The
+    # drivers' vdump replica made the sweep 20 times slower, and a dump gate at vdd 10 times.
+    lines.append(f"vdump dump_gate 0 {DUMP_GATE:g}")
+    for case in TRIM_CASES:
+        gates = [("vdd", "0") if TRIM_SOURCES.get(case) == bit else ("0", "dump_gate")
+                 for bit in range(len(TRIM_SHARES))]
+        ports = " ".join(on for on, _ in gates) + " " + " ".join(off for _, off in gates)
+        step = DRAIN_STEP if case == "slope" else 0
+        lines += [f"x{case} vdd 0 vgn gc_{case} vd_{case} out_{case} {ports} trim_array",
+                  f"bservo_{case} gc_{case} 0 v = "
+                  + servo(TRIM_GATE, TRIM_SERVO, f"v(vdn_ref) + {step:g} - v(vd_{case})"),
+                  f"vout_{case} out_{case} 0 {COMPLIANCE}"]
+    vectors = ["let supply = v(vdd)"]
+    for case in TRIM_CASES:
+        vectors += [f"let vin_{case} = v(vd_{case}) - v(vdn_ref)", f"let out_{case} = -i(vout_{case})"]
+    vectors += ["let gc_zero = v(gc_zero)", "let gc_slope = v(gc_slope)"]
+    lines.append(control([supply_sweep(), *vectors, "wrdata trim.txt " + " ".join(TRIM_COLUMNS)]))
+    return "\n".join(lines)
+
+
+MISMATCH_SEED = 1
+MISMATCH_SAMPLES = 100
+MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+SEED_OPTION = re.compile(r"^\.option\s+seed\s*=\s*\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch_header(text, seed=MISMATCH_SEED):
+    """The run's model header with the kit's mismatch on and a fixed seed."""
+    if len(MISMATCH_SWITCH.findall(text)) != 1:
+        raise BlockError("the model header has no single .param MC_MM_SWITCH line to turn mismatch on")
+    text = MISMATCH_SWITCH.sub(".param MC_MM_SWITCH=1", text)
+    text = SEED_OPTION.sub("", text)
+    return f".option seed={seed}\n" + text
+
+
+def trim_sources(units):
+    """Top drain of each trim source, with its count of units in series down to vss.
+
+    The sensed source is the one on vd_trim.
+    """
+    by_drain = {}
+    for device in units:
+        if device.drain in by_drain:
+            raise BlockError(f"trim_array: two units drive {device.drain}")
+        by_drain[device.drain] = device
+    sources = {device.source for device in units}
+    found = {}
+    for top in (device for device in units if device.drain not in sources):
+        node, depth = top.drain, 0
+        while node != "vss":
+            if node not in by_drain or depth >= len(units):
+                raise BlockError(f"trim_array: the units below {top.drain} do not reach vss")
+            node, depth = by_drain[node].source, depth + 1
+        found[top.drain] = depth
+    if "vd_trim" not in found or found["vd_trim"] != 1:
+        raise BlockError("trim_array: no single unit sits on vd_trim")
+    return found
+
+
+def subcircuit(name, ports, devices):
+    lines = [f".subckt {name} {' '.join(ports)}"]
+    for device in devices:
+        if not device.line:
+            raise BlockError(f"{device.name} has no netlist line")
+        lines.append(device.line)
+    return lines + [f".ends {name}"]
+
+
+# trim and reference units with the kit's mismatch, each sample its own instances
+def mismatch_deck(header, groups, vgn, vdn_ref, count=MISMATCH_SAMPLES):
+    """Every source's top drain and the reference units' drains are held at vdn_ref, the gates at vgn.
+
+    The cascodes are left out. Their threshold spread moves a unit's drain by
+    under 1 mV, which is about 0.01% of its current against the unit's 0.3%.
+    """
+    sources = trim_sources(groups["units"])
+    drains = sorted(sources)
+    lines = ["model block run: trim units with mismatch", f".include {header}"]
+    lines += subcircuit("trim_units", ["vss", "vgn", *drains], groups["units"])
+    lines += subcircuit("ref_units", ["vss", "vgn", "vdn_ref"], groups["reference"])
+    lines += [f"vvgn vgn 0 {vgn:.15e}", f"vvdn_ref vdn_ref 0 {vdn_ref:.15e}"]
+    probes = {}
+    for sample in range(1, count + 1):
+        lines.append(f"xt{sample} 0 vgn " + " ".join(f"{drain}_{sample}" for drain in drains) + " trim_units")
+        lines += [f"v{drain}_{sample} vdn_ref {drain}_{sample} 0" for drain in drains]
+        lines += [f"xr{sample} 0 vgn ref_{sample} ref_units", f"vref_{sample} vdn_ref ref_{sample} 0"]
+        probes[f"ref_{sample}"] = f"i(vref_{sample})"
+        probes.update({f"{drain}_{sample}": f"i(v{drain}_{sample})" for drain in drains})
+
+    # one raw write, since a let or an echo per probe took seconds among thousands of vectors
+    lines.append(control(["set filetype=ascii", "op", "write trim_mismatch.raw"]))
+    return "\n".join(lines), sources, probes
+
+
+def raw_point(path, probes):
+    """Named vectors of an ASCII raw file of one operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"no simulator output at {path}")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise BlockError(f"{path} is not an ASCII raw file") from None
+    if points != 1 or len(lines) < values_at + count:
+        raise BlockError(f"{path} holds {points} points and {len(lines) - values_at} values, expected one point "
+                         f"of {count}")
+    names = [line.split()[1] if len(line.split()) == 3 else None for line in lines[start:start + count]]
+    if None in names:
+        raise BlockError(f"{path}: a variable line is not understood")
+    values = [lines[values_at].split()[-1]] + [line.strip() for line in lines[values_at + 1:values_at + count]]
+    index = {name.lower(): position for position, name in enumerate(names)}
+    found = {}
+    for name, vector in probes.items():
+        if vector.lower() not in index:
+            raise BlockError(f"{path} holds no {vector}")
+        text = values[index[vector.lower()]]
+        try:
+            value = float(text)
+        except ValueError:
+            raise BlockError(f"{path}: {vector} is {text!r}, not a number") from None
+        if not np.isfinite(value):
+            raise BlockError(f"{path}: {vector} is {text}")
+        found[name] = value
+    return found
 
 
 PD_COLUMNS = ["supply", "leak_vgn", "leak_vgp", "leak_vbp", "leak_gc_up", "leak_gc_feed", "leak_gc_dn"]

@@ -28,6 +28,25 @@ MODEL_CATALOGUE = [
     (r"model_noise_(up|dn|5u|2u5)_pct", "Noise of {pin} over 1 MHz, in % of its share", "%", "prediction"),
     (r"model_yield_pct", "Yield, all four outputs within 1.5% of their share", "%", "prediction"),
     (r"model_fail_ppm", "Parts with an output outside 1.5% of its share", "ppm", "prediction"),
+    (r"model_dnl_trim_lsb", "Systematic DNL of iout_trim, largest step error over the 32 codes", "LSB", "prediction"),
+    (r"tran_dnl_trim_lsb", "Systematic DNL of iout_trim, transistors in the trim bench", "LSB", "prediction"),
+    (r"model_inl_trim_lsb", "Systematic INL of iout_trim against (4 + code) x Iref / 16", "LSB", "prediction"),
+    (r"tran_inl_trim_lsb", "Systematic INL of iout_trim, transistors in the trim bench", "LSB", "prediction"),
+    (r"model_half_trim_lsb", "Error of the two-unit stack against half of a unit", "LSB", "prediction"),
+    (r"model_quarter_trim_lsb", "Error of the four-unit stack against a quarter of a unit", "LSB", "prediction"),
+    (r"model_nonmonotonic_trim", "Falling codes of iout_trim", "codes", "prediction"),
+    (r"model_3sigma_dnl_trim_lsb", "3 sigma of the largest DNL of iout_trim over mismatch draws, at ss_cold",
+     "LSB", "prediction"),
+    (r"tran_3sigma_dnl_trim_lsb", "3 sigma of the largest DNL of iout_trim, transistors' mismatch samples",
+     "LSB", "prediction"),
+    (r"model_3sigma_inl_trim_lsb", "3 sigma of the largest INL of iout_trim over mismatch draws, at ss_cold",
+     "LSB", "prediction"),
+    (r"tran_3sigma_inl_trim_lsb", "3 sigma of the largest INL of iout_trim, transistors' mismatch samples",
+     "LSB", "prediction"),
+    (r"agree_(dnl|inl)_trim_ratio", "Model against transistors, 3-sigma {name} of iout_trim, over the "
+     "transistors' figure", "of figure", "prediction"),
+    (r"model_yield_trim_pct", "Yield of the DAC, monotonic with DNL within 0.5 LSB and INL within 1 LSB",
+     "%", "prediction"),
     (r"model_err_(up|dn|5u|2u5)_vds_pct", "Part of the error of {pin} from the VDS error", "%", "parameter"),
     (r"model_err_(up|dn|5u|2u5)_leak_pct", "Part of the error of {pin} from leakage", "%", "parameter"),
     (r"model_err_feed_pct", "Error of the feed's copy into vgp", "%", "parameter"),
@@ -41,6 +60,23 @@ MODEL_CATALOGUE = [
     (r"model_gds_id_p", "gds/ID of the PMOS unit at the regulated VDS", "1/V", "parameter"),
     (r"model_gm_id_n", "gm/ID of the NMOS unit", "1/V", "parameter"),
     (r"model_gm_id_p", "gm/ID of the PMOS unit", "1/V", "parameter"),
+    (r"model_trim_(half|quarter)_ratio", "Trim {name} stack's current over its share of the sensed unit", "",
+     "parameter"),
+    (r"model_trim_segment_ratio", "Trim segment's current over the sensed unit's", "", "parameter"),
+    (r"model_err_trim_unit_pct", "Error of the sensed trim unit against a quarter of the reference", "%",
+     "parameter"),
+    (r"model_gain_trim_db", "DC gain of the trim loop", "dB", "parameter"),
+    (r"model_offset_trim_uv", "Systematic offset of the trim loop's amplifier", "uV", "parameter"),
+    (r"model_shift_trim_mv", "Output shift of the trim loop's amplifier", "mV", "parameter"),
+    (r"model_vds_trim_uv", "VDS error of the sensed trim unit", "uV", "parameter"),
+    (r"model_gds_id_trim", "gds/ID of the trim unit at the regulated VDS", "1/V", "parameter"),
+    (r"model_sigma_trim_(unit|half|quarter)_pct", "Mismatch sigma of a trim {name} source's current, block "
+     "mismatch run", "%", "parameter"),
+    (r"model_sigma_trim_ref_pct", "Mismatch sigma of the reference group's current, block mismatch run", "%",
+     "parameter"),
+    (r"model_sigma_trim_common_pct", "Mismatch sigma of every trim copy from the trim loop's offset", "%",
+     "parameter"),
+    (r"model_offset_sigma_trim_mv", "Offset sigma of the trim loop's amplifier", "mV", "parameter"),
 ]
 
 
@@ -50,7 +86,8 @@ def describe(figure):
         match = re.fullmatch(pattern, figure)
         if match:
             name = match.group(1) if match.groups() else ""
-            text = label.format(pin=OUTPUT_PINS.get(name, name), loop=LOOPS_BY_NAME.get(name, name))
+            text = label.format(pin=OUTPUT_PINS.get(name, name), loop=LOOPS_BY_NAME.get(name, name),
+                                name=name.upper() if name in ("dnl", "inl") else name)
             order = OUTPUT_ORDER.index(name) if name in OUTPUT_ORDER else 0
             return (position, order), text, unit, table
     raise UnknownFigure(f"model figure {figure!r} not understood")

@@ -174,3 +174,87 @@ def _fail_at(low, high, own, shared, count):
             inside += np.log1p(-outside)
     # rounding can carry the sum a hair past either end
     return float(min(1.0, max(0.0, np.sum(weight * -np.expm1(inside)))))
+
+
+# trim DAC, currents in LSB of Iref / 16 with the sensed unit at 4 LSB
+TRIM_UNIT_LSB = 4
+TRIM_SEGMENTS = 7
+
+
+def trim_steering(codes=32):
+    """Steering bits of each code: quarter, half, then segments 1 to 7 thermometer-coded from the upper bits."""
+    rows = []
+    for code in range(codes):
+        upper = code >> 2
+        rows.append([code & 1, (code >> 1) & 1] + [int(upper >= k) for k in range(1, TRIM_SEGMENTS + 1)])
+    return np.array(rows, dtype=float)
+
+
+def trim_currents(unit, sense, sources, shares):
+    """I(code) = 4 u (s + sum over steered bits of share_k r_k), in LSB.
+
+    u: the sensed unit's current over a quarter of Iref, s its own mismatch
+    factor, r_k each bit's source over its share of a unit. Leading axes of
+    unit, sense and sources are draws.
+    """
+    unit, sense = np.asarray(unit, dtype=float), np.asarray(sense, dtype=float)
+    sources, shares = np.asarray(sources, dtype=float), np.asarray(shares, dtype=float)
+    if sources.shape[-1] != shares.size or shares.size != 2 + TRIM_SEGMENTS:
+        raise ModelError(f"{sources.shape[-1]} trim sources and {shares.size} shares, expected 9 of each")
+    if np.any(unit <= 0):
+        raise ModelError("the sensed unit's current is not positive")
+    steered = (sources * shares) @ trim_steering().T
+    return TRIM_UNIT_LSB * unit[..., None] * (sense[..., None] + steered)
+
+
+def three_sigma(values):
+    """Mean plus three sample sigmas, as signoff's 3sigma statistic of a figure with a max."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ModelError("a 3-sigma figure needs two finite values or more")
+    return float(np.mean(values) + 3 * np.std(values, ddof=1))
+
+
+def relative_sigma(samples):
+    """Sigma of each column's values over its own mean, pooled over the columns.
+
+    samples: one row per mismatch sample, one column per device of a kind.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or not np.all(np.isfinite(samples)):
+        raise ModelError("a mismatch sigma needs two samples or more of finite currents")
+    means = samples.mean(axis=0)
+    if np.any(means <= 0):
+        raise ModelError("a mismatch sample's mean current is not positive")
+    return float(np.sqrt(np.mean(np.var(samples / means, axis=0, ddof=1))))
+
+
+def trim_draws(unit, ratios, shares, sigma, count, seed):
+    """Code currents of count mismatch draws, in LSB.
+
+    sigma holds relative sigmas: "unit", "half" and "quarter" of one source
+    each, "reference" of the reference group's current, which scales every
+    copy by 1 / (1 + g), and "common" of the copies' common VDS error term.
+    """
+    shares = np.asarray(shares, dtype=float)
+    kinds = {1.0: "unit", 0.5: "half", 0.25: "quarter"}
+    if any(float(share) not in kinds for share in shares):
+        raise ModelError(f"trim shares {shares.tolist()} are not units, halves and quarters")
+    own = np.array([sigma[kinds[float(share)]] for share in shares])
+    if any(sigma[name] < 0 for name in ("unit", "half", "quarter", "reference", "common")):
+        raise ModelError("a mismatch sigma is negative")
+    generator = np.random.default_rng(seed)
+    sense = 1 + sigma["unit"] * generator.standard_normal(count)
+    sources = np.asarray(ratios, dtype=float) * (1 + own * generator.standard_normal((count, shares.size)))
+    gain = (1 + sigma["common"] * generator.standard_normal(count)) / (
+        1 + sigma["reference"] * generator.standard_normal(count))
+    return trim_currents(unit * gain, sense, sources, shares)
+
+
+def trim_yield(dnl, inl, nonmonotonic, dnl_limit=0.5, inl_limit=1.0):
+    """Share of draws that are monotonic with DNL and INL within their limits."""
+    dnl, inl, nonmonotonic = (np.asarray(x, dtype=float) for x in (dnl, inl, nonmonotonic))
+    if not (dnl.shape == inl.shape == nonmonotonic.shape) or dnl.size == 0:
+        raise ModelError("DNL, INL and monotonicity differ in count")
+    good = (nonmonotonic == 0) & (dnl <= dnl_limit) & (inl <= inl_limit)
+    return float(np.mean(good))

@@ -4,6 +4,7 @@ import argparse
 import csv
 import datetime
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -12,9 +13,9 @@ from pathlib import Path
 
 from alertbias import figures
 from alertbias.measure import MeasurementError
-from alertbias.record import run, write
+from alertbias.record import load_config, run, write
 from model import catalogue
-from model.bench import OUTPUTS
+from model.bench import OUTPUTS, SPREAD_CORNER
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -28,10 +29,45 @@ REQUIRED = ([f"model_err_{o}_pct" for o in OUTPUTS] + [f"model_dvdd_{o}_pct" for
             + [f"model_noise_{o}_pct" for o in OUTPUTS] + ["model_yield_pct", "agree_up_pp", "agree_up_bound_pp",
                                                             "agree_up_ratio"])
 
+TRIM_REQUIRED = ["model_dnl_trim_lsb", "model_inl_trim_lsb"]
+SPREAD_REQUIRED = ["model_3sigma_dnl_trim_lsb", "model_3sigma_inl_trim_lsb", "model_yield_trim_pct",
+                   "tran_3sigma_dnl_trim_lsb", "tran_3sigma_inl_trim_lsb", "agree_dnl_trim_ratio",
+                   "agree_inl_trim_ratio"]
+TRIM_FIGURES = {"dnl_lsb": "tran_dnl_trim_lsb", "inl_lsb": "tran_inl_trim_lsb"}
+
 # a design slip that the model is not tuned on, run at tt on a patched copy
 NARROW_PATCH = "tests/faults/up_feed_load_narrow.patch"
 NARROW_OUT = "build/model/narrow"
 NARROW_FIGURES = ["model_err_up_pct", "tran_err_up_pct", "agree_up_pp", "agree_up_bound_pp", "agree_up_ratio"]
+
+
+ROW_LINE = re.compile(r"^row (\w+), (.*)$")
+
+
+def excused_rows(code, text, corner, where, root=None):
+    """Stop unless a model run passed, save rows that signoff sim judged outside their own corners.
+
+    signoff sim judges every row of the bench at the corner it is given. A row
+    with its own corners that leave this one out gets no value here, and
+    signoff run never judges it here either.
+    """
+    if code == 0:
+        return []
+    rows = [match.groups() for match in map(ROW_LINE.match, (line.strip() for line in text.splitlines()))
+            if match and not match.group(2).startswith("met ")]
+    excused, failed = [], []
+    if code == 1 and rows:
+        specs = {spec["name"]: spec for spec in load_config(CONFIG, root).get("spec", [])}
+        for name, verdict in rows:
+            corners = specs.get(name, {}).get("corners")
+            if verdict.startswith("not measured") and corners and corner not in corners:
+                excused.append(name)
+            else:
+                failed.append(f"row {name}, {verdict}")
+        if not failed:
+            return excused
+    reason = f": {failed[0]}" if failed else ""
+    raise MeasurementError(f"signoff sim exited with {code} {where}{reason}, so no record is written")
 
 
 def command(corner):
@@ -47,6 +83,61 @@ def read_figures(folder):
     found = figures.parse(log.read_text(errors="replace"), str(log))
     figures.require(found, REQUIRED, str(log))
     return found
+
+
+def trim_command(corner):
+    return ["signoff", "sim", CONFIG, "trim", "--corner", corner, "--samples", "0", "-j", "2",
+            "--out", f"{OUT}/trim-{corner}"]
+
+
+def trim_source(out):
+    """Netlists of a trim bench run, such as 'schematic, with up_core from its extracted layout'."""
+    return figures.sources(figures.read_values(out), figures.extracted_cells(out))
+
+
+def trim_figures(code, text, folder):
+    """The transistors' DNL and INL from one run of the trim bench.
+
+    The DAC's linearity rows miss their limits, so signoff sim exits with 1 on
+    a good run; a row that got no value marks a run that failed.
+    """
+    if code not in (0, 1):
+        raise MeasurementError(f"signoff sim exited with {code} on the trim bench, so no record is written")
+    unmeasured = [line.strip() for line in text.splitlines() if line.startswith("row ") and "not measured" in line]
+    if unmeasured:
+        raise MeasurementError(f"the trim bench gave no value: {unmeasured[0]}")
+    found = figures.require(figures.read_run(folder), list(TRIM_FIGURES), str(folder))
+    return {name: found[figure] for figure, name in TRIM_FIGURES.items()}
+
+
+def trim_lines(results, source):
+    """Section of the record that sets the DAC's figures of model and transistors side by side."""
+    lines = ["", "## Trim DAC", "",
+             "The model gives each code's current from the sensed unit's error (its residual plus its gds/ID "
+             "times the trim loop's VDS error) and from each source's current over its share of the unit, "
+             "all from block runs at the same corner. The transistors' figures come from the `trim` bench, "
+             f"which sweeps the code in the whole macro ({source}). DNL and INL are taken alike in both, in LSB "
+             "of Iref / 16.", "",
+             "| Corner | DNL, model (LSB) | DNL, transistors (LSB) | INL, model (LSB) | INL, transistors (LSB) |",
+             "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        found = results[corner]
+        lines.append(f"| {corner} | {found['model_dnl_trim_lsb']:.5f} | {found['tran_dnl_trim_lsb']:.5f} | "
+                     f"{found['model_inl_trim_lsb']:.5f} | {found['tran_inl_trim_lsb']:.5f} |")
+    found = results[SPREAD_CORNER]
+    lines += ["", f"At {SPREAD_CORNER} each unit's mismatch comes from a block run of the trim and reference units "
+              "with the kit's mismatch models, and the model draws the DAC 10,000 times. Its 3-sigma figures are "
+              "the mean plus three sigmas of each draw's largest magnitude, which is how signoff takes the "
+              "transistors' 50 samples in `doc/results/mc-trim.csv`.", "",
+              "| Figure | Model | Transistors | Difference over transistors |", "|---|---|---|---|",
+              f"| 3-sigma DNL (LSB) | {found['model_3sigma_dnl_trim_lsb']:.5f} | "
+              f"{found['tran_3sigma_dnl_trim_lsb']:.5f} | {found['agree_dnl_trim_ratio']:.3f} |",
+              f"| 3-sigma INL (LSB) | {found['model_3sigma_inl_trim_lsb']:.5f} | "
+              f"{found['tran_3sigma_inl_trim_lsb']:.5f} | {found['agree_inl_trim_ratio']:.3f} |",
+              f"| Yield, monotonic, DNL within 0.5 LSB, INL within 1 LSB (%) | {found['model_yield_trim_pct']:.6g} "
+              "| | |", "",
+              "The yield is the share of the draws that meet all three limits, so it is resolved to 0.01%."]
+    return lines
 
 
 def narrow_command():
@@ -112,9 +203,7 @@ def run_patched(patch, folder, item):
     print(f"record: running {' '.join(item)} in a copy with {patch}", flush=True)
     process = subprocess.run(item, cwd=copy, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     sys.stdout.write(process.stdout)
-    if process.returncode != 0:
-        raise MeasurementError(f"signoff sim exited with {process.returncode} on the copy with {patch}, "
-                               "so no record is written")
+    excused_rows(process.returncode, process.stdout, "tt", f"on the copy with {patch}", copy)
     return read_figures(copy / NARROW_OUT / "spec" / "model" / "tt")
 
 
@@ -153,7 +242,7 @@ def source_text(folders):
     return "model, parameters from block runs on the schematic leaves"
 
 
-def markdown(results, sweeps, commands, date, source, narrow=None):
+def markdown(results, sweeps, commands, date, source, trim_source_text, narrow=None):
     lines = ["# Model of error and noise", "",
              "This record is generated by `make model` (`python3 -m model.record`). Do not edit it.", ""]
     lines += ["| Run | |", "|---|---|", "| Written by | `make model` |"]
@@ -173,7 +262,8 @@ def markdown(results, sweeps, commands, date, source, narrow=None):
         "| Figure | Meaning | Unit | " + " | ".join(CORNERS) + " |",
         "|---|---|---|" + "---|" * len(CORNERS),
     ]
-    for name in sorted(results[CORNERS[0]], key=lambda name: catalogue.describe(name)[0]):
+    names = dict.fromkeys(name for corner in CORNERS for name in results[corner])
+    for name in sorted(names, key=lambda name: catalogue.describe(name)[0]):
         _, label, unit, _ = catalogue.describe(name)
         digits = 8 if name == "model_yield_pct" else 5
         values = [f"{results[corner][name]:.{digits}g}" if name in results[corner] else "" for corner in CORNERS]
@@ -191,6 +281,7 @@ def markdown(results, sweeps, commands, date, source, narrow=None):
             continue
         cells = [f"{table[vdd][o][0]:.5f} | {table[vdd][o][1]:.5f}" for o in OUTPUTS]
         lines.append(f"| {vdd:.2f} | " + " | ".join(cells) + " |")
+    lines += trim_lines(results, trim_source_text)
     if narrow is not None:
         lines += narrow_lines(results["tt"], *narrow)
     return lines
@@ -209,25 +300,37 @@ def write_csv(path, header, rows):
 
 def record():
     date = datetime.date.today().isoformat()
-    results, sweeps, folders, commands = {}, {}, [], []
+    results, sweeps, folders, commands, trim_sources = {}, {}, [], [], set()
 
     # run each corner, then read what its bench left
     for corner in CORNERS:
         item = command(corner)
-        code, _ = run(item)
-        if code != 0:
-            raise MeasurementError(f"signoff sim exited with {code} at {corner}, so no record is written")
+        code, text = run(item)
+        excused_rows(code, text, corner, f"at {corner}")
         folder = ROOT / OUT / corner / "spec" / "model" / corner
         results[corner] = read_figures(folder)
+        figures.require(results[corner], TRIM_REQUIRED + (SPREAD_REQUIRED if corner == SPREAD_CORNER else []),
+                        str(folder / "command.log"))
         sweeps[corner] = read_sweep(folder)
         folders.append(ROOT / OUT / corner)
+        commands.append(item)
+
+        # the transistors' DAC at the same corner
+        item = trim_command(corner)
+        code, text = run(item)
+        out = ROOT / OUT / f"trim-{corner}"
+        results[corner].update(trim_figures(code, text, figures.bench_run(out, "trim", corner)))
+        trim_sources.add(trim_source(out))
         commands.append(item)
 
     # the narrowed feed load on a copy outside the repository
     with tempfile.TemporaryDirectory(prefix="alertbias-model-") as folder:
         narrow = (run_patched(NARROW_PATCH, folder, narrow_command()), narrow_command())
 
-    write("doc/results/model.md", markdown(results, sweeps, commands, date, source_text(folders), narrow))
+    if len(trim_sources) != 1:
+        raise MeasurementError(f"the trim bench's runs name several sources {sorted(trim_sources)}")
+    write("doc/results/model.md", markdown(results, sweeps, commands, date, source_text(folders),
+                                           trim_sources.pop(), narrow))
     write_csv("doc/results/model.csv", ["corner", "figure", "value"],
               [[corner, name, f"{value:.8g}"] for corner in CORNERS for name, value in results[corner].items()])
     write_csv("doc/results/model_sweep.csv", ["corner"] + SWEEP_COLUMNS,

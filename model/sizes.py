@@ -20,6 +20,7 @@ class Device:
     model: str
     width: float
     length: float
+    line: str = ""
 
     def touches(self, net):
         return net in (self.drain, self.source)
@@ -64,7 +65,7 @@ def read(text):
             width, length = float(values["w"]), float(values["l"])
         except (KeyError, ValueError):
             raise ModelError(f"netlist line {number}: {fields[0]} has no numeric w and l") from None
-        cells[cell].append(Device(fields[0], *fields[1:6], width, length))
+        cells[cell].append(Device(fields[0], *fields[1:6], width, length, line))
     return cells
 
 
@@ -125,3 +126,18 @@ def matched_groups(text):
         sigma[f"{name}_load"] = pair_sigma(load, lambda device: device.drain if device.source in ("vdd", "vss")
                                            else device.source)
     return sigma
+
+
+def trim_groups(text):
+    """Units of the trim DAC and of the reference for the DAC's mismatch run, and the offset sigma
+    parts of its loop."""
+    cells = read(text)
+    pair = group(cells, "trim_loop", None, ("tail",), exclude_gate="vbp")
+    load = group(cells, "trim_loop", "mirror", ("vdd", "vss"), every=False)
+    return {
+        "units": group(cells, "trim_array", "vgn", ()),
+        "reference": group(cells, "ref_cell", "vgn", ("vdn_ref", "vss")),
+        "trim_pair": pair_sigma(pair, lambda device: device.gate),
+        "trim_load": pair_sigma(load, lambda device: device.drain if device.source in ("vdd", "vss")
+                                else device.source),
+    }

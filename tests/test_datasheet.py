@@ -336,7 +336,7 @@ def test_generation_from_the_case(tmp_path):
         "| Current of iout_trim asleep, codes 0, 12 and 31 | 0.0011 (ss_cold) | 0.002 | 0.031 (ff_hot) | nA | "
         f"at most 10 | schematic, up_core extracted | {MACRO} |",
         "| Failures of the trim logic's self-checking bench | 0 (tt) | 0 | 0 (tt) | failures | at most 0 | "
-        f"schematic, up_core extracted | {MACRO} |",
+        f"RTL in Icarus | {MACRO} |",
     ]
     for row in expected:
         assert row in rows
@@ -373,7 +373,7 @@ def test_generation_repeats_exactly(tmp_path):
     "runs/alertbias/spec/stab/ff_hot/post.log", "runs/alertbias/spec/compliance/tt/compliance_v2u5",
     "runs/alertbias/spec/dc/tt/cells.spice", "results/corners.csv", "results/mc-lowv.csv",
     "results/model.csv", "results/model_sweep.csv", "runs/alertbias/spec/trim/ss_cold/trim.txt",
-    "runs/alertbias/spec/trim_step/ff_hot",
+    "runs/alertbias/spec/trim_step/ff_hot", "runs/alertbias/spec/flow/tt/figures.txt",
 ])
 def test_missing_input_fails(tmp_path, missing):
     folder = case(tmp_path)
@@ -400,7 +400,7 @@ def test_missing_layout_picture_fails(tmp_path):
     ("error_dn,tt,0.0007,%,schematic", "error_dn,tt,abc,%,schematic", "abc"),
     ("wake_pd,tt,2.11,us,schematic", "wake_pdx,tt,2.11,us,schematic", "wake_pdx"),
     ("active_current,tt,37.76,uA,schematic\n", "", "active_current"),
-    ("logic_reset,tt,0.0,outputs,schematic\n", "", "holds no row logic_reset"),
+    ("logic_reset,tt,0.0,outputs,configured\n", "", "holds no row logic_reset"),
     ("mismatch_dnl_trim,", "mismatch_dnl_trimx,", "mismatch_dnl_trimx, which the datasheet does not place"),
     ("kick_trim_5u,tt,0.031,", "kick_trim_5u,tt,0.031 %,", "kick_trim_5u"),
 ])
@@ -784,8 +784,8 @@ def logic_run(tmp_path, netlist):
     out = tmp_path / "alertbias"
     (out / "spec").mkdir(parents=True)
     (out / "spec" / "values.csv").write_text(trim_run([
-        ("logic_bench,tt,0.0,failures,schematic", f"logic_bench,tt,0.0,failures,{netlist}"),
-        ("logic_reset,tt,0.0,outputs,schematic", f"logic_reset,tt,0.0,outputs,{netlist}")]))
+        ("logic_bench,tt,0.0,failures,configured", f"logic_bench,tt,0.0,failures,{netlist}"),
+        ("logic_reset,tt,0.0,outputs,configured", f"logic_reset,tt,0.0,outputs,{netlist}")]))
     return datasheet.read_signoff(out)
 
 
@@ -854,3 +854,33 @@ def test_spike_text_gives_the_largest_magnitude_with_its_sign(spikes):
     steps = {corner: datasheet.full_scale_step(trim_step_columns(index, spike))
              for index, (corner, spike) in enumerate(zip(CORNERS, spikes))}
     assert datasheet.spike_text(steps) == "-80 uA at ss_cold"
+
+
+def test_logic_table_gives_each_corner_in_its_column(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    logic = section(text, "### Logic and write timing").split("### Rows")[0]
+    assert "| Setup of trim_code before the clock edge | 2.2 | 0.7 | ns |" in logic
+    assert "| Hold of trim_we after the clock edge | -0.95 | -0.23 | ns |" in logic
+    assert "| Highest clock frequency | 160 | 480 | MHz |" in logic
+    assert "in 84 cells of `sky130_fd_sc_hd`" in logic and "950.5 um2 of cell area" in logic
+    rows = data_rows(section(text, "### Rows"))
+    assert any(row.startswith("| Worst hold slack of the logic at 50 MHz, fast Liberty | 0.12 (tt) |")
+               and "| routed logic, OpenSTA with its extracted parasitics |" in row for row in rows)
+    # the logic bench's rows still name the RTL
+    assert any(row.startswith("| Failures of the trim logic's self-checking bench |") and "| RTL in Icarus |" in row
+               for row in rows)
+
+
+@pytest.mark.parametrize("before, after, message", [
+    ("fmax_fast_mhz = 480\n", "", "printed no fmax_fast_mhz"),
+    ("trim_we_hold_slow_ns = -0.95\n", "trim_we_hold_slow_ns = nan\n", "trim_we_hold_slow_ns"),
+])
+def test_flow_figures_missing_or_garbled_fail(tmp_path, before, after, message):
+    folder = case(tmp_path)
+    path = folder / "runs" / "alertbias" / "spec" / "flow" / "tt" / "figures.txt"
+    text = path.read_text()
+    assert before in text
+    path.write_text(text.replace(before, after))
+    with pytest.raises(MeasurementError, match=message):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
