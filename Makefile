@@ -9,28 +9,12 @@ export OMP_NUM_THREADS := 1
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore pytest gdstk matplotlib
 
-# trim logic: the Icarus image for d_cosim, and the gates on the typical Liberty
-SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
-SC_HD_LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-SC_HD_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
-SC_HD_AVOID := $(PDK_ROOT)/sky130A/libs.tech/openlane/sky130_fd_sc_hd/no_synth.cells $(PDK_ROOT)/sky130A/libs.tech/openlane/sky130_fd_sc_hd/drc_exclude.cells
-
-rtl: build/rtl/trim_ctrl.vvp build/rtl/trim_ctrl_gates.sp
+# trim logic: the Icarus image for d_cosim
+rtl: build/rtl/trim_ctrl.vvp
 
 build/rtl/trim_ctrl.vvp: rtl/trim_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
-
-build/rtl/trim_ctrl_gates.v: rtl/trim_ctrl.sv
-	mkdir -p build/rtl
-	avoid=$$(cat $(SC_HD_AVOID)) || exit 1; avoid=$$(printf -- '-dont_use %s ' $$avoid); \
-	yosys -q -l build/rtl/yosys.log -p "read_slang $<; synth -top trim_ctrl -flatten; \
-	  dfflibmap -liberty $(SC_HD_LIBERTY) $$avoid; opt -purge; \
-	  abc -liberty $(SC_HD_LIBERTY) $$avoid; opt_clean -purge; \
-	  stat -liberty $(SC_HD_LIBERTY); write_verilog -noattr $@"
-
-build/rtl/trim_ctrl_gates.sp: build/rtl/trim_ctrl_gates.v alertbias/gates.py
-	$(PYTHON) -m alertbias.gates $< --spice $(SC_HD_SPICE) -o $@
 
 # trim logic placed and routed by the kit's OpenROAD flow, typed for the benches
 flow: build/flow/trim_ctrl_routed.sp

@@ -25,6 +25,7 @@ MACRO_RUN = "signoff run signoff/alertbias.toml"
 CORE_RUN = "signoff run signoff/up_core.toml"
 CORNERS_RUN = "make corners"
 MISMATCH_RUN = "make mc-lowv"
+TRIM_MISMATCH_RUN = "make mc-trim"
 MODEL_RUN = "make model"
 NOT_RUN = "not run"
 
@@ -100,6 +101,7 @@ TRIM_ROWS = [
     ("trim_sequence", "Codes through the logic outside 1% of their share in the macro run"),
     ("logic_bench", "Failures of the trim logic's self-checking bench"),
     ("logic_reset", "Unknown or floating outputs of the trim logic after reset"),
+    ("model_trim_tracking", "Model against transistors, 3-sigma DNL over mismatch, share of the transistors' figure"),
     ("flow_violations", "Routing, antenna and unrouted-net violations of the placed and routed logic"),
     ("setup_slack_slow", "Worst setup slack of the logic at 50 MHz, slow Liberty"),
     ("hold_slack_slow", "Worst hold slack of the logic at 50 MHz, slow Liberty"),
@@ -123,7 +125,7 @@ OPTIONAL_ROWS = {"model_agreement"}
 # rows of the flow bench, timed by OpenSTA on the routed logic with its extracted parasitics
 FLOW_ROWS = {"flow_violations", "setup_slack_slow", "setup_slack_fast", "hold_slack_slow", "hold_slack_fast"}
 FLOW_SOURCE = "routed logic, OpenSTA with its extracted parasitics"
-MODEL_ROWS = {"model_agreement", "model_tracking"}
+MODEL_ROWS = {"model_agreement", "model_tracking", "model_trim_tracking"}
 FOUR_DIGITS = {"compliance_point_up", "compliance_point_dn", "compliance_point_5u", "compliance_point_2u5",
                "compliance_point_trim"}
 
@@ -301,6 +303,49 @@ def read_nominal(text, names, path):
     if missing:
         raise DatasheetError(f"{path} gives no nominal {', '.join(missing)}; rerun {MISMATCH_RUN}")
     return {name: found[name] for name in names}
+
+
+TRIM_MISMATCH = {"dnl_lsb": "mismatch_dnl_trim", "inl_lsb": "mismatch_inl_trim"}
+
+
+def read_trim_mismatch(path):
+    """The DAC's mismatch record: its source, its samples and the 3-sigma figures that it gives."""
+    comments, rows = read_csv(path, ["corner", "sample", *TRIM_MISMATCH, "nonmonotonic"])
+    source = record_source(comment_value(comments, "Source", path), path)
+    text = comment_value(comments, "Three sigma", path).split(" (")[0]
+    found = {}
+    for entry in text.split(","):
+        name, equals, value = entry.strip().partition("=")
+        if not equals:
+            raise DatasheetError(f"{path}: 3-sigma entry {entry.strip()!r} not understood")
+        found[name.strip()] = to_number(value.strip(), path, "Three sigma", name.strip())
+    missing = [name for name in TRIM_MISMATCH if name not in found]
+    if missing:
+        raise DatasheetError(f"{path} gives no 3-sigma {', '.join(missing)}; rerun {TRIM_MISMATCH_RUN}")
+    samples = []
+    for index, (line_number, row) in enumerate(rows, start=1):
+        if row["sample"] != str(index) or row["corner"] != "ss_cold":
+            raise DatasheetError(f"{path}:{line_number}: sample {row['corner']} {row['sample']!r}, "
+                                 f"ss_cold {index} expected")
+        samples.append({name: to_number(row[name], path, line_number, name) for name in (*TRIM_MISMATCH, "nonmonotonic")})
+    if len(samples) < 2:
+        raise DatasheetError(f"{path} holds fewer than two samples")
+    return {"path": Path(path), "source": source, "three_sigma": found, "samples": samples}
+
+
+def trim_mismatch_check(trim_mismatch, macro):
+    """Differences of the DAC's mismatch record from the sign-off run's own 3-sigma figures, which
+    come from the same seeds."""
+    differences = []
+    for name, row in TRIM_MISMATCH.items():
+        keys = [key for key in macro["values"] if key[0] == row]
+        if len(keys) != 1:
+            raise DatasheetError(f"{macro['path']} holds {len(keys)} sets of {row}, one expected")
+        signed_off = max(value for _, value in macro["values"][keys[0]])
+        recorded = trim_mismatch["three_sigma"][name]
+        if not agrees(recorded, signed_off):
+            differences.append(difference(row, f"3-sigma {name}", "ss_cold", [recorded], [signed_off]))
+    return {"run": TRIM_MISMATCH_RUN, "differences": differences}
 
 
 def mismatch_figures(samples):
@@ -576,9 +621,19 @@ def mismatch_check(mismatch, dc):
     return {"run": MISMATCH_RUN, "differences": differences}
 
 
-def model_check(model, dc, path):
-    """Differences of the model record's transistor errors from the sign-off run's dc bench."""
+def model_check(model, dc, path, macro=None):
+    """Differences of the model record's transistor errors from the sign-off run's dc bench, and of its
+    transistors' DNL and INL of the DAC from the sign-off run's trim rows when the run is given."""
     differences = []
+    for corner in CORNERS if macro else ():
+        for name, row in (("tran_dnl_trim_lsb", "dnl_trim"), ("tran_inl_trim_lsb", "inl_trim")):
+            if corner not in model.get(name, {}):
+                raise DatasheetError(f"{path} gives no {name} at {corner}; rerun {MODEL_RUN}")
+            signed_off = [value for where, value in macro["values"].get((row, ""), []) if where == corner]
+            if len(signed_off) != 1:
+                raise DatasheetError(f"{macro['path']} holds {len(signed_off)} values of {row} at {corner}")
+            if not agrees(model[name][corner], signed_off[0]):
+                differences.append(difference(name, name, corner, [model[name][corner]], signed_off))
     for corner in CORNERS:
         for output in OUTPUTS:
             name = f"tran_err_{output}_pct"
@@ -956,10 +1011,12 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
     corners_record = read_corners(results / "corners.csv")
     mismatch = read_mismatch(results / "mc-lowv.csv")
     model = read_model(results / "model.csv")
+    trim_mismatch = read_trim_mismatch(results / "mc-trim.csv")
     config = record.load_config("signoff/corners.toml", root)
     corner_rows = {spec["name"] for spec in config.get("spec", [])}
     checks = {"corners": corners_check(macro, corners_record, corner_rows),
-              "mismatch": mismatch_check(mismatch, dc), "model": model_check(model, dc, results / "model.csv")}
+              "mismatch": mismatch_check(mismatch, dc), "model": model_check(model, dc, results / "model.csv", macro),
+              "trim_mismatch": trim_mismatch_check(trim_mismatch, macro)}
     for name, check in checks.items():
         state = f"stale in {len(check['differences'])} figures" if stale(check) else "current"
         print(f"datasheet: the {name} record is {state}", flush=True)
@@ -995,8 +1052,9 @@ def generate(root=ROOT, build=None, results=None, output=None, plots=None, layou
 
     inputs = [shown_path(path, root) for path in (
         macro["path"], core["path"], macro_out / "spec", results / "corners.csv", results / "mc-lowv.csv",
-        results / "model.csv", results / "model_sweep.csv")]
+        results / "mc-trim.csv", results / "model.csv", results / "model_sweep.csv")]
     data = {"macro": macro, "core": core, "model": model, "mismatch": mismatch, "specs": specs,
+            "trim_mismatch": trim_mismatch,
             "core_specs": core_specs, "extracted": extracted, "macro_source": macro_source, "waves": waves,
             "pictures": pictures, "corners_record": corners_record, "corner_settings": corner_settings,
             "area": area, "inputs": inputs, "layout_png": layout_png, "output": output, "dc": dc, "dac": dac,
@@ -1178,6 +1236,50 @@ def transfer_lines(transfer):
     return lines
 
 
+DAC_MODEL_ROWS = [
+    ("model_dnl_trim_lsb", "Systematic DNL, model"),
+    ("tran_dnl_trim_lsb", "Systematic DNL, transistors"),
+    ("model_inl_trim_lsb", "Systematic INL, model"),
+    ("tran_inl_trim_lsb", "Systematic INL, transistors"),
+    ("model_3sigma_dnl_trim_lsb", "DNL, mean + 3 sigma over the model's mismatch draws"),
+    ("model_3sigma_inl_trim_lsb", "INL, mean + 3 sigma over the model's mismatch draws"),
+    ("model_yield_trim_pct", "Yield, monotonic with DNL within 0.5 LSB and INL within 1 LSB, model"),
+]
+
+
+def dac_model_lines(data):
+    """The model's DAC beside the transistors': systematic linearity by corner, spread at ss_cold."""
+    model, trim_mismatch, checks = data["model"], data["trim_mismatch"], data["checks"]
+    lines = [
+        f"The model (`{MODEL_RUN}`) builds each code's current from the sensed unit's error (the trim loop's VDS "
+        "error times the unit's gds/ID), and the half, quarter and segment currents over their shares of a "
+        "unit, each taken from a block run at the same corner. Its spread comes from each source's mismatch "
+        "sigma in a block mismatch run of the trim units at ss_cold, drawn many times with a fixed seed. The "
+        "transistor figures of the systematic rows are the `trim` bench of the model's own run, and those of "
+        f"the spread are the 50 fixed-seed samples of `{TRIM_MISMATCH_RUN}` ({trim_mismatch['source']}), "
+        f"which are checked against the same rows of `{MACRO_RUN}`.",
+        "",
+        "| Figure | tt | ss_cold | ff_hot | Unit | Source | Run |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for figure, label in DAC_MODEL_ROWS:
+        if figure not in model:
+            raise DatasheetError(f"the model record gives no {figure}; rerun {MODEL_RUN}")
+        _, _, unit, _ = model_entry(figure)
+        cells = [number(model[figure][corner], model_digits(figure)) if corner in model[figure] else NOT_RUN
+                 for corner in CORNERS]
+        source = data["macro_source"] if figure.startswith("tran_") else "model"
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {unit} | {source} | {run_cell(checks['model'], figure)} |")
+    for name, label in (("dnl_lsb", "DNL"), ("inl_lsb", "INL")):
+        recorded = trim_mismatch["three_sigma"][name]
+        count = len(trim_mismatch["samples"])
+        lines.append(f"| {label}, mean + 3 sigma over {count} transistor samples | {NOT_RUN} | {number(recorded)} | "
+                     f"{NOT_RUN} | LSB | {trim_mismatch['source']} | "
+                     f"{run_cell(checks['trim_mismatch'], TRIM_MISMATCH[name])} |")
+    lines += stale_note(checks["trim_mismatch"])
+    return lines
+
+
 def logic_lines(flow):
     """Size and write timing of the routed logic at the kit's slow and fast Liberty."""
     def pair(name):
@@ -1264,6 +1366,12 @@ def dac_section(data):
         f"while the steering pairs switch, `iout_trim` spikes to {spike_text(dac['step'])}.",
         "",
         f"![Write from code 0 to 31]({pictures['dac_step']})",
+        "",
+        "### Mismatch and the model",
+        "",
+    ]
+    lines += dac_model_lines(data)
+    lines += [
         "",
         "### Logic and write timing",
         "",
@@ -1438,7 +1546,7 @@ def worst_clause(compliance, output):
 
 
 def model_digits(figure):
-    return 5 if figure == "model_yield_pct" else 3
+    return 5 if figure in ("model_yield_pct", "model_yield_trim_pct") else 3
 
 
 def model_order(figure):

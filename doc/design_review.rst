@@ -6,7 +6,8 @@ later on a second reading of the plan and the specification. The first cut was
 then read as netlists, benches and waveforms and run at the sign-off corners and
 the crossings (rows 11 to 13). The landed design was later run at skewed process
 at 85 C, and its model and datasheet code were read (rows 14 to 19). The plan's
-Trim DAC section was reviewed by reading (rows 26 to 36). Rows 20 to 25 concern
+Trim DAC section was reviewed by reading (rows 26 to 36), and rows 37 and 38
+cover the trim logic's flow and the DAC in the model. Rows 20 to 25 concern
 the drawing of the blocks; their fixes are not built yet and stand in
 ``signoff/pending``. In rows 26 to 36 the failing case quotes the figures of
 that reading; the figures in the last column come from ``signoff run
@@ -452,3 +453,32 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        ``sleep`` run.
      - the CPU time of each new transient bench at tt, recorded in the README
        beside the CI wall time.
+   * - 37
+     - The stock flow repairs timing at one corner. Closed at typical alone,
+       the trim register can miss hold at the fast corner and setup at the
+       slow one, and with no derate nothing is left for on-chip variation.
+     - medium
+     - ``flow/config.mk`` gives the flow ``CORNERS = slow fast`` with the
+       kit's ``ss_n40C_1v60`` and ``ff_n40C_1v95`` Liberty and a
+       ``HOLD_SLACK_MARGIN`` of 0.1 ns, and ``flow/constraint.sdc`` derates
+       every cell and net by 5% early and late. The ``flow`` bench times the
+       routed logic with its SPEF in OpenSTA, one Liberty loaded at a time.
+     - rows flow_violations, setup_slack_slow, hold_slack_slow,
+       setup_slack_fast and hold_slack_fast, ``flow`` bench of ``signoff run
+       signoff/alertbias.toml``: 0 violations, setup slack 0 ns (a path into
+       the clock gate's latch, which borrows) and 1.26 ns, hold slack
+       0.307 ns and 0.115 ns at slow and fast.
+   * - 38
+     - The model knew nothing of the DAC, so the yield of its linearity over
+       mismatch rested on one 50-sample run, whose 3-sigma spreads by about
+       10%.
+     - medium
+     - The model builds each code's current from the trim loop's VDS error,
+       the unit's gds/ID and the stacks' and a segment's ratios from block
+       runs at the same corner, and draws its spread 10,000 times from each
+       source's sigma in a 100-sample block mismatch run at ss_cold.
+     - row model_trim_tracking at ss_cold (``model`` bench of ``signoff run
+       signoff/alertbias.toml``): the model's 3-sigma DNL of 0.157 LSB lies
+       0.046 of the transistors' 0.150 LSB (``make mc-trim``) from it, against
+       0.25; ``make model`` records the systematic DNL and INL of model and
+       transistors side by side at the three sign-off corners.

@@ -373,7 +373,7 @@ def test_generation_repeats_exactly(tmp_path):
     "runs/alertbias/spec/stab/ff_hot/post.log", "runs/alertbias/spec/compliance/tt/compliance_v2u5",
     "runs/alertbias/spec/dc/tt/cells.spice", "results/corners.csv", "results/mc-lowv.csv",
     "results/model.csv", "results/model_sweep.csv", "runs/alertbias/spec/trim/ss_cold/trim.txt",
-    "runs/alertbias/spec/trim_step/ff_hot", "runs/alertbias/spec/flow/tt/figures.txt",
+    "runs/alertbias/spec/trim_step/ff_hot", "runs/alertbias/spec/flow/tt/figures.txt", "results/mc-trim.csv",
 ])
 def test_missing_input_fails(tmp_path, missing):
     folder = case(tmp_path)
@@ -884,3 +884,58 @@ def test_flow_figures_missing_or_garbled_fail(tmp_path, before, after, message):
     with pytest.raises(MeasurementError, match=message):
         generate(folder, tmp_path)
     assert not (tmp_path / "doc").exists()
+
+
+def dac_model_rows(text):
+    return data_rows(section(text, "### Mismatch and the model").split("### Logic")[0])
+
+
+def test_dac_model_table_puts_model_and_transistors_side_by_side(tmp_path):
+    rows = dac_model_rows(generate(case(tmp_path), tmp_path).read_text())
+    assert "| Systematic DNL, model | 0.171 | 0.121 | 0.215 | LSB | model | `make model` |" in rows
+    assert ("| Systematic INL, transistors | 0.173 | 0.123 | 0.218 | LSB | schematic, up_core extracted | "
+            "`make model` |") in rows
+    assert "| Yield, monotonic with DNL within 0.5 LSB and INL within 1 LSB, model | not run | 99.98 | not run | % |" \
+        in "\n".join(rows)
+    assert ("| DNL, mean + 3 sigma over 4 transistor samples | not run | 0.297 | not run | LSB | "
+            "schematic, up_core extracted | `make mc-trim` |") in rows
+
+
+def test_stale_trim_mismatch_record_is_marked(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "mc-trim.csv", "dnl_lsb=0.297,", "dnl_lsb=0.31,")
+    text = generate(folder, tmp_path).read_text()
+    assert any(row.startswith("| DNL, mean + 3 sigma over 4 transistor samples | not run | 0.31 |")
+               and row.endswith("`make mc-trim`, stale: at ss_cold the record holds 0.31 and the sign-off run 0.297 |")
+               for row in dac_model_rows(text))
+    # the INL row of the same record names the figure that differs
+    assert any(row.startswith("| INL, mean + 3 sigma") and "stale: its record holds 3-sigma dnl_lsb 0.31" in row
+               for row in dac_model_rows(text))
+
+
+@pytest.mark.parametrize("before, after, message", [
+    ("dnl_lsb=0.297, inl_lsb=0.412", "dnl_lsb=0.297", "gives no 3-sigma inl_lsb; rerun make mc-trim"),
+    ("ss_cold,2,0.14,0.21,0\n", "ss_cold,3,0.14,0.21,0\n", "sample ss_cold '3', ss_cold 2 expected"),
+    ("ss_cold,3,0.17,0.26,0\n", "ss_cold,3,0.17,-,0\n", "inl_lsb"),
+])
+def test_garbled_trim_mismatch_record_fails(tmp_path, before, after, message):
+    folder = case(tmp_path)
+    edit(folder, "mc-trim.csv", before, after)
+    with pytest.raises(MeasurementError, match=message):
+        generate(folder, tmp_path)
+    assert not (tmp_path / "doc").exists()
+
+
+def test_model_record_of_another_dac_is_stale(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "model.csv", "ff_hot,tran_dnl_trim_lsb,0.218\n", "ff_hot,tran_dnl_trim_lsb,0.2\n")
+    rows = dac_model_rows(generate(folder, tmp_path).read_text())
+    assert any(row.startswith("| Systematic DNL, transistors |")
+               and row.endswith("stale: at ff_hot the record holds 0.2 and the sign-off run 0.218 |") for row in rows)
+
+
+def test_model_record_without_the_dac_fails(tmp_path):
+    folder = case(tmp_path)
+    edit(folder, "model.csv", "ss_cold,model_3sigma_dnl_trim_lsb,0.281\n", "")
+    with pytest.raises(MeasurementError, match="gives no model_3sigma_dnl_trim_lsb; rerun make model"):
+        generate(folder, tmp_path)
