@@ -1165,10 +1165,12 @@ def characteristics_section(data):
         "its schematic but up_core, which is simulated from its extracted layout. signoff's own tables "
         "label such figures \"schematic\".",
         "",
-        f"The rows taken from the records of `{CORNERS_RUN}`, `{MISMATCH_RUN}` and `{MODEL_RUN}` are checked "
-        f"against `{MACRO_RUN}`. The corners record is compared row by row at the three sign-off corners, the "
-        "mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its "
-        "transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off "
+        f"The rows taken from the records of `{CORNERS_RUN}`, `{MISMATCH_RUN}`, `{TRIM_MISMATCH_RUN}` and "
+        f"`{MODEL_RUN}` are checked against `{MACRO_RUN}`. The corners record is compared row by row at the three "
+        "sign-off corners, the mismatch record by its nominal errors at ss_cold with mismatch off, the DAC's "
+        "mismatch record by its two 3-sigma figures, which the sign-off run takes from the same seeds, and the "
+        "model record by its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench and "
+        "by its transistors' linearity of the DAC against the `trim` bench, at each sign-off "
         f"corner. A figure agrees when it lies within {number(100 * RECORD_TOLERANCE)}% of the sign-off run's "
         f"own figure, and a transistor error of the model record also when it lies within "
         f"{MODEL_FLOOR_PCT:g} percentage points, because the model bench solves a supply sweep where the "

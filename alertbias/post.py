@@ -99,12 +99,8 @@ def outputs_ok(table):
     return count
 
 
-def sleep_figures(table, window=5e-6):
-    """Supply current and each output's leakage over the last `window` of one sleep run.
-
-    The supply current is averaged over the whole clock periods inside the
-    window, so the clock's charge is counted exactly once a period.
-    """
+def asleep_window(table, window):
+    """Start and end of the last `window` of a run that falls asleep once and stays asleep."""
     time = table["time"]
     asleep = table["pd"][-1]
     if not asleep > 0:
@@ -119,6 +115,23 @@ def sleep_figures(table, window=5e-6):
         raise measure.MeasurementError("pd is not high throughout the averaging window")
     print(f"sleep: pd rises at {sleep_at * 1e6:.3f} us, averaging from {begin * 1e6:.3f} us "
           f"to {end * 1e6:.3f} us", file=sys.stderr)
+    return begin, end
+
+
+def leak_figures(table, window=5e-6):
+    """Each output's leakage over the last `window` of one run asleep."""
+    begin, end = asleep_window(table, window)
+    return {name: abs(measure.mean_between(table["time"], table[name], begin, end)) for name in (*OUTPUTS, "trim")}
+
+
+def sleep_figures(table, window=5e-6):
+    """Supply current and each output's leakage over the last `window` of one sleep run.
+
+    The supply current is averaged over the whole clock periods inside the
+    window, so the clock's charge is counted exactly once a period.
+    """
+    time = table["time"]
+    begin, end = asleep_window(table, window)
 
     # average the supply over whole clock periods
     clock = table["clk"][time >= begin]
@@ -131,10 +144,14 @@ def sleep_figures(table, window=5e-6):
     return supply, leaks
 
 
-def sleep_runs(tables, window=5e-6):
-    """Supply current at each code, and each output's largest leakage over the runs at every code."""
+def checked_codes(tables):
     if sorted(tables) != sorted(SLEEP_CODES):
         raise measure.MeasurementError(f"sleep runs at codes {sorted(tables)}, not {list(SLEEP_CODES)}")
+
+
+def sleep_runs(tables, window=5e-6):
+    """Supply current at each code, and each output's largest leakage over the runs at every code."""
+    checked_codes(tables)
     supplies, leaks = {}, {}
     for code in SLEEP_CODES:
         supply, found = sleep_figures(tables[code], window)
@@ -142,6 +159,16 @@ def sleep_runs(tables, window=5e-6):
         for name, value in found.items():
             leaks[name] = max(leaks.get(name, 0.0), value)
     return supplies, leaks
+
+
+def leak_runs(tables, window=5e-6):
+    """Each output's largest leakage over the runs asleep at every code."""
+    checked_codes(tables)
+    leaks = {}
+    for code in SLEEP_CODES:
+        for name, value in leak_figures(tables[code], window).items():
+            leaks[name] = max(leaks.get(name, 0.0), value)
+    return leaks
 
 
 def compliance_errors(tables):
@@ -377,7 +404,7 @@ def active_figures(table, settle_edges=5, least=2):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["dc", "wake", "ramp", "sleep", "macro", "stab", "compliance",
+    parser.add_argument("bench", choices=["dc", "wake", "ramp", "sleep", "leak", "macro", "stab", "compliance",
                                           "trim", "trim_step", "active"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
@@ -402,6 +429,11 @@ def main(argv=None):
             print(f"idd_pd_ua = {max(supplies.values()) * 1e6:.5f}")
             for code in SLEEP_CODES:
                 print(f"idd_pd_code{code}_ua = {supplies[code] * 1e6:.5f}")
+            for name in (*OUTPUTS, "trim"):
+                print(f"leak_{KEYS[name]}_na = {leaks[name] * 1e9:.6f}")
+        elif args.bench == "leak":
+            names = ["time", "pd", *OUTPUTS, "trim"]
+            leaks = leak_runs({code: read_table(folder / f"leak_{code}.txt", names) for code in SLEEP_CODES})
             for name in (*OUTPUTS, "trim"):
                 print(f"leak_{KEYS[name]}_na = {leaks[name] * 1e9:.6f}")
         elif args.bench == "macro":

@@ -452,6 +452,49 @@ def test_sleep_value_that_is_not_finite_fails(tmp_path):
     assert post.main(["sleep", "--dir", str(tmp_path)]) == 1
 
 
+# outputs asleep with the switches set from the code pins
+
+def write_leak(folder, tables):
+    """Leak runs hold no clock and no supply current."""
+    for code, columns in tables.items():
+        write_table(folder / f"leak_{code}.txt", {name: values for name, values in columns.items()
+                                                   if name not in ("clk", "idd")})
+
+
+@pytest.mark.parametrize("order", [(0, 12, 31), (31, 12, 0)])
+def test_leak_takes_the_largest_code_in_both_orders(tmp_path, capsys, order):
+    trims = dict(zip(order, (2e-12, -4e-12, 11e-12)))
+    leaks = dict(zip(order, ({**SLEEP_LEAKS, "up": 60e-9}, {**SLEEP_LEAKS, "up": 70e-9, "dn": -4e-9},
+                             {**SLEEP_LEAKS, "up": 90e-9, "dn": 2e-9})))
+    write_leak(tmp_path, sleep_tables(SLEEP_SUPPLIES, trims, leaks))
+    assert post.main(["leak", "--dir", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    assert printed(out, "leak_trim_na") == pytest.approx(0.011, rel=1e-4)
+    assert printed(out, "leak_up_na") == pytest.approx(90.0, rel=1e-4)
+    assert printed(out, "leak_dn_na") == pytest.approx(4.0, rel=1e-4)
+    assert printed(out, "leak_2u5_na") == pytest.approx(0.4, rel=1e-4)
+    assert "idd_pd_ua" not in out
+
+
+def test_leak_agrees_with_the_sleep_run_of_the_same_outputs():
+    tables = sleep_tables()
+    _, from_sleep = post.sleep_runs(tables)
+    assert post.leak_runs(tables) == pytest.approx(from_sleep, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", ["code", "column", "pd"])
+def test_leak_fails_on_a_missing_run_column_or_edge(tmp_path, change):
+    tables = sleep_tables()
+    if change == "code":
+        del tables[12]
+    elif change == "column":
+        del tables[31]["two"]
+    else:
+        tables[0]["pd"] = np.zeros_like(tables[0]["time"])
+    write_leak(tmp_path, tables)
+    assert post.main(["leak", "--dir", str(tmp_path)]) == 1
+
+
 def test_missing_and_garbled_inputs_fail(tmp_path):
     assert post.main(["wake", "--dir", str(tmp_path)]) == 1
     with pytest.raises(measure.MeasurementError):

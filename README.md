@@ -89,9 +89,9 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Saturation margin of the amplifier loads, up / feed / down / trim (own rows) | 50 mV | 273 / 473 / 495 / 507 mV | 212 / 461 / 483 / 495 mV |
 | Wake-up after pd falls, last output (iout_trim among them) within 0.5% | 3 us | 2.76 us (ff_hot) | 2.85 us (fs, 85 C, 1.62 V) |
 | Start-up after a 10 us supply ramp, logic in reset and clk idle until 3 us after it | 3 us | 1.86 us (ss_cold) | 2.11 us (ss, 85 C, 1.62 V, low resistors and capacitors) |
-| Sleep supply current, ff_hot, gate netlist with clk at 50 MHz, largest of codes 0, 12, 31 | 0.5 uA | 0.210 uA | not run |
+| Sleep supply current, ff_hot, routed netlist with clk at 50 MHz, largest of codes 0, 12, 31 | 0.5 uA | 0.218 uA | not run |
 | Output current asleep, after a pd edge (own rows) | 10 nA | 2.74 nA (iout_dn, ff_hot); iout_trim 0.17 nA | 3.44 nA (iout_dn, sf, 85 C, 1.62 V); iout_trim 0.20 nA |
-| Active supply current with the outputs, tt, logic clocked at 50 MHz, largest of codes 0, 12, 31 | 120 uA | 69.2 uA (code 0) | not run |
+| Active supply current with the outputs, tt, routed logic clocked at 50 MHz, largest of codes 0, 12, 31 | 120 uA | 85.4 uA (code 0) | not run |
 | iout_up noise at 100 kHz, from .noise (stretch) | 5 pA/rtHz | 2.58 pA/rtHz (ff_hot) | 2.61 pA/rtHz |
 | Output distance from its rail (own rows) | 0.445 V to 0.455 V | 0.4493 V to 0.4498 V | 0.4493 V to 0.4498 V |
 | Divided pair error, outputs from 0.45 V to 1 V (own rows) | 0.1% | 0.075% (ff_hot) | 0.085% (ss, 85 C, 1.98 V) |
@@ -103,10 +103,13 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Fixed outputs' largest change within 2 us of a full-scale code step, up / dn / 5u / 2u5 (own rows) | 0.1% | 0.051 / 0.136 / 0.110 / 0.079% (ss_cold), dn and 5u unmet | 0.065 / 0.138 / 0.111 / 0.087%, dn and 5u unmet |
 | Codes through the logic in the macro run outside 1% (own row) | 0 | 2 (codes 3 and 7, the stacks' deficit), unmet; the code written before sleep is held after wake | 2 at every corner, unmet |
 | Trim logic: Icarus bench failures / unknown outputs after reset | 0 | 0 / 0 | not run (no process corner) |
+| Trim logic after the kit's OpenROAD flow: routing, antenna and unrouted-net violations | 0 | 0 | the same run (no process corner) |
+| Trim logic at 50 MHz, 5% derate: worst setup / hold slack, slow and fast Liberty | 0 ns | 0 / 0.307 ns (slow), 1.258 / 0.115 ns (fast) | the same run (no process corner) |
 | Whole macro awake, asleep, awake | 4 outputs | 4 outputs | 4 outputs |
 | Source wiring of the drawn up_core, error of iout_up (own row) | 0.01% | 0% | drawn geometry |
 | Model against transistors, iout_up error over 1.62 V to 1.98 V at tt (model against the same netlists, `model` bench) | 0.05 pp | 0.00005 pp | not run |
 | Model against transistors, share of its own bound (own row) | 1 | 0.33 (ss_cold) | not run |
+| Model against transistors, 3-sigma DNL of iout_trim over mismatch, share of the transistors' figure (own row) | 0.25 | 0.046 (ss_cold) | not run |
 
 The 0.05% stretch rows on the four errors are met at every corner of the grid. The 3 sigma of `iout_up` over 200 mismatch samples at ss_cold is 0.86% (0.89% at the larger end of mean -/+ 3 sigma, `make mc-lowv`, recorded in `doc/results/mc-lowv.md` with the other outputs), `make mc-grid` records 50 samples at the two grid corners with the least amplifier headroom in `doc/results/mc-grid.md`, and `doc/results/corners.md` holds every row at every corner of the grid. The model's figures are in `doc/results/model.md` (`make model`): it predicts the error of `iout_up` within 0.00007 pp and the sunk errors within 0.00004 pp of the transistors over the supply sweep at the three sign-off corners, a mismatch sigma of `iout_up` of 0.345% at ss_cold against 0.288% from 200 samples of the schematic with the extracted `up_core` (`make mc-lowv`), and a yield of the 1.5% bias budget of 99.9985% at ss_cold. The same record shows the model and the transistors moving together on a design slip that the model is not tuned on (the feed amplifier's loads at 80% of their width).
 
