@@ -291,18 +291,23 @@ def read_mismatch(path):
             "samples": {output: np.array(found) for output, found in samples.items()}}
 
 
-def read_nominal(text, names, path):
-    """Figures of a record's '# Nominal:' line, such as 'dev_up_pct=-0.0036, dev_dn_pct=0.0005'."""
+def named_figures(text, names, path, key, label, run):
+    """Figures of a record's comment line such as 'dev_up_pct=-0.0036, dev_dn_pct=0.0005'."""
     found = {}
     for entry in text.split(","):
         name, equals, value = entry.strip().partition("=")
         if not equals:
-            raise DatasheetError(f"{path}: nominal entry {entry.strip()!r} not understood")
-        found[name.strip()] = to_number(value.strip(), path, "Nominal", name.strip())
+            raise DatasheetError(f"{path}: {label} entry {entry.strip()!r} not understood")
+        found[name.strip()] = to_number(value.strip(), path, key, name.strip())
     missing = [name for name in names if name not in found]
     if missing:
-        raise DatasheetError(f"{path} gives no nominal {', '.join(missing)}; rerun {MISMATCH_RUN}")
+        raise DatasheetError(f"{path} gives no {label} {', '.join(missing)}; rerun {run}")
     return {name: found[name] for name in names}
+
+
+def read_nominal(text, names, path):
+    """Figures of a record's '# Nominal:' line."""
+    return named_figures(text, names, path, "Nominal", "nominal", MISMATCH_RUN)
 
 
 TRIM_MISMATCH = {"dnl_lsb": "mismatch_dnl_trim", "inl_lsb": "mismatch_inl_trim"}
@@ -313,15 +318,7 @@ def read_trim_mismatch(path):
     comments, rows = read_csv(path, ["corner", "sample", *TRIM_MISMATCH, "nonmonotonic"])
     source = record_source(comment_value(comments, "Source", path), path)
     text = comment_value(comments, "Three sigma", path).split(" (")[0]
-    found = {}
-    for entry in text.split(","):
-        name, equals, value = entry.strip().partition("=")
-        if not equals:
-            raise DatasheetError(f"{path}: 3-sigma entry {entry.strip()!r} not understood")
-        found[name.strip()] = to_number(value.strip(), path, "Three sigma", name.strip())
-    missing = [name for name in TRIM_MISMATCH if name not in found]
-    if missing:
-        raise DatasheetError(f"{path} gives no 3-sigma {', '.join(missing)}; rerun {TRIM_MISMATCH_RUN}")
+    found = named_figures(text, TRIM_MISMATCH, path, "Three sigma", "3-sigma", TRIM_MISMATCH_RUN)
     samples = []
     for index, (line_number, row) in enumerate(rows, start=1):
         if row["sample"] != str(index) or row["corner"] != "ss_cold":

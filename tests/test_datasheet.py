@@ -479,8 +479,13 @@ def test_iref_pin_voltage_comes_from_the_dc_runs(tmp_path):
     ("dev_dn_pct = 0.0002\n", "", "printed no dev_dn_pct"),
 ])
 def test_dc_run_without_its_figure_fails(tmp_path, before, after, message):
+    fails_after_edit(tmp_path, "dc/ss_cold/run.log", before, after, message)
+
+
+def fails_after_edit(tmp_path, name, before, after, message):
+    """Generation from the case with one file of the sign-off run edited stops with `message`."""
     folder = case(tmp_path)
-    path = folder / "runs" / "alertbias" / "spec" / "dc" / "ss_cold" / "run.log"
+    path = folder / "runs" / "alertbias" / "spec" / name
     text = path.read_text()
     assert before in text
     path.write_text(text.replace(before, after))
@@ -619,8 +624,13 @@ def test_stale_mismatch_record_on_another_output_marks_the_row(tmp_path):
     ("dev_dn_pct=0.0002", "dev_dn_pct 0.0002", "not understood"),
 ])
 def test_mismatch_record_without_its_nominal_figure_fails(tmp_path, before, after, message):
+    record_fails_after_edit(tmp_path, "mc-lowv.csv", before, after, message)
+
+
+def record_fails_after_edit(tmp_path, name, before, after, message):
+    """Generation from the case with one record edited stops with `message` and writes nothing."""
     folder = case(tmp_path)
-    edit(folder, "mc-lowv.csv", before, after)
+    edit(folder, name, before, after)
     with pytest.raises(MeasurementError, match=message):
         generate(folder, tmp_path)
     assert not (tmp_path / "doc").exists()
@@ -876,14 +886,7 @@ def test_logic_table_gives_each_corner_in_its_column(tmp_path):
     ("trim_we_hold_slow_ns = -0.95\n", "trim_we_hold_slow_ns = nan\n", "trim_we_hold_slow_ns"),
 ])
 def test_flow_figures_missing_or_garbled_fail(tmp_path, before, after, message):
-    folder = case(tmp_path)
-    path = folder / "runs" / "alertbias" / "spec" / "flow" / "tt" / "figures.txt"
-    text = path.read_text()
-    assert before in text
-    path.write_text(text.replace(before, after))
-    with pytest.raises(MeasurementError, match=message):
-        generate(folder, tmp_path)
-    assert not (tmp_path / "doc").exists()
+    fails_after_edit(tmp_path, "flow/tt/figures.txt", before, after, message)
 
 
 def dac_model_rows(text):
@@ -919,11 +922,7 @@ def test_stale_trim_mismatch_record_is_marked(tmp_path):
     ("ss_cold,3,0.17,0.26,0\n", "ss_cold,3,0.17,-,0\n", "inl_lsb"),
 ])
 def test_garbled_trim_mismatch_record_fails(tmp_path, before, after, message):
-    folder = case(tmp_path)
-    edit(folder, "mc-trim.csv", before, after)
-    with pytest.raises(MeasurementError, match=message):
-        generate(folder, tmp_path)
-    assert not (tmp_path / "doc").exists()
+    record_fails_after_edit(tmp_path, "mc-trim.csv", before, after, message)
 
 
 def test_model_record_of_another_dac_is_stale(tmp_path):
