@@ -103,8 +103,8 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Fixed outputs' largest change within 2 us of a full-scale code step, up / dn / 5u / 2u5 (own rows) | 0.1% | 0.051 / 0.136 / 0.110 / 0.079% (ss_cold), dn and 5u unmet | 0.065 / 0.138 / 0.111 / 0.087%, dn and 5u unmet |
 | Codes through the logic in the macro run outside 1% (own row) | 0 | 2 (codes 3 and 7, the stacks' deficit), unmet; the code written before sleep is held after wake | 2 at every corner, unmet |
 | Trim logic: Icarus bench failures / unknown outputs after reset | 0 | 0 / 0 | not run (no process corner) |
-| Trim logic after the kit's OpenROAD flow: routing, antenna and unrouted-net violations | 0 | 0 | the same run (no process corner) |
-| Trim logic at 50 MHz, 5% derate: worst setup / hold slack, slow and fast Liberty | 0 ns | 0 / 0.307 ns (slow), 1.258 / 0.115 ns (fast) | the same run (no process corner) |
+| Trim logic after the kit's OpenROAD flow: routing, antenna and unrouted-net violations | 0 | 0 | not run (no process corner) |
+| Trim logic at 50 MHz, 5% derate: worst setup / hold slack, slow and fast Liberty | 0 ns | 0 / 0.307 ns (slow), 1.258 / 0.115 ns (fast) | not run (no process corner) |
 | Whole macro awake, asleep, awake | 4 outputs | 4 outputs | 4 outputs |
 | Source wiring of the drawn up_core, error of iout_up (own row) | 0.01% | 0% | drawn geometry |
 | Model against transistors, iout_up error over 1.62 V to 1.98 V at tt (model against the same netlists, `model` bench) | 0.05 pp | 0.00005 pp | not run |
