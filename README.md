@@ -176,7 +176,7 @@ The transient benches that the trim DAC added are the costly part of the sign-of
 | `active` | 216 s | 2.4 us of a 50 MHz clock, routed netlist at transistor level, three writes; at tt only |
 | `flow` | 75 s | the kit's OpenROAD flow and OpenSTA at two Liberty corners, two threads (109 s of wall time); once a run |
 
-The `stab` bench runs one macro eight times, once for each injection; eight copies of the macro in one deck took 200 s at tt, most of it in ngspice's set-up of the devices, whose cost grows faster than their count, and now take 7 s with the same figures at all 17 corners. A clean clone's `.ci/run` with an empty HOME, with the specification's shared folder beside it so that signoff's lock check runs, took 908 s (15.1 min) of wall time on this machine's 8 cores, on 2026-12-25, ending in SIGNOFF PASS for `signoff/up_core.toml` and SIGNOFF OPEN, with only the rows of `signoff/pending` failing, for `signoff/alertbias.toml` and `signoff/corners.toml`. Within it the three sign-off runs went side by side: the rows of `signoff/alertbias.toml` took 552 s and its planted faults 102 s, the rows of `signoff/corners.toml` 804 s and its faults 79 s, and `signoff/up_core.toml` under a minute; the tests ran beside them in 131 s.
+The `stab` bench runs one macro eight times, once for each injection; eight copies of the macro in one deck took 200 s at tt, most of it in ngspice's set-up of the devices, whose cost grows faster than their count, and now take 7 s with the same figures at all 17 corners. A clean clone's `.ci/run` with an empty HOME, with the specification's shared folder beside it so that signoff's lock check runs, took 897 s (14.9 min) of wall time on this machine's 8 cores, on 2026-12-25 at commit 21c4b6f, ending in SIGNOFF PASS for `signoff/up_core.toml` and SIGNOFF OPEN, with only the rows of `signoff/pending` failing, for `signoff/alertbias.toml` and `signoff/corners.toml`. `make flow` ran first, in 69 s of wall time (85 s of CPU time) for the flow itself. The three sign-off runs then went side by side: the rows of `signoff/alertbias.toml` took 578 s and its planted faults 105 s, the rows of `signoff/corners.toml` 732 s and its faults 87 s, and `signoff/up_core.toml` under a minute; the tests ran beside them in 117 s. Each sign-off run runs the `flow` bench once, in its own folder. `signoff run --release` on `signoff/alertbias.toml` and `signoff/corners.toml` (run once each on this machine, not in CI) ends in SIGNOFF FAIL with the eight DAC rows of `signoff/pending` as the only failures: every other row, the lock check and the planted faults pass.
 
 The benches in `benches/` are plain ngspice decks. Each includes `cir/up_mirror.sp`, `cir/alertbias.sp` and the fixture `benches/fixture.sp` with the Norton reference (10 uA with 20 Mohm and 1 pF returned to `vdd`) and the output loads, and signoff supplies the leaf blocks and the models. The `stab` bench measures each loop, the trim loop's too, by Tian's method at its `ga`/`gc` break. The trim DAC has its own benches: `trim` runs every code statically, `trim_stack` compares each series stack with one unit, `trim_step` runs the logic in d_cosim (Icarus) and writes codes 0 to 31, 31 to 0, 15 to 16 with the clock in short bursts, and `logic` (a command bench, `alertbias/logic.py`) builds and runs the self-checking Icarus bench `rtl/trim_ctrl_tb.sv`. `macro` writes a code sequence through the logic in d_cosim with a code held through sleep, and `ramp` holds the logic in reset through the supply ramp with `clk` idle until 3 us after it. `sleep` and `active` run the routed netlist of `make flow` at transistor level: `sleep` runs one macro three times, at codes 0, 12 and 31, with `clk` toggling at the pin, and `active` clocks the logic at 50 MHz at tt. `leak` takes each output's current asleep at every corner with the switches set from the code pins, because the routed logic in the `sleep` bench at all 17 corners would have put CI over its time (`doc/notes/ci-time.md`). The fixed outputs' kick in `trim_step` is read in each load diode's channel, the current the next stage copies. The Python code in `alertbias/` turns waveforms into figures (settling time, loop gain and phase margin, sleep current and output leakage after a `pd` edge, compliance, and each amplifier's saturation margin from the operating point), reads signoff's figures for the records, and computes the source wiring of the drawn core, and `alertbias/datasheet.py` writes the datasheet. Their tests and the model's are in `tests/`. The planted faults in `tests/faults/` are a swapped input pair in the down loop (caught by error_dn), the feed loop's sense gate moved to the cascode's drain (caught by error_up, while the model bench refuses the patched copy with a clear error), one feed unit drawn 5% wide (caught by error_up, with the model's figure moving to the same 1.386% at tt), a flipped sign in the model's feed term (caught by model_tracking at each sign-off corner), a unit drain of `up_core` strapped to the wrong net (caught by LVS), an off-by-one in the trim logic's thermometer decoder (caught by logic_bench), and one trim segment's cascode gate tied to `vgn` (caught by error_trim at ff_hot, 0.140%; the DNL row that the plan names is unmet without it). `tests/faults/up_feed_load_narrow.patch` is not planted by signoff: it is the deliberate test bug (the feed amplifier's loads narrowed to 80%) that `make model` applies to a copy to run the model on.
 

@@ -56,7 +56,7 @@ Every figure below is taken with these loads and with the reference's source imp
 
 Min and max are taken over the sign-off corners that the row is run at, with the corner in parentheses, and typical is tt. A row that its run does not make at tt reads "not run" there. "schematic, up_core extracted" means that every block is simulated from its schematic but up_core, which is simulated from its extracted layout. signoff's own tables label such figures "schematic".
 
-The rows taken from the records of `make corners`, `make mc-lowv` and `make model` are checked against `signoff run signoff/alertbias.toml`. The corners record is compared row by row at the three sign-off corners, the mismatch record by its nominal errors at ss_cold with mismatch off, and the model record by its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench at each sign-off corner. A figure agrees when it lies within 0.1% of the sign-off run's own figure, and a transistor error of the model record also when it lies within 1e-06 percentage points, because the model bench solves a supply sweep where the `dc` bench solves an operating point. A record with a figure that does not agree was made from another state of the design, and each row taken from it is marked stale with a figure that differs.
+The rows taken from the records of `make corners`, `make mc-lowv`, `make mc-trim` and `make model` are checked against `signoff run signoff/alertbias.toml`. The corners record is compared row by row at the three sign-off corners, the mismatch record by its nominal errors at ss_cold with mismatch off, the DAC's mismatch record by its two 3-sigma figures, which the sign-off run takes from the same seeds, and the model record by its transistor errors (`tran_err_*_pct`) against the signed errors of the `dc` bench and by its transistors' linearity of the DAC against the `trim` bench, at each sign-off corner. A figure agrees when it lies within 0.1% of the sign-off run's own figure, and a transistor error of the model record also when it lies within 1e-06 percentage points, because the model bench solves a supply sweep where the `dc` bench solves an operating point. A record with a figure that does not agree was made from another state of the design, and each row taken from it is marked stale with a figure that differs.
 
 | Figure | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -87,10 +87,10 @@ The rows taken from the records of `make corners`, `make mc-lowv` and `make mode
 | Wake-up time after pd falls, last output within 0.5% | 2.43 (ss_cold) | 2.64 | 2.76 (ff_hot) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Start-up time after a 10 us supply ramp ends, last output within 0.5% | 1.01 (ff_hot) | 1.24 | 1.86 (ss_cold) | us | at most 3 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Supply current asleep, reference excluded | 0.218 (ff_hot) | not run | 0.218 (ff_hot) | uA | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_up asleep | 0.0251 (ss_cold) | 0.0339 | 0.0438 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_dn asleep | 0.202 (ss_cold) | 0.284 | 2.74 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_5u asleep | 0.104 (ss_cold) | 0.146 | 1.39 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Current of iout_2u5 asleep | 0.0572 (ss_cold) | 0.08 | 0.703 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_up asleep | 0.0251 (ss_cold) | 0.0338 | 0.0439 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_dn asleep | 0.202 (ss_cold) | 0.283 | 2.74 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_5u asleep | 0.104 (ss_cold) | 0.145 | 1.39 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Current of iout_2u5 asleep | 0.0572 (ss_cold) | 0.0797 | 0.703 (ff_hot) | nA | at most 10 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Supply current awake with the outputs loaded, reference excluded | 85.4 (tt) | 85.4 | 85.4 (tt) | uA | at most 120 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Noise of iout_up at 100 kHz, from .noise | 2.44 (ss_cold) | 2.51 | 2.58 (ff_hot) | pA/rtHz | at most 5 (stretch) | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.00524 | 0.0129 (ff_hot) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
@@ -165,10 +165,10 @@ The mismatch limit applies to the larger magnitude of mean -/+ 3 sigma. The rows
 | Wake-up time after pd falls, last output within 0.5% | 2.36 (sf_cold_highv) | 2.85 (fs_hot) | us | at most 3 |
 | Start-up time after a 10 us supply ramp ends, last output within 0.5% | 0.709 (sf_cold_highv) | 2.11 (ss_hot_rclow) | us | at most 3 |
 | Supply current asleep, reference excluded | 0.218 (ff_hot) | 0.218 (ff_hot) | uA | at most 0.5 |
-| Current of iout_up asleep | 0.0236 (ff_cold_rchigh) | 0.0486 (ff_hot_lowv) | nA | at most 10 |
-| Current of iout_dn asleep | 0.161 (sf_cold) | 3.44 (sf_hot_highv) | nA | at most 10 |
-| Current of iout_5u asleep | 0.0825 (sf_cold) | 1.74 (sf_hot_highv) | nA | at most 10 |
-| Current of iout_2u5 asleep | 0.0458 (sf_cold) | 0.884 (sf_hot_highv) | nA | at most 10 |
+| Current of iout_up asleep | 0.0236 (ff_cold_lowv) | 0.0486 (ff_hot_lowv) | nA | at most 10 |
+| Current of iout_dn asleep | 0.161 (sf_cold_highv) | 3.44 (sf_hot) | nA | at most 10 |
+| Current of iout_5u asleep | 0.0825 (sf_cold_highv) | 1.74 (sf_hot) | nA | at most 10 |
+| Current of iout_2u5 asleep | 0.0458 (sf_cold_highv) | 0.884 (sf_hot) | nA | at most 10 |
 | Supply current awake with the outputs loaded, reference excluded | 85.4 (tt) | 85.4 (tt) | uA | at most 120 |
 | Noise of iout_up at 100 kHz, from .noise | 2.4 (fs_cold) | 2.61 (sf_hot_highv) | pA/rtHz | at most 5 (stretch) |
 | Error of iout_up from 0.45 V to 1 V below vdd | 0.00524 (tt) | 0.0221 (sf_cold) | % | at most 0.1 |
