@@ -291,43 +291,27 @@ def read_mismatch(path):
             "samples": {output: np.array(found) for output, found in samples.items()}}
 
 
-def named_figures(text, names, path, key, label, run):
-    """Figures of a record's comment line such as 'dev_up_pct=-0.0036, dev_dn_pct=0.0005'."""
+def read_nominal(text, names, path):
+    """Figures of a record's '# Nominal:' line, such as 'dev_up_pct=-0.0036, dev_dn_pct=0.0005'."""
     found = {}
     for entry in text.split(","):
         name, equals, value = entry.strip().partition("=")
         if not equals:
-            raise DatasheetError(f"{path}: {label} entry {entry.strip()!r} not understood")
-        found[name.strip()] = to_number(value.strip(), path, key, name.strip())
+            raise DatasheetError(f"{path}: nominal entry {entry.strip()!r} not understood")
+        found[name.strip()] = to_number(value.strip(), path, "Nominal", name.strip())
     missing = [name for name in names if name not in found]
     if missing:
-        raise DatasheetError(f"{path} gives no {label} {', '.join(missing)}; rerun {run}")
+        raise DatasheetError(f"{path} gives no nominal {', '.join(missing)}; rerun {MISMATCH_RUN}")
     return {name: found[name] for name in names}
-
-
-def read_nominal(text, names, path):
-    """Figures of a record's '# Nominal:' line."""
-    return named_figures(text, names, path, "Nominal", "nominal", MISMATCH_RUN)
 
 
 TRIM_MISMATCH = {"dnl_lsb": "mismatch_dnl_trim", "inl_lsb": "mismatch_inl_trim"}
 
 
 def read_trim_mismatch(path):
-    """The DAC's mismatch record: its source, its samples and the 3-sigma figures that it gives."""
-    comments, rows = read_csv(path, ["corner", "sample", *TRIM_MISMATCH, "nonmonotonic"])
-    source = record_source(comment_value(comments, "Source", path), path)
-    text = comment_value(comments, "Three sigma", path).split(" (")[0]
-    found = named_figures(text, TRIM_MISMATCH, path, "Three sigma", "3-sigma", TRIM_MISMATCH_RUN)
-    samples = []
-    for index, (line_number, row) in enumerate(rows, start=1):
-        if row["sample"] != str(index) or row["corner"] != "ss_cold":
-            raise DatasheetError(f"{path}:{line_number}: sample {row['corner']} {row['sample']!r}, "
-                                 f"ss_cold {index} expected")
-        samples.append({name: to_number(row[name], path, line_number, name) for name in (*TRIM_MISMATCH, "nonmonotonic")})
-    if len(samples) < 2:
-        raise DatasheetError(f"{path} holds fewer than two samples")
-    return {"path": Path(path), "source": source, "three_sigma": found, "samples": samples}
+    """The DAC's mismatch record, with its source as the datasheet names it."""
+    found = record.read_trim_record(path)
+    return dict(found, path=Path(path), source=record_source(found["source"], path))
 
 
 def trim_mismatch_check(trim_mismatch, macro):
@@ -1255,7 +1239,8 @@ def dac_model_lines(data):
         "unit, each taken from a block run at the same corner. Its spread comes from each source's mismatch "
         "sigma in a block mismatch run of the trim units at ss_cold, drawn many times with a fixed seed. The "
         "transistor figures of the systematic rows are the `trim` bench of the model's own run, and those of "
-        f"the spread are the 50 fixed-seed samples of `{TRIM_MISMATCH_RUN}` ({trim_mismatch['source']}), "
+        f"the spread are the {len(trim_mismatch['samples'])} fixed-seed samples of `{TRIM_MISMATCH_RUN}` "
+        f"({trim_mismatch['source']}), "
         f"which are checked against the same rows of `{MACRO_RUN}`.",
         "",
         "| Figure | tt | ss_cold | ff_hot | Unit | Source | Run |",

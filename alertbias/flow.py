@@ -22,7 +22,6 @@ CORNERS = ("slow", "fast")
 # ports in the order that cir/alertbias.sp instantiates the logic
 PORT_ORDER = ("clk_gated", "rst_n", "trim_we", "trim_code", "steer")
 
-KIT_SPICE = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIBERTY = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 LAYOUT_FIGURES = ("instances", "cells", "tap_cells", "fill_cells", "decap_cells", "diode_cells",
@@ -369,8 +368,7 @@ def measure(folder, netlist):
     for path in (route_log, drc_report):
         if not path.is_file():
             raise FlowError(f"the flow wrote no {path.name}")
-    figures = {"violations": None,
-               "drc_violations": read_route_violations(route_log.read_text(), drc_report.read_text())}
+    drc = read_route_violations(route_log.read_text(), drc_report.read_text())
     script = folder / "layout.tcl"
     script.write_text(LAYOUT_TCL)
     full_netlist = folder / f"{DESIGN}_final.v"
@@ -378,9 +376,10 @@ def measure(folder, netlist):
                       ANTENNA_REPORT=str(reports / "antenna.rpt"))
     text = run(["openroad", "-no_init", "-no_splash", "-threads", "2", "-exit", script],
                folder / "layout.log", layout_env)
-    figures["antenna_violations"] = read_antenna_violations(text)
-    figures.update({name: value for name, value in read_figures(text, LAYOUT_FIGURES, "layout.log").items()})
-    figures["violations"] = figures["drc_violations"] + figures["antenna_violations"] + figures["unrouted_nets"]
+    antenna = read_antenna_violations(text)
+    layout = read_figures(text, LAYOUT_FIGURES, "layout.log")
+    figures = {"violations": drc + antenna + layout["unrouted_nets"], "drc_violations": drc,
+               "antenna_violations": antenna, **layout}
 
     # Time each corner on its own Liberty with the routed parasitics
     script = folder / "timing.tcl"
@@ -399,7 +398,7 @@ def measure(folder, netlist):
     # Type the routed netlist for the benches
     try:
         source = full_netlist.relative_to(ROOT) if full_netlist.is_relative_to(ROOT) else full_netlist
-        lines, count = gates.type_netlist(full_netlist, KIT_SPICE, KIT_LIBERTY, PORT_ORDER, skip_empty=True,
+        lines, count = gates.type_netlist(full_netlist, gates.KIT_SPICE, KIT_LIBERTY, PORT_ORDER, skip_empty=True,
                                           source=f"{source.as_posix()}, the final netlist of the OpenROAD flow")
     except gates.NetlistError as error:
         raise FlowError(f"the routed netlist: {error}") from None

@@ -12,6 +12,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from alertbias import figures, mismatch
 from alertbias.measure import MeasurementError, finite
 
@@ -465,12 +467,64 @@ TRIM_THREE_SIGMA = "Three sigma:"
 ROW_FIGURE = re.compile(rf"^row (\w+), [^:]*: ({mismatch.NUMBER}) ")
 
 
+SAMPLES_ASKED = re.compile(r"--samples (\d+)\b")
+
+
 def three_sigma(values):
     """Mean plus three sample sigmas, as signoff's 3sigma statistic of a figure with a max."""
-    values = [finite(value, "a sample figure") for value in values]
-    if len(values) < 2:
-        raise MeasurementError(f"a 3-sigma figure needs two samples or more, not {len(values)}")
-    return statistics.fmean(values) + 3 * statistics.stdev(values)
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasurementError(f"a 3-sigma figure needs two samples or more, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError("a sample figure is not finite")
+    return float(np.mean(values) + 3 * np.std(values, ddof=1))
+
+
+def read_trim_record(path, corner="ss_cold"):
+    """The DAC's mismatch record as make mc-trim writes it: its source, every sample, and the
+    3-sigma figures, which must follow from the samples."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no record of the DAC's mismatch run at {path}; make mc-trim writes it")
+    lines = path.read_text().splitlines()
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    rows = list(csv.reader(line for line in lines if line.strip() and not line.startswith("#")))
+    if not rows or rows[0] != TRIM_COLUMNS:
+        raise MeasurementError(f"{path}: columns are {rows[0] if rows else None}, expected {TRIM_COLUMNS}")
+
+    def comment(key):
+        found = [text[len(key):].strip() for text in comments if text.startswith(key)]
+        if len(found) != 1:
+            raise MeasurementError(f"{path}: no single '# {key}' line")
+        return found[0]
+
+    # the samples that the command asked for, in order
+    command = comment("Command:")
+    asked = SAMPLES_ASKED.search(command)
+    if asked is None or f"trim --corner {corner} " not in command:
+        raise MeasurementError(f"{path}: the '# Command:' line is no run of the trim bench at {corner} with its samples")
+    count = int(asked.group(1))
+    if count < 2 or len(rows) - 1 != count:
+        raise MeasurementError(f"{path}: {len(rows) - 1} samples, the command asked for {count}")
+    samples = []
+    for number, row in enumerate(rows[1:], start=1):
+        where = f"{path}: sample line {number}"
+        if len(row) != len(TRIM_COLUMNS) or row[0] != corner or row[1] != str(number):
+            raise MeasurementError(f"{where} is {row}, expected {corner}, sample {number} and three figures")
+        sample = {name: finite(text, f"{where}: {name}") for name, text in zip(TRIM_FIGURES, row[2:])}
+        if any(value < 0 for value in sample.values()) or sample["nonmonotonic"] != int(sample["nonmonotonic"]):
+            raise MeasurementError(f"{where}: {row[2:]} are not magnitudes and a whole count")
+        samples.append(sample)
+
+    # the stated 3-sigma figures must be those of the samples
+    spread = {name: three_sigma([sample[name] for sample in samples]) for name in TRIM_SPREAD}
+    stated = comment(TRIM_THREE_SIGMA)
+    for name in TRIM_SPREAD:
+        match = re.search(rf"\b{name}=({mismatch.NUMBER})", stated)
+        if not match or abs(float(match.group(1)) - spread[name]) > 1e-9 * max(spread[name], 1e-12):
+            raise MeasurementError(f"{path}: the 3-sigma {name} of the '# Three sigma:' line is not that of the samples")
+    return {"source": comment("Source:").rstrip("."), "three_sigma": spread, "samples": samples,
+            "nonmonotonic": int(max(sample["nonmonotonic"] for sample in samples))}
 
 
 def trim_verdicts(text):

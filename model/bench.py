@@ -3,15 +3,14 @@
 import csv
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from alertbias.measure import MeasurementError
-from alertbias.mismatch import NUMBER
 from alertbias.post import TRIM_STEPS, trim_linearity
+from alertbias.record import read_trim_record, three_sigma
 
 from model import blocks, sizes
 from model import equations as eq
@@ -172,9 +171,6 @@ SPREAD_CORNER = "ss_cold"
 SPREAD_DRAWS = 10000
 SPREAD_SEED = 7
 TRIM_RECORD = blocks.ROOT / "doc" / "results" / "mc-trim.csv"
-TRIM_RECORD_COLUMNS = ["corner", "sample", "dnl_lsb", "inl_lsb", "nonmonotonic"]
-TRIM_RECORD_SPREAD = ("dnl_lsb", "inl_lsb")
-SAMPLES_ASKED = re.compile(r"--samples (\d+)\b")
 
 
 def trim_parameters(data, reference):
@@ -251,55 +247,6 @@ def mismatch_sigmas(found, sources, count):
     return sigma
 
 
-def read_trim_record(path=None):
-    """The transistors' 3-sigma DNL and INL from the record of their mismatch run."""
-    path = Path(TRIM_RECORD if path is None else path)
-    if not path.is_file():
-        raise ModelError(f"no record of the DAC's mismatch run at {path}; make mc-trim writes it")
-    lines = path.read_text().splitlines()
-    comments = [line[1:].strip() for line in lines if line.startswith("#")]
-    table = [line for line in lines if line.strip() and not line.startswith("#")]
-    rows = list(csv.reader(table))
-    if not rows or rows[0] != TRIM_RECORD_COLUMNS:
-        raise ModelError(f"{path}: columns are {rows[0] if rows else None}, expected {TRIM_RECORD_COLUMNS}")
-    made = [comment for comment in comments if comment.startswith("Command:")]
-    asked = SAMPLES_ASKED.search(made[0]) if len(made) == 1 else None
-    if asked is None or f"trim --corner {SPREAD_CORNER} " not in made[0]:
-        raise ModelError(f"{path}: no single '# Command:' line of the trim bench at {SPREAD_CORNER} with its samples")
-    count = int(asked.group(1))
-    body = rows[1:]
-    if count < 2 or len(body) != count:
-        raise ModelError(f"{path}: {len(body)} samples, the command asked for {count}")
-    values = {name: [] for name in TRIM_RECORD_COLUMNS[2:]}
-    for number, row in enumerate(body, start=1):
-        where = f"{path}: sample line {number}"
-        if len(row) != len(TRIM_RECORD_COLUMNS) or row[0] != SPREAD_CORNER or row[1] != str(number):
-            raise ModelError(f"{where} is {row}, expected {SPREAD_CORNER}, sample {number} and three figures")
-        for name, text in zip(TRIM_RECORD_COLUMNS[2:], row[2:]):
-            try:
-                value = float(text)
-            except ValueError:
-                raise ModelError(f"{where}: {name} is {text!r}, not a number") from None
-            if not math.isfinite(value) or value < 0:
-                raise ModelError(f"{where}: {name} is {text}")
-            values[name].append(value)
-    if any(value != int(value) for value in values["nonmonotonic"]):
-        raise ModelError(f"{path}: a nonmonotonic count is not a whole number")
-    found = {name: eq.three_sigma(values[name]) for name in TRIM_RECORD_SPREAD}
-
-    # the record's own 3-sigma line must follow from its samples
-    stated = [comment for comment in comments if comment.startswith("Three sigma:")]
-    if len(stated) != 1:
-        raise ModelError(f"{path}: no single '# Three sigma:' line")
-    for name in TRIM_RECORD_SPREAD:
-        match = re.search(rf"\b{name}=({NUMBER})", stated[0])
-        if not match or abs(float(match.group(1)) - found[name]) > 1e-9 * max(found[name], 1e-12):
-            raise ModelError(f"{path}: the 3-sigma {name} of the '# Three sigma:' line is not that of the samples")
-    found["samples"] = count
-    found["nonmonotonic"] = max(values["nonmonotonic"])
-    return found
-
-
 def trim_spread(settings, runs, trim, loop, index, unit_error):
     """3-sigma DNL and INL and the yield of the model's DAC over mismatch draws."""
     folder = Path(settings["SIGNOFF_DIR"])
@@ -323,7 +270,7 @@ def trim_spread(settings, runs, trim, loop, index, unit_error):
     dnl = np.array([item["dnl_lsb"] for item in figures])
     inl = np.array([item["inl_lsb"] for item in figures])
     falling = np.array([item["nonmonotonic"] for item in figures])
-    return {"three_sigma_dnl": eq.three_sigma(dnl), "three_sigma_inl": eq.three_sigma(inl),
+    return {"three_sigma_dnl": three_sigma(dnl), "three_sigma_inl": three_sigma(inl),
             "yield": eq.trim_yield(dnl, inl, falling), "sigma": sigma, "offset": offset}
 
 
@@ -589,7 +536,7 @@ def trim_figures(settings, runs, trim, index):
         return found
 
     # spread, and the transistors' own from their record
-    transistors = read_trim_record()
+    transistors = read_trim_record(TRIM_RECORD, SPREAD_CORNER)["three_sigma"]
     spread = trim_spread(settings, runs, trim, loop, index, unit_error)
     found.update({
         "model_3sigma_dnl_trim_lsb": spread["three_sigma_dnl"],

@@ -207,14 +207,6 @@ def trim_currents(unit, sense, sources, shares):
     return TRIM_UNIT_LSB * unit[..., None] * (sense[..., None] + steered)
 
 
-def three_sigma(values):
-    """Mean plus three sample sigmas, as signoff's 3sigma statistic of a figure with a max."""
-    values = np.asarray(values, dtype=float)
-    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
-        raise ModelError("a 3-sigma figure needs two finite values or more")
-    return float(np.mean(values) + 3 * np.std(values, ddof=1))
-
-
 def relative_sigma(samples):
     """Sigma of each column's values over its own mean, pooled over the columns.
 

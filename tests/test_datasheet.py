@@ -906,20 +906,25 @@ def test_dac_model_table_puts_model_and_transistors_side_by_side(tmp_path):
 
 def test_stale_trim_mismatch_record_is_marked(tmp_path):
     folder = case(tmp_path)
-    edit(folder, "mc-trim.csv", "dnl_lsb=0.297,", "dnl_lsb=0.31,")
-    text = generate(folder, tmp_path).read_text()
-    assert any(row.startswith("| DNL, mean + 3 sigma over 4 transistor samples | not run | 0.31 |")
-               and row.endswith("`make mc-trim`, stale: at ss_cold the record holds 0.31 and the sign-off run 0.297 |")
-               for row in dac_model_rows(text))
+    path = folder / "runs" / "alertbias" / "spec" / "values.csv"
+    text = path.read_text()
+    before = 'mismatch_dnl_trim,"ss_cold, 3sigma of 50 samples",0.297,'
+    assert text.count(before) == 1
+    path.write_text(text.replace(before, before.replace("0.297", "0.31")))
+    rows = dac_model_rows(generate(folder, tmp_path).read_text())
+    assert any(row.startswith("| DNL, mean + 3 sigma over 4 transistor samples | not run | 0.297 |")
+               and row.endswith("`make mc-trim`, stale: at ss_cold the record holds 0.29697 and the sign-off "
+                                "run 0.31 |") for row in rows)
     # the INL row of the same record names the figure that differs
-    assert any(row.startswith("| INL, mean + 3 sigma") and "stale: its record holds 3-sigma dnl_lsb 0.31" in row
-               for row in dac_model_rows(text))
+    assert any(row.startswith("| INL, mean + 3 sigma") and "stale: its record holds 3-sigma dnl_lsb 0.29697" in row
+               for row in rows)
 
 
 @pytest.mark.parametrize("before, after, message", [
-    ("dnl_lsb=0.297, inl_lsb=0.412", "dnl_lsb=0.297", "gives no 3-sigma inl_lsb; rerun make mc-trim"),
-    ("ss_cold,2,0.14,0.21,0\n", "ss_cold,3,0.14,0.21,0\n", "sample ss_cold '3', ss_cold 2 expected"),
-    ("ss_cold,3,0.17,0.26,0\n", "ss_cold,3,0.17,-,0\n", "inl_lsb"),
+    (", inl_lsb=0.41", ", inl=0.41", "the 3-sigma inl_lsb of the '# Three sigma:' line is not that of the samples"),
+    ("ss_cold,2,0.1782,", "ss_cold,3,0.1782,", "sample line 2 is .*, expected ss_cold, sample 2"),
+    ("ss_cold,3,0.0818,0.1388,", "ss_cold,3,0.0818,-,", "inl_lsb"),
+    ("ss_cold,4,0.1782,", "ss_cold,4,0.1783,", "the 3-sigma dnl_lsb .* is not that of the samples"),
 ])
 def test_garbled_trim_mismatch_record_fails(tmp_path, before, after, message):
     record_fails_after_edit(tmp_path, "mc-trim.csv", before, after, message)

@@ -103,12 +103,12 @@ def test_trim_currents_need_nine_sources():
 # statistics
 
 def test_three_sigma_is_mean_plus_three_sample_sigmas():
-    assert eq.three_sigma([1.0, 2.0, 3.0]) == pytest.approx(5.0, rel=1e-12)
-    assert eq.three_sigma([3.0, 1.0, 2.0]) == pytest.approx(5.0, rel=1e-12)
-    with pytest.raises(ModelError):
-        eq.three_sigma([1.0])
-    with pytest.raises(ModelError):
-        eq.three_sigma([1.0, math.nan])
+    assert runs_record.three_sigma([1.0, 2.0, 3.0]) == pytest.approx(5.0, rel=1e-12)
+    assert runs_record.three_sigma([3.0, 1.0, 2.0]) == pytest.approx(5.0, rel=1e-12)
+    with pytest.raises(MeasurementError):
+        runs_record.three_sigma([1.0])
+    with pytest.raises(MeasurementError):
+        runs_record.three_sigma([1.0, math.nan])
 
 
 def test_relative_sigma_pools_columns():
@@ -148,8 +148,8 @@ def test_half_spread_known_answer():
     sigma = dict(QUIET, half=0.25 / 1.96)
     dnl, inl, falling = spread(eq.trim_draws(1.0, ratios(), SHARES, sigma, 10000, 3))
     folded = math.sqrt(2 / math.pi) + 3 * math.sqrt(1 - 2 / math.pi)
-    assert eq.three_sigma(inl) == pytest.approx(2 * sigma["half"] * folded, rel=0.03)
-    assert eq.three_sigma(dnl) == pytest.approx(2 * sigma["half"] * folded, rel=0.03)
+    assert runs_record.three_sigma(inl) == pytest.approx(2 * sigma["half"] * folded, rel=0.03)
+    assert runs_record.three_sigma(dnl) == pytest.approx(2 * sigma["half"] * folded, rel=0.03)
     assert eq.trim_yield(dnl, inl, falling) == pytest.approx(0.95, rel=0.01)
 
 
@@ -278,8 +278,35 @@ def test_mismatch_deck_gives_each_sample_its_own_instances(tmp_path):
     assert probes["vd_quarter_2"] == "i(vvd_quarter_2)"
 
 
-def test_raw_point_known_answer():
-    found = blocks.raw_point(CASES / "trim_mismatch.raw", {"ref_1": "i(vref_1)", "vd_trim_1": "i(vvd_trim_1)"})
+# a made-up operating point in the layout of ngspice's ASCII raw file
+RAW_POINT = """Title: model block run: trim units with mismatch
+Date: -
+Command: ngspice-45
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vgn)\tvoltage
+\t1\tv(vd_trim_1)\tvoltage
+\t2\ti(vref_1)\tcurrent
+\t3\ti(vvd_trim_1)\tcurrent
+Values:
+ 0\t8.200000000000000e-01
+\t3.000000000000000e-01
+\t1.000000000000000e-05
+\t2.500000000000000e-06
+"""
+
+
+def write_raw(folder, change=lambda text: text):
+    path = folder / "trim_mismatch.raw"
+    path.write_text(change(RAW_POINT))
+    return path
+
+
+def test_raw_point_known_answer(tmp_path):
+    found = blocks.raw_point(write_raw(tmp_path), {"ref_1": "i(vref_1)", "vd_trim_1": "i(vvd_trim_1)"})
     assert found == {"ref_1": pytest.approx(1e-5, rel=1e-12), "vd_trim_1": pytest.approx(2.5e-6, rel=1e-12)}
 
 
@@ -292,8 +319,7 @@ def test_raw_point_known_answer():
     (lambda text: text.replace("Values:", "Valuez:"), "not an ASCII raw file"),
 ])
 def test_garbled_raw_point_fails(tmp_path, change, message):
-    path = tmp_path / "trim_mismatch.raw"
-    path.write_text(change((CASES / "trim_mismatch.raw").read_text()))
+    path = write_raw(tmp_path, change)
     with pytest.raises(blocks.BlockError, match=message):
         blocks.raw_point(path, {"vd_trim_1": "i(vvd_trim_1)"})
 
@@ -338,16 +364,18 @@ def test_mismatch_run_without_a_quarter_fails():
 # the transistors' record
 
 def test_trim_record_known_answer():
-    found = bench.read_trim_record(CASES / "mc-trim.csv")
+    found = runs_record.read_trim_record(CASES / "mc-trim.csv")
     dnl, inl = [0.12, 0.13, 0.11, 0.14], [0.2, 0.15, 0.25, 0.18]
-    assert found["dnl_lsb"] == pytest.approx(statistics.fmean(dnl) + 3 * statistics.stdev(dnl), rel=1e-12)
-    assert found["inl_lsb"] == pytest.approx(statistics.fmean(inl) + 3 * statistics.stdev(inl), rel=1e-12)
-    assert found["samples"] == 4 and found["nonmonotonic"] == 0
+    spread = found["three_sigma"]
+    assert spread["dnl_lsb"] == pytest.approx(statistics.fmean(dnl) + 3 * statistics.stdev(dnl), rel=1e-12)
+    assert spread["inl_lsb"] == pytest.approx(statistics.fmean(inl) + 3 * statistics.stdev(inl), rel=1e-12)
+    assert len(found["samples"]) == 4 and found["nonmonotonic"] == 0
+    assert found["source"] == "schematic"
 
 
 def test_missing_trim_record_fails(tmp_path):
-    with pytest.raises(ModelError, match="make mc-trim"):
-        bench.read_trim_record(tmp_path / "mc-trim.csv")
+    with pytest.raises(MeasurementError, match="make mc-trim"):
+        runs_record.read_trim_record(tmp_path / "mc-trim.csv")
 
 
 @pytest.mark.parametrize("change, message", [
@@ -357,7 +385,7 @@ def test_missing_trim_record_fails(tmp_path):
     (lambda text: text.replace("ss_cold,3,", "tt,3,"), "expected ss_cold"),
     (lambda text: text.replace("ss_cold,3,", "ss_cold,5,"), "expected ss_cold, sample 3"),
     (lambda text: text.replace("dnl_lsb,inl_lsb", "inl_lsb,dnl_lsb"), "columns"),
-    (lambda text: text.replace("0.2,0", "0.2,0.5"), "whole number"),
+    (lambda text: text.replace("0.2,0", "0.2,0.5"), "whole count"),
     (lambda text: text.replace("--samples 4", "--samples 5"), "the command asked for 5"),
     (lambda text: text.replace("trim --corner ss_cold", "trim --corner tt"), "Command"),
     (lambda text: text.replace("dnl_lsb=0.16", "dnl_lsb=0.17"), "Three sigma"),
@@ -366,8 +394,8 @@ def test_missing_trim_record_fails(tmp_path):
 def test_garbled_trim_record_fails(tmp_path, change, message):
     path = tmp_path / "mc-trim.csv"
     path.write_text(change((CASES / "mc-trim.csv").read_text()))
-    with pytest.raises(ModelError, match=message):
-        bench.read_trim_record(path)
+    with pytest.raises(MeasurementError, match=message):
+        runs_record.read_trim_record(path)
 
 
 # the record runs
@@ -408,7 +436,7 @@ def test_trim_mismatch_record_reads_back_in_the_model(tmp_path, monkeypatch):
                                      "doc/results/mc-trim.csv")
     assert commands == [["signoff", "sim", "signoff/alertbias.toml", "trim", "--corner", "ss_cold", "--samples",
                          "3", "-j", "3", "--out", "build/mc-trim"]]
-    found = bench.read_trim_record(tmp_path / "doc" / "results" / "mc-trim.csv")
+    found = runs_record.read_trim_record(tmp_path / "doc" / "results" / "mc-trim.csv")["three_sigma"]
     assert found["dnl_lsb"] == pytest.approx(dnl, rel=1e-12)
     assert found["inl_lsb"] == pytest.approx(inl, rel=1e-12)
     text = (tmp_path / "doc" / "results" / "mc-trim.md").read_text()
