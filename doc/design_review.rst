@@ -465,7 +465,8 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        routed logic with its SPEF in OpenSTA, one Liberty loaded at a time.
      - rows flow_violations, setup_slack_slow, hold_slack_slow,
        setup_slack_fast and hold_slack_fast, ``flow`` bench of ``signoff run
-       signoff/alertbias.toml``: 0 violations, setup slack 0 ns (a path into
+       signoff/alertbias.toml``, routed logic with its SPEF: 0 violations,
+       setup slack 0 ns (a path into
        the clock gate's latch, which borrows) and 1.26 ns, hold slack
        0.307 ns and 0.115 ns at slow and fast.
    * - 38
@@ -479,6 +480,7 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        source's sigma in a 100-sample block mismatch run at ss_cold.
      - row model_trim_tracking at ss_cold (``model`` bench of ``signoff run
        signoff/alertbias.toml``): the model's 3-sigma DNL of 0.157 LSB lies
-       0.046 of the transistors' 0.150 LSB (``make mc-trim``) from it, against
+       0.046 of the transistors' 0.150 LSB (``make mc-trim``, schematic with the
+       extracted ``up_core``) from it, against
        0.25; ``make model`` records the systematic DNL and INL of model and
        transistors side by side at the three sign-off corners.

@@ -103,13 +103,13 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Fixed outputs' largest change within 2 us of a full-scale code step, up / dn / 5u / 2u5 (own rows) | 0.1% | 0.051 / 0.136 / 0.110 / 0.079% (ss_cold), dn and 5u unmet | 0.065 / 0.138 / 0.111 / 0.087%, dn and 5u unmet |
 | Codes through the logic in the macro run outside 1% (own row) | 0 | 2 (codes 3 and 7, the stacks' deficit), unmet; the code written before sleep is held after wake | 2 at every corner, unmet |
 | Trim logic: Icarus bench failures / unknown outputs after reset | 0 | 0 / 0 | not run (no process corner) |
-| Trim logic after the kit's OpenROAD flow: routing, antenna and unrouted-net violations | 0 | 0 | not run (no process corner) |
-| Trim logic at 50 MHz, 5% derate: worst setup / hold slack, slow and fast Liberty | 0 ns | 0 / 0.307 ns (slow), 1.258 / 0.115 ns (fast) | not run (no process corner) |
+| Trim logic after the kit's OpenROAD flow: routing, antenna and unrouted-net violations (routed logic, `flow` bench) | 0 | 0 | not run (no process corner) |
+| Trim logic at 50 MHz, 5% derate: worst setup / hold slack, slow and fast Liberty (routed logic with its SPEF in OpenSTA, `flow` bench) | 0 ns | 0 / 0.307 ns (slow), 1.258 / 0.115 ns (fast) | not run (no process corner) |
 | Whole macro awake, asleep, awake | 4 outputs | 4 outputs | 4 outputs |
 | Source wiring of the drawn up_core, error of iout_up (own row) | 0.01% | 0% | drawn geometry |
 | Model against transistors, iout_up error over 1.62 V to 1.98 V at tt (model against the same netlists, `model` bench) | 0.05 pp | 0.00005 pp | not run |
 | Model against transistors, share of its own bound (own row) | 1 | 0.33 (ss_cold) | not run |
-| Model against transistors, 3-sigma DNL of iout_trim over mismatch, share of the transistors' figure (own row) | 0.25 | 0.046 (ss_cold) | not run |
+| Model against transistors, 3-sigma DNL of iout_trim over mismatch, share of the transistors' figure (own row; model against the record of `make mc-trim`, `model` bench) | 0.25 | 0.046 (ss_cold) | not run |
 
 The 0.05% stretch rows on the four errors are met at every corner of the grid. The 3 sigma of `iout_up` over 200 mismatch samples at ss_cold is 0.86% (0.89% at the larger end of mean -/+ 3 sigma, `make mc-lowv`, recorded in `doc/results/mc-lowv.md` with the other outputs), `make mc-grid` records 50 samples at the two grid corners with the least amplifier headroom in `doc/results/mc-grid.md`, and `doc/results/corners.md` holds every row at every corner of the grid. The model's figures are in `doc/results/model.md` (`make model`): it predicts the error of `iout_up` within 0.00007 pp and the sunk errors within 0.00004 pp of the transistors over the supply sweep at the three sign-off corners, a mismatch sigma of `iout_up` of 0.345% at ss_cold against 0.288% from 200 samples of the schematic with the extracted `up_core` (`make mc-lowv`), and a yield of the 1.5% bias budget of 99.9985% at ss_cold. The same record shows the model and the transistors moving together on a design slip that the model is not tuned on (the feed amplifier's loads at 80% of their width).
 
@@ -131,13 +131,13 @@ The gm/ID tables that the sizing comments quote come from `make tables`, which a
 
 `make flow` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform `sky130hd`) on `rtl/trim_ctrl.sv` through one script, `alertbias/flow.py`, with the design's `flow/config.mk` and `flow/constraint.sdc`. The clock is `clk_gated`, the pin clock after the clock stop in `pd_startup`, at 50 MHz. The flow repairs timing at two corners (`CORNERS = slow fast`, the kit's `ss_n40C_1v60` and `ff_n40C_1v95` Liberty of `sky130_fd_sc_hd`) with a hold margin of 0.1 ns, and the SDC derates every cell and net by 5%. `trim_we` and `trim_code` are budgeted as coming from a chip register on the rising edge of `clk` (the falling edge of `clk_gated`), within 40% of the period, `rst_n` is asynchronous and reaches only the two synchroniser stages, and the `steer` outputs, which drive static switch drivers, must settle within the cycle. The flow's own `make lvs` fails as installed and is not run; the logic's function at transistor level is shown by the `sleep`, `active` and `macro` benches instead.
 
-The `flow` command bench of both sign-off configurations runs the same script in its own folder. It sums the detailed router's violations, the antenna check's and the unrouted nets into `violations`, and it times the routed logic with OpenSTA and the flow's SPEF, one Liberty loaded at a time, for the worst setup and hold slack at each corner, the setup and hold of `trim_code` and `trim_we` at the logic's ports, and the highest clock frequency. In `signoff sim signoff/alertbias.toml flow --corner tt` the routed logic has 80 cells (932 um2 of cell area, 186 instances with tap and fill cells, on a die of 42.4 um by 42.4 um), 0 violations, a worst setup slack of 0 ns at slow (a path into the clock gate's latch, which borrows) and 1.26 ns at fast, and a worst hold slack of 0.307 ns at slow and 0.115 ns at fast. The flow inserts 14 delay cells to repair hold on the write inputs and the synchronised reset (`doc/notes/flow-hold-repair.md`), and its clock tree is built from `clkbuf_4`, since the flow's own choice of larger buffers raised the active current by 12 uA more (`doc/notes/flow-clock-power.md`). The script types the routed netlist out as a SPICE subcircuit of the kit's cells, clock buffers and delay cells included, and the `sleep` and `active` benches run it (`doc/notes/flow-netlist-typing.md`). The flow takes about 70 s of wall time with two threads.
+The `flow` command bench of both sign-off configurations runs the same script in its own folder. It sums the detailed router's violations, the antenna check's and the unrouted nets into `violations`, and it times the routed logic with OpenSTA and the flow's SPEF, one Liberty loaded at a time, for the worst setup and hold slack at each corner, the setup and hold of `trim_code` and `trim_we` at the logic's ports, and the highest clock frequency. In `signoff sim signoff/alertbias.toml flow --corner tt` the routed logic has 80 cells (932 um2 of cell area, 186 instances with tap and fill cells, on a die of 42.4 um by 42.4 um), 0 violations, a worst setup slack of 0 ns at slow (a path into the clock gate's latch, which borrows) and 1.26 ns at fast, and a worst hold slack of 0.307 ns at slow and 0.115 ns at fast. The flow inserts 14 delay cells to repair hold on the write inputs and the synchronised reset (`doc/notes/flow-hold-repair.md`), and its clock tree is built from `clkbuf_4`, since the flow's own choice of larger buffers raised the active current by 12 uA more (`active` bench at tt with `signoff sim`, schematic with the routed logic, `doc/notes/flow-clock-power.md`). The script types the routed netlist out as a SPICE subcircuit of the kit's cells, clock buffers and delay cells included, and the `sleep` and `active` benches run it (`doc/notes/flow-netlist-typing.md`). The flow takes about 70 s of wall time with two threads.
 
 ## The model
 
 The `model` package computes each output's error from block runs, with no figure of the whole macro. Each mirror's error is its VDS error times gds/ID plus its leakage over ID, and the VDS error is the loop amplifier's systematic offset plus its output shift over its gain. The divided pair adds its cascode's VGS shift with output voltage, and `iout_up` carries the feed's error and the up core's. The `model` command bench of `signoff/alertbias.toml` runs each leaf block alone at the corner's process and temperature over the supply sweep (`up_core` from its extraction), takes the parameters from those runs, and runs the whole macro over the same sweep to print `agree_up_pp`. The locked bound of 0.05 pp is far wider than the transistors' own error, so the bench also prints that difference over a tenth of the transistors' largest `iout_up` error on the sweep (floor 0.0002 pp) as `agree_up_ratio`, which the project's row model_tracking holds to 1 at each sign-off corner. A block run that the model cannot read, such as a loop with no gain at some supply point, stops the bench with an error that names the block, and no figure is printed. Mismatch sigma comes from the kit's threshold matching and the units' gm/ID, noise from `.noise` block runs, and the yield of the 1.5% budget from all four. `doc/notes/model-gain.md` explains where the amplifier's gain is taken.
 
-The model gives each code of the trim DAC as 4 (1 + e0) (1 + the sum of share x r over the steered sources) in LSB of Iref / 16, where e0 is the sensed unit's error (its gds/ID times the trim loop's VDS error, from the `trim_loop` block run, plus its residual) and r is the current of the quarter stack, the half stack or a segment over its share of the sensed unit, from a run of the trim array with `vd_trim` held at `vdn_ref` (`doc/notes/model-trim-dac.md`). From these it predicts the systematic DNL and INL at each corner, which `make model` records beside the `trim` bench's: 0.1157, 0.1730 and 0.2267 LSB of DNL from the model at ss_cold, tt and ff_hot against 0.1157, 0.1730 and 0.2266 LSB from the transistors. At ss_cold a block run of 100 fixed-seed mismatch samples of the trim and reference units gives the sigma of a unit (0.284%), a half stack (0.215%), a quarter stack (0.166%) and the reference group (0.152%), and the model draws the DAC 10,000 times with a fixed seed: a 3-sigma DNL of 0.157 LSB and INL of 0.258 LSB, against 0.150 and 0.263 LSB over the transistors' 50 samples (`make mc-trim`), and no draw outside a monotonic DAC with DNL within 0.5 LSB and INL within 1 LSB. The project's row model_trim_tracking holds the difference of the two 3-sigma DNL figures to a quarter of the transistors' figure at ss_cold (0.046 in `make model`).
+The model gives each code of the trim DAC as 4 (1 + e0) (1 + the sum of share x r over the steered sources) in LSB of Iref / 16, where e0 is the sensed unit's error (its gds/ID times the trim loop's VDS error, from the `trim_loop` block run, plus its residual) and r is the current of the quarter stack, the half stack or a segment over its share of the sensed unit, from a run of the trim array with `vd_trim` held at `vdn_ref` (`doc/notes/model-trim-dac.md`). From these it predicts the systematic DNL and INL at each corner, which `make model` records beside the `trim` bench's (model against the schematic with the extracted `up_core`): 0.1157, 0.1730 and 0.2267 LSB of DNL from the model at ss_cold, tt and ff_hot against 0.1157, 0.1730 and 0.2266 LSB from the transistors. At ss_cold a block run of 100 fixed-seed mismatch samples of the trim and reference units gives the sigma of a unit (0.284%), a half stack (0.215%), a quarter stack (0.166%) and the reference group (0.152%), and the model draws the DAC 10,000 times with a fixed seed: a 3-sigma DNL of 0.157 LSB and INL of 0.258 LSB, against 0.150 and 0.263 LSB over the transistors' 50 samples (`make mc-trim`, schematic with the extracted `up_core`), and no draw outside a monotonic DAC with DNL within 0.5 LSB and INL within 1 LSB. The project's row model_trim_tracking holds the difference of the two 3-sigma DNL figures to a quarter of the transistors' figure at ss_cold (0.046 in `make model`).
 
 ## Using the project
 

@@ -36,4 +36,4 @@ The routed logic has 80 cells against the Yosys netlist's 60, among them 14 cloc
 
 ### Fix
 
-The outputs' current asleep does not depend on the logic, which only holds the switch pattern, so the rows leak_up to leak_trim now read a `leak` bench. It puts the macro to sleep at codes 0, 12 and 31 as the `sleep` bench does, with the switches set from the code pins through the static stand-in of the logic and no clock. It takes 6 s at tt and gives the same figures as the `sleep` bench within 0.5% at tt and ff_hot (0.283 nA against 0.284 nA for `iout_dn` at tt, 2.740 nA against 2.740 nA at ff_hot). The `sleep` bench keeps the routed logic with its clock for the supply current, which the specification takes at ff_hot alone, so it now runs at that corner only.
+The outputs' current asleep does not depend on the logic, which only holds the switch pattern, so the rows leak_up to leak_trim now read a `leak` bench. It puts the macro to sleep at codes 0, 12 and 31 as the `sleep` bench does, with the switches set from the code pins through the static stand-in of the logic and no clock. It takes 6 s at tt and gives the same figures as the `sleep` bench within 0.5% at tt and ff_hot (0.283 nA against 0.284 nA for `iout_dn` at tt, 2.740 nA against 2.740 nA at ff_hot; `signoff sim signoff/alertbias.toml leak` against the `sleep` bench of `signoff run signoff/alertbias.toml`, schematic with the extracted `up_core`). The `sleep` bench keeps the routed logic with its clock for the supply current, which the specification takes at ff_hot alone, so it now runs at that corner only.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the first routed netlist of `trim_ctrl` in the `active` bench, the awake supply current at tt rose from 69.2 uA to 97.3 uA at code 0 (`signoff sim signoff/alertbias.toml active --corner tt`, Yosys netlist before, routed netlist after). The row `active_current` (at most 120 uA) still held, but the logic then drew almost a third of the macro's current.
+With the first routed netlist of `trim_ctrl` in the `active` bench, the awake supply current at tt rose from 69.2 uA to 97.3 uA at code 0 (`signoff sim signoff/alertbias.toml active --corner tt`, schematic with the extracted `up_core`, Yosys netlist before, routed netlist after). The row `active_current` (at most 120 uA) still held, but the logic then drew almost a third of the macro's current.
 
 ## Cause
 
