@@ -90,9 +90,9 @@ TRIM_ROWS = [
     ("mismatch_dnl_trim", "DNL, mean -/+ 3 sigma"),
     ("mismatch_inl_trim", "INL, mean -/+ 3 sigma"),
     ("mismatch_monotonic_trim", "Codes whose current falls"),
-    ("settle_trim_up", "Settling to 0.5 LSB after a write from code 0 to 31"),
-    ("settle_trim_down", "Settling to 0.5 LSB after a write from code 31 to 0"),
-    ("settle_trim_mid", "Settling to 0.5 LSB after a write from code 15 to 16"),
+    ("settle_trim_up", "Settling to 0.5 LSB after a write from code 0 to 31, with iout_trim held 0.45 V above vss at both codes"),
+    ("settle_trim_down", "Settling to 0.5 LSB after a write from code 31 to 0, with iout_trim held 0.45 V above vss at both codes"),
+    ("settle_trim_mid", "Settling to 0.5 LSB after a write from code 15 to 16, with iout_trim held 0.45 V above vss at both codes"),
     ("kick_trim_up", "Change of iout_up within 2 us of a full-scale write"),
     ("kick_trim_dn", "Change of iout_dn within 2 us of a full-scale write"),
     ("kick_trim_5u", "Change of iout_5u within 2 us of a full-scale write"),
@@ -1123,6 +1123,8 @@ def conditions_section(data):
         "| Sourced load | NMOS diode of the next stage (`nfet_01v8` W=10 L=1) with 2 pF, 0.45 V below vdd |",
         "| Sunk loads | PMOS diodes of the next stage (`pfet_01v8_lvt` L=1, W=10, 5 and 2.5) with 2 pF each, "
         "0.45 V above vss |",
+        "| Trimmed load | PMOS diode of the next stage (`pfet_01v8_lvt` W=10 L=1) with 2 pF, its supply set by a "
+        "replica at the output's own current, so `iout_trim` sits 0.45 V above vss at every code |",
         "",
         "Every figure below is taken with these loads and with the reference's source impedance, and every "
         "error is taken against the current that enters `iref`. The sign-off corners are tt (1.8 V, 27 C), "
@@ -1347,7 +1349,9 @@ def dac_section(data):
         f"A write from code 0 to 31 at the three sign-off corners (`trim_step` bench of `{MACRO_RUN}`, "
         f"{macro_source}), with the logic in d_cosim and `clk` at 50 MHz in a burst around the write. The "
         "lower plot shows how far `iout_dn` moves while the trim loop settles. The upper plot is clipped: "
-        f"while the steering pairs switch, `iout_trim` spikes to {spike_text(dac['step'])}.",
+        f"while the steering pairs switch, `iout_trim` spikes to {spike_text(dac['step'])}. The settling rows "
+        "below are taken in this bench, with `iout_trim` held 0.45 V above vss at both codes. Into a diode on a "
+        "fixed supply the pin moves with the code, and `iout_trim` settles more slowly than these figures.",
         "",
         f"![Write from code 0 to 31]({pictures['dac_step']})",
         "",

@@ -6,8 +6,9 @@ later on a second reading of the plan and the specification. The first cut was
 then read as netlists, benches and waveforms and run at the sign-off corners and
 the crossings (rows 11 to 13). The landed design was later run at skewed process
 at 85 C, and its model and datasheet code were read (rows 14 to 19). The plan's
-Trim DAC section was reviewed by reading (rows 26 to 36), and rows 37 and 38
-cover the trim logic's flow and the DAC in the model. Rows 20 to 25 concern
+Trim DAC section was reviewed by reading (rows 26 to 36), rows 37 and 38
+cover the trim logic's flow and the DAC in the model, and row 39 the load
+behind the trim settling figures. Rows 20 to 25 concern
 the drawing of the blocks; their fixes are not built yet and stand in
 ``signoff/pending``. In rows 26 to 36 the failing case quotes the figures of
 that reading; the figures in the last column come from ``signoff run
@@ -484,3 +485,10 @@ failing case, its severity, the fix and the test or run that covers it. A coveri
        extracted ``up_core``) from it, against
        0.25; ``make model`` records the systematic DNL and INL of model and
        transistors side by side at the three sign-off corners.
+   * - 39
+     - Trim settling figures were documented without their load: ``iout_trim``
+       held 0.45 V above vss; into a diode on a fixed supply it settles more
+       slowly.
+     - low
+     - Datasheet and README name the load beside them.
+     - ``make datasheet``; tests/test_datasheet.py

@@ -838,6 +838,16 @@ def test_transfer_table_gives_each_code_with_its_signed_inl(tmp_path):
     assert "is 10 uA at tt, 10.01 uA at ss_cold, 10.02 uA at ff_hot" in transfer
 
 
+def test_settling_rows_name_the_load_they_were_taken_with(tmp_path):
+    text = generate(case(tmp_path), tmp_path).read_text()
+    conditions = section(text, "## Operating conditions")
+    assert "| Trimmed load |" in conditions
+    assert "`iout_trim` sits 0.45 V above vss at every code" in conditions
+    settling = [row for row in data_rows(section(text, "### Rows")) if row.startswith("| Settling")]
+    assert len(settling) == 3
+    assert all("with iout_trim held 0.45 V above vss at both codes |" in row for row in settling)
+    assert "settles more slowly than these figures" in section(text, "### Code writes")
+
 def test_full_scale_step_known_answer():
     table = trim_step_columns(1)
     step = datasheet.full_scale_step(table)

@@ -99,7 +99,7 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Trim half / quarter stack against half / a quarter of a unit (own rows) | 0.05 LSB | 0.123 / 0.104 LSB (ff_hot), unmet | 0.123 / 0.104 LSB (ff, 85 C, 1.62 V), unmet |
 | Trim codes whose current falls (own row) | 0 | 0 | 0 |
 | iout_trim at code 31, 0.45 V to 1 V (own row) | 0.1% | 0.65% (ff_hot), unmet | 0.65% (ff, 85 C, 1.62 V), unmet |
-| Trim settling to 0.5 LSB, steps 0 to 31 / 31 to 0 / 15 to 16 (own rows) | 1 us | 0.098 / 0.141 / 0.083 us (ss_cold) | 0.100 / 0.053 / 0.082 us |
+| Trim settling to 0.5 LSB, steps 0 to 31 / 31 to 0 / 15 to 16, with `iout_trim` held 0.45 V above vss at both codes (own rows) | 1 us | 0.098 / 0.141 / 0.083 us (ss_cold) | 0.100 / 0.053 / 0.082 us |
 | Fixed outputs' largest change within 2 us of a full-scale code step, up / dn / 5u / 2u5 (own rows) | 0.1% | 0.051 / 0.136 / 0.110 / 0.079% (ss_cold), dn and 5u unmet | 0.065 / 0.138 / 0.111 / 0.087%, dn and 5u unmet |
 | Codes through the logic in the macro run outside 1% (own row) | 0 | 2 (codes 3 and 7, the stacks' deficit), unmet; the code written before sleep is held after wake | 2 at every corner, unmet |
 | Trim logic: Icarus bench failures / unknown outputs after reset | 0 | 0 / 0 | not run (no process corner) |
@@ -110,6 +110,8 @@ The table gives the worst figure of the three sign-off corners (tt at 1.8 V and 
 | Model against transistors, iout_up error over 1.62 V to 1.98 V at tt (model against the same netlists, `model` bench) | 0.05 pp | 0.00005 pp | not run |
 | Model against transistors, share of its own bound (own row) | 1 | 0.33 (ss_cold) | not run |
 | Model against transistors, 3-sigma DNL of iout_trim over mismatch, share of the transistors' figure (own row; model against the record of `make mc-trim`, `model` bench) | 0.25 | 0.046 (ss_cold) | not run |
+
+The trim settling rows come from the `trim_step` bench, where the next stage's diode on `iout_trim` takes its supply from a replica at the output's own current, which holds the pin. Into a diode on a fixed supply the pin moves with the code, and `iout_trim` settles more slowly than these figures.
 
 The 0.05% stretch rows on the four errors are met at every corner of the grid. The 3 sigma of `iout_up` over 200 mismatch samples at ss_cold is 0.86% (0.89% at the larger end of mean -/+ 3 sigma, `make mc-lowv`, recorded in `doc/results/mc-lowv.md` with the other outputs), `make mc-grid` records 50 samples at the two grid corners with the least amplifier headroom in `doc/results/mc-grid.md`, and `doc/results/corners.md` holds every row at every corner of the grid. The model's figures are in `doc/results/model.md` (`make model`): it predicts the error of `iout_up` within 0.00007 pp and the sunk errors within 0.00004 pp of the transistors over the supply sweep at the three sign-off corners, a mismatch sigma of `iout_up` of 0.345% at ss_cold against 0.288% from 200 samples of the schematic with the extracted `up_core` (`make mc-lowv`), and a yield of the 1.5% bias budget of 99.9985% at ss_cold. The same record shows the model and the transistors moving together on a design slip that the model is not tuned on (the feed amplifier's loads at 80% of their width).
 

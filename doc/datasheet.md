@@ -49,6 +49,7 @@ The reference current enters `iref`, the gate line of a self-cascoded NMOS refer
 | Reference | 10 uA from a bandgap, with 20 Mohm and 1 pF of source impedance to vdd |
 | Sourced load | NMOS diode of the next stage (`nfet_01v8` W=10 L=1) with 2 pF, 0.45 V below vdd |
 | Sunk loads | PMOS diodes of the next stage (`pfet_01v8_lvt` L=1, W=10, 5 and 2.5) with 2 pF each, 0.45 V above vss |
+| Trimmed load | PMOS diode of the next stage (`pfet_01v8_lvt` W=10 L=1) with 2 pF, its supply set by a replica at the output's own current, so `iout_trim` sits 0.45 V above vss at every code |
 
 Every figure below is taken with these loads and with the reference's source impedance, and every error is taken against the current that enters `iref`. The sign-off corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
 
@@ -238,7 +239,7 @@ The half and the quarter are stacks of two and four units, which carry less than
 
 ### Code writes
 
-A write from code 0 to 31 at the three sign-off corners (`trim_step` bench of `signoff run signoff/alertbias.toml`, schematic, up_core extracted), with the logic in d_cosim and `clk` at 50 MHz in a burst around the write. The lower plot shows how far `iout_dn` moves while the trim loop settles. The upper plot is clipped: while the steering pairs switch, `iout_trim` spikes to -233 uA at ss_cold.
+A write from code 0 to 31 at the three sign-off corners (`trim_step` bench of `signoff run signoff/alertbias.toml`, schematic, up_core extracted), with the logic in d_cosim and `clk` at 50 MHz in a burst around the write. The lower plot shows how far `iout_dn` moves while the trim loop settles. The upper plot is clipped: while the steering pairs switch, `iout_trim` spikes to -233 uA at ss_cold. The settling rows below are taken in this bench, with `iout_trim` held 0.45 V above vss at both codes. Into a diode on a fixed supply the pin moves with the code, and `iout_trim` settles more slowly than these figures.
 
 ![Write from code 0 to 31](datasheet/dac_step.png)
 
@@ -299,9 +300,9 @@ The highest clock frequency is the shortest period at which every setup, hold, r
 | DNL, mean -/+ 3 sigma, 50 mismatch samples | 0.107 (ss_cold) | not run | 0.15 (ss_cold) | LSB | at most 0.5 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | INL, mean -/+ 3 sigma, 50 mismatch samples | 0.0342 (ss_cold) | not run | 0.263 (ss_cold) | LSB | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Codes whose current falls, worst of 50 mismatch samples | 0 (ss_cold) | not run | 0 (ss_cold) | codes | at most 0 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Settling to 0.5 LSB after a write from code 0 to 31 | 0.0741 (ff_hot) | 0.0848 | 0.0976 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Settling to 0.5 LSB after a write from code 31 to 0 | 0.0454 (ff_hot) | 0.0698 | 0.141 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
-| Settling to 0.5 LSB after a write from code 15 to 16 | 0.0556 (ff_hot) | 0.0715 | 0.0825 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 0 to 31, with iout_trim held 0.45 V above vss at both codes | 0.0741 (ff_hot) | 0.0848 | 0.0976 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 31 to 0, with iout_trim held 0.45 V above vss at both codes | 0.0454 (ff_hot) | 0.0698 | 0.141 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
+| Settling to 0.5 LSB after a write from code 15 to 16, with iout_trim held 0.45 V above vss at both codes | 0.0556 (ff_hot) | 0.0715 | 0.0825 (ss_cold) | us | at most 1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_up within 2 us of a full-scale write | 0.0227 (ff_hot) | 0.0485 | 0.0511 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_dn within 2 us of a full-scale write | 0.0389 (ff_hot) | 0.121 | 0.136 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
 | Change of iout_5u within 2 us of a full-scale write | 0.0333 (ff_hot) | 0.0988 | 0.11 (ss_cold) | % | at most 0.1 | schematic, up_core extracted | `signoff run signoff/alertbias.toml` |
