@@ -73,6 +73,8 @@ MACRO_ROWS = [
     ("model_agreement", "Model against transistors, iout_up error over the supply sweep at tt"),
     ("model_tracking", "Model against transistors, iout_up error over the supply sweep, share of its own bound"),
 ]
+# the load of the trim_step bench, beside each of its settling rows
+TRIM_HELD = "with iout_trim held 0.45 V above vss at both codes"
 TRIM_ROWS = [
     ("error_trim", "Systematic error of iout_trim at the reset code 12"),
     ("supply_trim", "Change of iout_trim at code 12 from 1.62 V to 1.98 V"),
@@ -90,9 +92,9 @@ TRIM_ROWS = [
     ("mismatch_dnl_trim", "DNL, mean -/+ 3 sigma"),
     ("mismatch_inl_trim", "INL, mean -/+ 3 sigma"),
     ("mismatch_monotonic_trim", "Codes whose current falls"),
-    ("settle_trim_up", "Settling to 0.5 LSB after a write from code 0 to 31, with iout_trim held 0.45 V above vss at both codes"),
-    ("settle_trim_down", "Settling to 0.5 LSB after a write from code 31 to 0, with iout_trim held 0.45 V above vss at both codes"),
-    ("settle_trim_mid", "Settling to 0.5 LSB after a write from code 15 to 16, with iout_trim held 0.45 V above vss at both codes"),
+    ("settle_trim_up", f"Settling to 0.5 LSB after a write from code 0 to 31, {TRIM_HELD}"),
+    ("settle_trim_down", f"Settling to 0.5 LSB after a write from code 31 to 0, {TRIM_HELD}"),
+    ("settle_trim_mid", f"Settling to 0.5 LSB after a write from code 15 to 16, {TRIM_HELD}"),
     ("kick_trim_up", "Change of iout_up within 2 us of a full-scale write"),
     ("kick_trim_dn", "Change of iout_dn within 2 us of a full-scale write"),
     ("kick_trim_5u", "Change of iout_5u within 2 us of a full-scale write"),

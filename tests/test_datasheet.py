@@ -846,7 +846,10 @@ def test_settling_rows_name_the_load_they_were_taken_with(tmp_path):
     settling = [row for row in data_rows(section(text, "### Rows")) if row.startswith("| Settling")]
     assert len(settling) == 3
     assert all("with iout_trim held 0.45 V above vss at both codes |" in row for row in settling)
-    assert "settles more slowly than these figures" in section(text, "### Code writes")
+    writes = section(text, "### Code writes").split("### Mismatch and the model")[0]
+    assert "taken in this bench, with `iout_trim` held 0.45 V above vss at both codes." in writes
+    assert "settles more slowly than these figures" in writes
+
 
 def test_full_scale_step_known_answer():
     table = trim_step_columns(1)
